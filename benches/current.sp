@@ -1,0 +1,24 @@
+* Ticsa supply current: alternating write and read at 100 MHz
+.include $ROOT/spice/ticsa_array.spice
+.include $ROOT/spice/ticsa_slice.spice
+.include $ROOT/spice/ticsa.spice
+.include $ROOT/benches/drivers.spice
+.include $ROOT/benches/current_stimulus.spice
+.include $ROOT/benches/cell_nodes.spice
+
+* the first (idle) cycle is start-up and is left out of the average
+.option method=gear klu
+.tran 10p {tstop} 20n 50p
+
+.control
+set num_threads=1
+set filetype=ascii
+save i(vdd) v(vdd)
+run
+let tend = time[length(time) - 1]
+meas tran iavg avg i(vdd) from=20n to=$&tend
+let idd_ua = -iavg * 1e6
+print idd_ua
+write cells.raw
+.endc
+.end

@@ -1,0 +1,303 @@
+"""Figures of the whole-macro benches, taken from the ASCII raw files that the decks write."""
+
+import argparse
+import os
+import sys
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sequence  # noqa: E402
+
+SAMPLE_BEFORE_EDGE_NS = 0.05
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILE
+def read_raw(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+
+    count = points = None
+    names = []
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            if count is None:
+                raise MeasureError(f"{path}: variable count missing")
+            for offset in range(1, count + 1):
+                fields = lines[index + offset].split()
+                if len(fields) < 2 or fields[0] != str(offset - 1):
+                    raise MeasureError(f"{path}: bad variable line {lines[index + offset]!r}")
+                names.append(fields[1].lower())
+            index += count
+        elif line.startswith("Values:"):
+            break
+        index += 1
+    else:
+        raise MeasureError(f"{path}: no Values section")
+    if not names or not points:
+        raise MeasureError(f"{path}: header incomplete")
+
+    values = []
+    for line in lines[index + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values.append(float(fields[-1]))
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed value line {line!r}")
+    if len(values) != points * len(names):
+        raise MeasureError(f"{path}: {len(values)} values, expected {points * len(names)}")
+    table = numpy.array(values).reshape(points, len(names))
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def signal(waves, name):
+    for key in (name, f"v({name})"):
+        if key in waves:
+            return waves[key]
+    raise MeasureError(f"signal {name} missing")
+
+
+def level_at(time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:g} outside the run")
+    return float(numpy.interp(when, time, values))
+
+
+def crossings(time, values, threshold, start, stop, rising=None):
+    # times where values cross threshold within [start, stop)
+    above = values > threshold
+    found = []
+    for index in numpy.nonzero(above[1:] != above[:-1])[0]:
+        going_up = bool(above[index + 1])
+        if rising is not None and going_up != rising:
+            continue
+        span = values[index + 1] - values[index]
+        when = time[index] + (threshold - values[index]) / span * (time[index + 1] - time[index])
+        if start <= when < stop:
+            found.append(when)
+    return found
+
+
+def window_max(time, values, start, stop):
+    inside = (time >= start) & (time < stop)
+    edge = [level_at(time, values, start)]
+    if time[-1] >= stop:
+        edge.append(level_at(time, values, stop))
+    return max(list(values[inside]) + edge)
+
+
+def window_min(time, values, start, stop):
+    inside = (time >= start) & (time < stop)
+    edge = [level_at(time, values, start)]
+    if time[-1] >= stop:
+        edge.append(level_at(time, values, stop))
+    return min(list(values[inside]) + edge)
+
+
+def clock_edges(time, clock, vdd, count):
+    edges = crossings(time, clock, vdd / 2, time[0], time[-1], rising=True)
+    if len(edges) != count:
+        raise MeasureError(f"{len(edges)} rising clock edges, expected {count}")
+    return edges
+
+
+def supply(waves):
+    vdd = signal(waves, "vdd")
+    level = float(numpy.median(vdd))
+    if not 0.5 < level < 2.0:
+        raise MeasureError(f"supply {level:g} V is not a plausible VDD")
+    return level
+
+
+# PATTERN
+def cycle_windows(time, waves, cycles):
+    vdd = supply(waves)
+    edges = clock_edges(time, signal(waves, "clk"), vdd, len(cycles))
+    stops = edges[1:] + [edges[-1] + cycles[-1].period_ns * 1e-9]
+    return vdd, edges, stops
+
+
+def clock_mid(time, waves, half, edge):
+    # the 50% point of the clock edge that starts a cycle
+    return crossings(time, signal(waves, "clk"), half, edge - 1e-9, edge + 1e-12, rising=True)[-1]
+
+
+def last_crossing(time, douts, bits, half, start, stop):
+    latest = None
+    for bit in range(len(douts)):
+        if (bits >> bit) & 1:
+            found = crossings(time, douts[bit], half, start, stop)
+            if not found:
+                return None
+            latest = max(latest if latest is not None else found[-1], found[-1])
+    return latest
+
+
+def check_pattern(waves, cycles, memory, dout_start):
+    """Errors of a whole-macro run: wrong read bits, wrong wordlines and DOUT bits moved in writes."""
+    time = signal(waves, "time")
+    vdd, edges, stops = cycle_windows(time, waves, cycles)
+    half = vdd / 2
+    douts = [signal(waves, f"dout{bit}") for bit in range(sequence.BITS)]
+    wordlines = [signal(waves, f"wl{row}") for row in range(16)]
+    memory = dict(memory)
+
+    data_errors = wordline_errors = moves = bits = 0
+    held = dout_start
+    access = []
+    for cycle, start, stop in zip(cycles, edges, stops):
+        row = cycle.address >> 1 if cycle.enable else None
+        for index, line in enumerate(wordlines):
+            if (window_max(time, line, start, stop) > half) != (index == row):
+                wordline_errors += 1
+        if not cycle.enable:
+            continue
+
+        if cycle.write:
+            memory[cycle.address] = cycle.data
+            for bit, dout in enumerate(douts):
+                if (held >> bit) & 1:
+                    moves += window_min(time, dout, start, stop) < half
+                else:
+                    moves += window_max(time, dout, start, stop) > half
+            continue
+
+        expected = memory[cycle.address]
+        sample = stop - SAMPLE_BEFORE_EDGE_NS * 1e-9
+        for bit, dout in enumerate(douts):
+            bits += 1
+            data_errors += (level_at(time, dout, sample) > half) != bool((expected >> bit) & 1)
+        if expected != held:
+            latest = last_crossing(time, douts, expected ^ held, half, start, stop)
+            if latest is not None:
+                access.append(latest - clock_mid(time, waves, half, start))
+        held = expected
+
+    figures = {
+        "errors": data_errors + wordline_errors + moves,
+        "data_errors": data_errors,
+        "wordline_errors": wordline_errors,
+        "dout_moves": moves,
+        "bits_checked": bits,
+        "reads_timed": len(access),
+    }
+    if access:
+        figures["access_ns"] = max(access) * 1e9
+    return figures
+
+
+# READ
+def macro_columns(address):
+    return [2 * bit + (address & 1) for bit in range(sequence.BITS)]
+
+
+def read_figures(waves, cycles, memory, dout_start):
+    """Access, split at SAE and bitline droop of every read cycle; every read must change DOUT."""
+    time = signal(waves, "time")
+    vdd, edges, stops = cycle_windows(time, waves, cycles)
+    half = vdd / 2
+    douts = [signal(waves, f"dout{bit}") for bit in range(sequence.BITS)]
+    lines = [signal(waves, f"{side}{column}") for column in range(16) for side in ("bl", "blb")]
+    sense = signal(waves, "sae")
+    memory = dict(memory)
+
+    held = dout_start
+    access, splits, droops = [], [], []
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not cycle.enable:
+            continue
+        if cycle.write:
+            memory[cycle.address] = cycle.data
+            continue
+
+        expected = memory[cycle.address]
+        sample = stop - SAMPLE_BEFORE_EDGE_NS * 1e-9
+        for bit, dout in enumerate(douts):
+            if (level_at(time, dout, sample) > half) != bool((expected >> bit) & 1):
+                raise MeasureError(f"the read of word {cycle.address} returned bit {bit} wrong")
+        if expected ^ held != 0xFF:
+            raise MeasureError(f"the read of word {cycle.address} does not change every DOUT bit")
+        latest = last_crossing(time, douts, 0xFF, half, start, stop)
+        if latest is None:
+            raise MeasureError(f"a DOUT bit never crossed in the read of word {cycle.address}")
+        access.append(latest - clock_mid(time, waves, half, start))
+        held = expected
+
+        fire = crossings(time, sense, half, start, stop, rising=True)
+        if len(fire) != 1:
+            raise MeasureError(f"{len(fire)} SAE edges in the read of word {cycle.address}")
+        for bit, column in enumerate(macro_columns(cycle.address)):
+            true_line = level_at(time, lines[2 * column], fire[0])
+            complement = level_at(time, lines[2 * column + 1], fire[0])
+            # a stored 1 keeps BL high and pulls BLB down
+            splits.append(true_line - complement if (expected >> bit) & 1 else complement - true_line)
+        for line in lines:
+            droops.append((vdd - window_min(time, line, start, stop)) / vdd)
+
+    if not access:
+        raise MeasureError("no read cycle")
+    return {
+        "access_ns": max(access) * 1e9,
+        "split_mv": min(splits) * 1e3,
+        "droop_pct": max(droops) * 100,
+    }
+
+
+# CELL NODES
+def check_cells(waves, low=0.1, high=0.9):
+    vdd = supply(waves)
+    nodes = [name for name in waves if name.startswith("v(xdut.xarray.") and name.endswith((".q)", ".qb)"))]
+    if len(nodes) != 512:
+        raise MeasureError(f"{len(nodes)} cell nodes saved, expected 512")
+    middle = [name for name in nodes if low * vdd < waves[name][-1] < high * vdd]
+    return middle
+
+
+# COMMAND LINE
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["pattern", "read", "cells"])
+    parser.add_argument("raw", nargs="?")
+    args = parser.parse_args(argv)
+    raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.raw")
+
+    try:
+        waves = read_raw(raw)
+        if args.bench in ("pattern", "read"):
+            make_cycles, make_contents, dout = sequence.SEQUENCES[args.bench]
+            judge = check_pattern if args.bench == "pattern" else read_figures
+            figures = judge(waves, make_cycles(), make_contents(), dout)
+        else:
+            middle = check_cells(waves)
+            if middle:
+                raise MeasureError(f"{len(middle)} cell nodes between 10% and 90% of VDD, first {middle[0]}")
+            figures = {"cells_mid_rail": 0}
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

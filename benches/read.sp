@@ -1,0 +1,57 @@
+* Ticsa read: farthest row, opposing background, opposite value written in the same column just before
+.include $ROOT/spice/ticsa_array.spice
+.include $ROOT/spice/ticsa_slice.spice
+.include $ROOT/spice/ticsa.spice
+.include $ROOT/benches/drivers.spice
+.include $ROOT/benches/read_stimulus.spice
+
+.option method=gear klu
+.tran 10p {tstop} 0 50p
+
+.control
+set num_threads=1
+set filetype=ascii
+save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.sae)
++ v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
++ v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
++ v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7)
++ v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15)
+run
+let sae = v(xdut.sae)
+let bl0 = v(xdut.bl0)
+let bl1 = v(xdut.bl1)
+let bl2 = v(xdut.bl2)
+let bl3 = v(xdut.bl3)
+let bl4 = v(xdut.bl4)
+let bl5 = v(xdut.bl5)
+let bl6 = v(xdut.bl6)
+let bl7 = v(xdut.bl7)
+let bl8 = v(xdut.bl8)
+let bl9 = v(xdut.bl9)
+let bl10 = v(xdut.bl10)
+let bl11 = v(xdut.bl11)
+let bl12 = v(xdut.bl12)
+let bl13 = v(xdut.bl13)
+let bl14 = v(xdut.bl14)
+let bl15 = v(xdut.bl15)
+let blb0 = v(xdut.blb0)
+let blb1 = v(xdut.blb1)
+let blb2 = v(xdut.blb2)
+let blb3 = v(xdut.blb3)
+let blb4 = v(xdut.blb4)
+let blb5 = v(xdut.blb5)
+let blb6 = v(xdut.blb6)
+let blb7 = v(xdut.blb7)
+let blb8 = v(xdut.blb8)
+let blb9 = v(xdut.blb9)
+let blb10 = v(xdut.blb10)
+let blb11 = v(xdut.blb11)
+let blb12 = v(xdut.blb12)
+let blb13 = v(xdut.blb13)
+let blb14 = v(xdut.blb14)
+let blb15 = v(xdut.blb15)
+write read.raw clk vdd sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
+.endc
+.end

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. Each
+finding below was worked as a concrete failing case, and the plan was changed before the first schematic.
+A second review of the plan added the cases C1 to C3. Where a case is covered by a bench, the bench is
+named as it stands in ``signoff/ticsa.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Write driver pulsed with the previous cycle's WE, DIN and A[0] because precharge went off at CLK plus two
+       gates, before the registers had switched. A write of 0xFF to word 2 followed by a read of word 0 read 0xFF.
+     - serious
+     - SET comes after register clock-to-Q (0.45 ns at ss) and column select. Precharge off, ISO and WDE start
+       there.
+     - read bench (opposite value written in the same column the cycle before); pattern bench (read passes
+       start at word 29, right after word 31 was written with the opposite value)
+   * - R2
+     - Half-selected bitline droop at fs reached 38 to 80% of VDD, because a plain chain speeds up less than
+       the cell current from sf to fs.
+     - serious
+     - NMOS-limited split window copying the cell stack. SAE reaches the latch through a dummy wordline, so
+       the wordline is low when SAE fires.
+     - read bench, droop over every bitline of every slice (bitline_droop, every corner)
+   * - R3
+     - The selected bitline also carries the data line and a latch node (33 to 49 fF). At sf the window gave
+       119 to 176 mV against a 150 mV target.
+     - serious
+     - Two bitline capacitances in the budget. The window is sized for 150 mV at sf.
+     - read bench (bitline_split, every corner)
+   * - R4
+     - ISO fell with precharge while the written data line was still low, and the output latch took the
+       written bit. After a read at fs the latch's low node shared charge with the selected bitline.
+     - serious
+     - Output latch open only while SAE is high. SAE and then ISO fall at RELEASE, after precharge has
+       restored the data lines.
+     - pattern bench (a DOUT bit that moves during a write is an error); read bench (bitline_droop)
+   * - R5
+     - A predecoder stuck on one group maps every word into four rows, and the checkerboard still reads back
+       correctly.
+     - serious
+     - The pattern bench checks in every cycle that exactly the addressed wordline rises above VDD/2.
+     - pattern bench (wordline_errors, counted in errors)
+   * - R6
+     - The CPU budget was 2 to 4 times low, and a pattern run at ss would exceed the 30-minute run limit.
+     - serious
+     - One-shot timing, a longer run limit on the pattern bench, two mismatch samples, a kit inverter as DOUT
+       load, circuit faults aimed at short benches only.
+     - pattern bench run time, recorded in the README
+   * - R7
+     - A cell ratio set at typical refuses a write at sf (pull-up to access current ratio 0.86).
+     - serious
+     - Pull-up current at most half the access current at sf, 1.08 V, -40 C.
+     - bitcell write bench at sf (``benches/bitcell_write.sp``); pattern bench at sf
+   * - R8
+     - Cells left at their metastable point by a failed operating point draw 15 to 20 uA each in the leakage
+       bench.
+     - serious
+     - Every whole-macro deck sets each storage node by .ic. The leakage and current benches fail when a cell
+       node lies between 10% and 90% of VDD.
+     - leakage and current benches (``benches/measure.py cells``)
+   * - R9
+     - An access measure that finds no DOUT edge voids the whole pattern run, because half the checkerboard
+       reads leave DOUT unchanged.
+     - serious
+     - Access is measured only on reads whose expected DOUT differs from the previous read.
+     - pattern bench; unit tests in ``tests/test_measure.py``
+   * - R10
+     - A chain fired by both clock edges depended on the duty cycle.
+     - minor
+     - One-shot on the rising edge only.
+     - pattern bench (40% to 60% duty is not swept)
+   * - R11
+     - A NAND-only predecoder gives active-low lines that open nine wordlines.
+     - minor
+     - Predecoded lines are NAND and inverter, active high.
+     - pattern bench (wordline_errors)
+   * - R12
+     - ISO and SAE on the same edge let the tail conduct before the isolation pair is off.
+     - minor
+     - ISO leads SAE by one stage on the rise and trails it on the fall.
+     - read bench (bitline_droop)
+   * - R13
+     - Register clock-to-Q budgeted at 0.2 ns against 0.33 to 0.45 ns in the slow Liberty.
+     - minor
+     - Budget 0.45 ns, and SET follows it.
+     - pattern bench at ss
+   * - R14
+     - A 30-sample sigma spreads about 13%, so a true 12 mV sigma reads above 15 mV at times.
+     - minor
+     - Offset budget 11 mV.
+     - offset bench (offset_sigma, 30 samples)
+   * - R15
+     - END at 2.5 ns plus the chain's return did not fit the 5 ns self-test clock.
+     - minor
+     - RELEASE and recovery within 4 ns at ss.
+     - pattern bench, March fragment at 5 ns (C1)
+   * - R16
+     - The register clock pins alone take about 0.5 pJ per cycle.
+     - minor
+     - Energy budget 1.8 pJ, under the 3.0 pJ that the current row allows.
+     - current bench (supply_current)
+   * - C1
+     - No transistor run used the 5 ns self-test clock. A write that keeps the wordline open can leave a
+       half-selected bitline low for the next read, and a chain still high at the next edge loses the access.
+     - serious
+     - Orders now include recovery of the sense nodes and of the chain before the next access.
+     - pattern bench: writes of 0 to words 0 to 2, then r0, w1 and r1 over words 0 to 2, all at 5 ns, counted
+       in errors at every corner
+   * - C2
+     - Every checkerboard word has eight equal bits, so a reversed DIN or DOUT bit order passes.
+     - serious
+     - None needed in the circuit.
+     - pattern bench: 0x0F, 0x33 and 0x55 written to words 6, 13 and 24 and read back, counted in errors
+   * - C3
+     - The self-test flow can show positive slack with DOUT unconstrained, and setup and hold at the macro's
+       pins are never measured.
+     - serious
+     - The flow constrains its ports from the macro's measured pin setup, hold and access at the slow and
+       fast corners, and fails on unconstrained paths.
+     - not built yet (listed in ``signoff/pending``)

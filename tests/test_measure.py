@@ -1,0 +1,240 @@
+import os
+import sys
+
+import numpy
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+import sequence  # noqa: E402
+from sequence import Cycle  # noqa: E402
+
+VDD = 1.2
+STEP = 5e-12
+
+
+def ramp(time, start, level_from, level_to, width=50e-12):
+    share = numpy.clip((time - start) / width, 0.0, 1.0)
+    return level_from + (level_to - level_from) * share
+
+
+def build_waves(cycles, contents, dout_start, access_ns, wordline_rows=None, moves=None, splits=None):
+    """Ideal macro waveforms: DOUT of a read settles access_ns[k] after the k-th read's clock edge."""
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, stop * 1e-9 + 1e-9, STEP)
+    clock = numpy.zeros_like(time)
+    for start, cycle in zip(times, cycles):
+        clock = numpy.maximum(clock, ramp(time, start * 1e-9, 0, VDD) - ramp(time, (start + cycle.period_ns / 2) * 1e-9, 0, VDD))
+    waves = {"time": time, "v(clk)": clock, "vdd": numpy.full_like(time, VDD)}
+
+    memory = dict(contents)
+    held = dout_start
+    douts = [numpy.full_like(time, VDD if (held >> bit) & 1 else 0.0) for bit in range(8)]
+    lines = {f"{side}{column}": numpy.full_like(time, VDD) for column in range(16) for side in ("bl", "blb")}
+    wordlines = [numpy.zeros_like(time) for _ in range(16)]
+    sense = numpy.zeros_like(time)
+    reads = 0
+    for index, (start, cycle) in enumerate(zip(times, cycles)):
+        start *= 1e-9
+        if not cycle.enable:
+            continue
+        rows = wordline_rows[index] if wordline_rows and index in wordline_rows else [cycle.address >> 1]
+        for row in rows:
+            wordlines[row] = numpy.maximum(wordlines[row], ramp(time, start + 0.5e-9, 0, VDD) - ramp(time, start + 0.9e-9, 0, VDD))
+        if cycle.write:
+            memory[cycle.address] = cycle.data
+            if moves and index in moves:
+                bit = moves[index]
+                level = VDD if (held >> bit) & 1 else 0.0
+                douts[bit] = douts[bit] + ramp(time, start + 1e-9, 0, VDD - 2 * level) - ramp(time, start + 2e-9, 0, VDD - 2 * level)
+            continue
+        expected = memory[cycle.address]
+        fire = start + 0.8e-9
+        sense = numpy.maximum(sense, ramp(time, fire, 0, VDD) - ramp(time, start + 2e-9, 0, VDD))
+        split = (splits or {}).get(index, 0.15)
+        for bit in range(8):
+            column = 2 * bit + (cycle.address & 1)
+            falling = f"blb{column}" if (expected >> bit) & 1 else f"bl{column}"
+            dip = ramp(time, start + 0.5e-9, 0, split, 0.3e-9) - ramp(time, start + 1.2e-9, 0, split)
+            lines[falling] = lines[falling] - dip
+            old = VDD if (held >> bit) & 1 else 0.0
+            new = VDD if (expected >> bit) & 1 else 0.0
+            if old != new:
+                # the 50% point of the ramp lies access_ns after the clock's 50% point
+                douts[bit] = douts[bit] + ramp(time, start + 25e-12 + access_ns[reads] * 1e-9 - 25e-12, 0, new - old)
+        held = expected
+        reads += 1
+
+    for bit in range(8):
+        waves[f"dout{bit}"] = douts[bit]
+    for row in range(16):
+        waves[f"wl{row}"] = wordlines[row]
+    waves.update(lines)
+    waves["sae"] = sense
+    return waves
+
+
+def small_sequence():
+    cycles = [
+        Cycle(10.0, 1, 1, 5, 0x3C),
+        Cycle(10.0, 1, 0, 5, 0),
+        Cycle(10.0, 0, 0, 0, 0),
+        Cycle(10.0, 1, 0, 2, 0),
+        Cycle(10.0, 0, 0, 0, 0),
+    ]
+    contents = {address: 0 for address in range(32)}
+    contents[2] = 0xA5
+    return cycles, contents
+
+
+# PATTERN
+def test_clean_pattern_has_no_errors_and_known_access():
+    cycles, contents = small_sequence()
+    waves = build_waves(cycles, contents, 0x00, [1.50, 1.50])
+    figures = measure.check_pattern(waves, cycles, contents, 0x00)
+    assert figures["errors"] == 0
+    assert figures["bits_checked"] == 16
+    assert figures["reads_timed"] == 2
+    assert figures["access_ns"] == pytest.approx(1.50, abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.7), (1.7, 1.2)])
+def test_pattern_takes_the_slowest_read(first, second):
+    cycles, contents = small_sequence()
+    waves = build_waves(cycles, contents, 0x00, [first, second])
+    figures = measure.check_pattern(waves, cycles, contents, 0x00)
+    assert figures["access_ns"] == pytest.approx(1.7, abs=0.02)
+
+
+def test_read_that_keeps_dout_is_not_timed():
+    cycles, contents = small_sequence()
+    contents[2] = 0x3C
+    waves = build_waves(cycles, contents, 0x00, [1.5, 9.0])
+    figures = measure.check_pattern(waves, cycles, contents, 0x00)
+    assert figures["reads_timed"] == 1
+    assert figures["access_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_wrong_data_is_counted_per_bit():
+    cycles, contents = small_sequence()
+    waves = build_waves(cycles, contents, 0x00, [1.5, 1.5])
+    wrong = dict(contents)
+    wrong[2] = 0xA4  # one bit differs from what the waves hold
+    figures = measure.check_pattern(waves, cycles, wrong, 0x00)
+    assert figures["data_errors"] == 1
+    assert figures["errors"] == 1
+
+
+def test_extra_and_missing_wordlines_are_counted():
+    cycles, contents = small_sequence()
+    # cycle 1 opens row 3 beside row 2 of word 5, and cycle 3 opens row 7 instead of row 1
+    waves = build_waves(cycles, contents, 0x00, [1.5, 1.5], wordline_rows={1: [2, 3], 3: [7]})
+    figures = measure.check_pattern(waves, cycles, contents, 0x00)
+    assert figures["wordline_errors"] == 3
+    assert figures["errors"] == 3
+
+
+def test_dout_moving_in_a_write_is_counted():
+    cycles, contents = small_sequence()
+    waves = build_waves(cycles, contents, 0x00, [1.5, 1.5], moves={0: 6})
+    figures = measure.check_pattern(waves, cycles, contents, 0x00)
+    assert figures["dout_moves"] == 1
+    assert figures["errors"] == 1
+
+
+def test_missing_signal_fails():
+    cycles, contents = small_sequence()
+    waves = build_waves(cycles, contents, 0x00, [1.5, 1.5])
+    del waves["wl9"]
+    with pytest.raises(measure.MeasureError):
+        measure.check_pattern(waves, cycles, contents, 0x00)
+
+
+def test_missing_clock_edge_fails():
+    cycles, contents = small_sequence()
+    waves = build_waves(cycles, contents, 0x00, [1.5, 1.5])
+    with pytest.raises(measure.MeasureError):
+        measure.check_pattern(waves, cycles + [Cycle(10.0, 0, 0, 0, 0)], contents, 0x00)
+
+
+# READ
+def read_sequence():
+    cycles = [
+        Cycle(10.0, 1, 1, 29, 0xFF),
+        Cycle(10.0, 1, 0, 31, 0),
+        Cycle(10.0, 1, 1, 28, 0x00),
+        Cycle(10.0, 1, 0, 30, 0),
+        Cycle(10.0, 0, 0, 0, 0),
+    ]
+    return cycles, sequence.read_start()
+
+
+def test_read_figures_known_answer():
+    cycles, contents = read_sequence()
+    waves = build_waves(cycles, contents, 0xFF, [1.3, 1.3], splits={1: 0.150, 3: 0.150})
+    figures = measure.read_figures(waves, cycles, contents, 0xFF)
+    assert figures["access_ns"] == pytest.approx(1.3, abs=0.02)
+    # SAE fires 0.8 ns after the edge, when the ramp has reached 0.3 ns of its 0.3 ns
+    assert figures["split_mv"] == pytest.approx(150, abs=2)
+    assert figures["droop_pct"] == pytest.approx(150 / 1.2 / 10, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.120, 0.200), (0.200, 0.120)])
+def test_read_takes_the_smallest_split_and_largest_droop(first, second):
+    cycles, contents = read_sequence()
+    waves = build_waves(cycles, contents, 0xFF, [1.3, 1.6], splits={1: first, 3: second})
+    figures = measure.read_figures(waves, cycles, contents, 0xFF)
+    assert figures["split_mv"] == pytest.approx(120, abs=2)
+    assert figures["droop_pct"] == pytest.approx(200 / 1.2 / 10, abs=0.2)
+    assert figures["access_ns"] == pytest.approx(1.6, abs=0.02)
+
+
+def test_split_of_the_wrong_sign_reads_negative():
+    cycles, contents = read_sequence()
+    waves = build_waves(cycles, contents, 0xFF, [1.3, 1.3])
+    # word 31 sits in the odd columns: swap the true and complement lines of column 1
+    waves["bl1"], waves["blb1"] = waves["blb1"], waves["bl1"]
+    figures = measure.read_figures(waves, cycles, contents, 0xFF)
+    assert figures["split_mv"] == pytest.approx(-150, abs=2)
+
+
+# RAW FILES
+def test_raw_reader_known_file():
+    waves = measure.read_raw(os.path.join(HERE, "cases", "two_vectors.raw"))
+    assert list(waves) == ["time", "v(clk)", "dout0"]
+    assert waves["v(clk)"][2] == pytest.approx(0.6)
+    assert waves["dout0"][-1] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("name", ["truncated.raw", "no_values.raw", "garbled_value.raw", "missing.raw"])
+def test_raw_reader_rejects_bad_files(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(os.path.join(HERE, "cases", name))
+
+
+# CELL NODES
+def cell_waves(level):
+    waves = {"time": numpy.array([0.0, 1e-9]), "vdd": numpy.array([VDD, VDD])}
+    for row in range(16):
+        for column in range(16):
+            waves[f"v(xdut.xarray.xr{row}c{column}.q)"] = numpy.array([VDD, VDD])
+            waves[f"v(xdut.xarray.xr{row}c{column}.qb)"] = numpy.array([0.0, 0.0])
+    waves["v(xdut.xarray.xr4c9.qb)"] = numpy.array([0.0, level])
+    return waves
+
+
+def test_cells_at_the_rails_pass():
+    assert measure.check_cells(cell_waves(0.05)) == []
+
+
+def test_cell_at_mid_rail_is_found():
+    assert measure.check_cells(cell_waves(0.6)) == ["v(xdut.xarray.xr4c9.qb)"]
+
+
+def test_missing_cell_nodes_fail():
+    waves = cell_waves(0.0)
+    del waves["v(xdut.xarray.xr0c0.q)"]
+    with pytest.raises(measure.MeasureError):
+        measure.check_cells(waves)
