@@ -93,20 +93,21 @@ def crossings(time, values, threshold, start, stop, rising=None):
     return found
 
 
-def window_max(time, values, start, stop):
-    inside = (time >= start) & (time < stop)
-    edge = [level_at(time, values, start)]
+def window_values(time, values, start, stop):
+    # samples inside [start, stop) and the interpolated levels at both ends
+    inside = list(values[(time >= start) & (time < stop)])
+    inside.append(level_at(time, values, start))
     if time[-1] >= stop:
-        edge.append(level_at(time, values, stop))
-    return max(list(values[inside]) + edge)
+        inside.append(level_at(time, values, stop))
+    return inside
+
+
+def window_max(time, values, start, stop):
+    return max(window_values(time, values, start, stop))
 
 
 def window_min(time, values, start, stop):
-    inside = (time >= start) & (time < stop)
-    edge = [level_at(time, values, start)]
-    if time[-1] >= stop:
-        edge.append(level_at(time, values, stop))
-    return min(list(values[inside]) + edge)
+    return min(window_values(time, values, start, stop))
 
 
 def clock_edges(time, clock, vdd, count):

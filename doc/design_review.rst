@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. Each
 finding below was worked as a concrete failing case, and the plan was changed before the first schematic.
-A second review of the plan added the cases C1 to C3. Where a case is covered by a bench, the bench is
-named as it stands in ``signoff/ticsa.toml``.
+A second review of the plan added the cases C1 to C3, and the review of the per-column precharge enables
+added P1 to P3. Where a case is covered by a bench, the bench is named as it stands in
+``signoff/ticsa.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,9 @@ named as it stands in ``signoff/ticsa.toml``.
        the cell current from sf to fs.
      - serious
      - NMOS-limited split window copying the cell stack. SAE reaches the latch through a dummy wordline, so
-       the wordline is low when SAE fires.
+       the wordline is low when SAE fires. The first cut still gave 38.7 to 39.0% at tt, ss and fs, so each
+       column now has its own precharge enable and the half-selected column stays clamped (15.2% at tt,
+       15.9% at fs).
      - read bench, droop over every bitline of every slice (bitline_droop, every corner)
    * - R3
      - The selected bitline also carries the data line and a latch node (33 to 49 fF). At sf the window gave
@@ -58,8 +61,10 @@ named as it stands in ``signoff/ticsa.toml``.
    * - R7
      - A cell ratio set at typical refuses a write at sf (pull-up to access current ratio 0.86).
      - serious
-     - Pull-up current at most half the access current at sf, 1.08 V, -40 C.
-     - bitcell write bench at sf (``benches/bitcell_write.sp``); pattern bench at sf
+     - Pull-up current at most half the access current at sf, 1.08 V, -40 C. The pull-up is 0.15/0.20 um,
+       23.5 uA against 57.5 uA of access current (ratio 0.41).
+     - bitcell write bench at sf (row cell_write_sf): both values written, 0.122 ns from the wordline to the
+       flip (``signoff sim signoff/ticsa.toml bitcell_write --corner sf``); pattern bench at sf
    * - R8
      - Cells left at their metastable point by a failed operating point draw 15 to 20 uA each in the leakage
        bench.
@@ -127,3 +132,26 @@ named as it stands in ``signoff/ticsa.toml``.
      - The flow constrains its ports from the macro's measured pin setup, hold and access at the slow and
        fast corners, and fails on unconstrained paths.
      - not built yet (listed in ``signoff/pending``)
+   * - P1
+     - (review of the per-column precharge) A one-shot reset by the level of the last tap can set again only
+       after about twice RELEASE, 4.2 to 4.8 ns at ss, so a 5 ns clock drops accesses.
+     - serious
+     - None needed in the plan's circuit. The chain stages are skewed, with a slow set edge and a fast reset
+       edge, so recovery is RELEASE plus a few fast stages (3.83 ns at ss in the timing block's own bench).
+     - pattern bench, March fragment at 5 ns at every corner (C1)
+   * - P2
+     - (review of the per-column precharge) Switching lasts until the chain has recovered, so a pattern run
+       costs about twice the plan's CPU estimate and an ss run could exceed its run limit.
+     - serious
+     - The chain's fast reset edge keeps the recovery short. The pattern bench's run limit is set from a
+       measured run, and the CPU figures are recorded in the README.
+     - pattern bench run time at tt, recorded in the README
+   * - P3
+     - (review of the per-column precharge) At END, WDE and ACC fall on the same tap and the selected
+       precharge turns on one AND gate later, so the order of WDE falling and precharge returning is set by
+       loads alone. A late WDE fights the precharge.
+     - minor
+     - In the timing block WDE falls 11 ps after ACC at tt and the precharge enable follows ACC through an
+       AND gate, so WDE is already falling when the precharge turns on. A crowbar of a few tens of ps
+       remains and is accepted.
+     - pattern bench (every read after a write in the same column)

@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each failure met while building the macro, with its cause and the fix.
+
+Half-selected bitline droop at the limit
+   With one precharge enable for both columns of a slice, the first whole-macro read bench gave 38.7% droop
+   at tt, 39.0% at ss and 38.9% at fs against the 40% limit, while the selected split was 184 to 205 mV. The
+   half-selected line carries only the array column and its precharge (about 20 fF), the selected line also
+   the data line and the latch node through the open isolation pair, so the half-selected line falls about
+   2.4 times as far as the split. The split window cannot shrink, because sf was already down to 153 mV.
+   Each column now has its own precharge enable (ACC and its column select), so the half-selected column
+   stays clamped while the wordline is open. Droop fell to 15.2% at tt and 15.9% at fs.
+
+Wordline driver too slow at ss
+   The first wordline driver (NAND3 NMOS 0.6 um, inverter 0.6/1.2 um) took 233 ps from WLEN to the wordline
+   at ss. It was widened to NAND3 NMOS 1.5 um and inverter 1.5/3.0 um (162 ps), and the dummy wordline in
+   the timing block copies the new sizes.
+
+Output latch too slow at ss
+   A NAND-gated SR latch gave 0.46 ns from SAE to DOUT at ss, over its 0.4 ns share of the access. The
+   latch is now an AOI form, with a stack on the buffered sense node and SAE that pulls DOUT down directly
+   on a read of 0.
+
+Runt on ISO at tt
+   The first timing block armed ISO from a chain tap, which raced the slow rise of the dummy wordline and
+   put a runt pulse on ISO. ISO is now armed by a small latch that is set while the dummy wordline is high,
+   so ISO can rise only after the dummy row has gone up and come back down.
+
+Whole-macro runs too slow for CI
+   The first read bench took 374 s for five cycles, because a 10 ps transient step also capped the largest
+   step and the Sparse solver was used. The benches now use KLU and a 50 ps largest step (114 s for the same
+   read, with access 3% and split and droop under 1% from the 10 ps run). A 200 ps largest step read a bit
+   wrong in the same bench, so it is not used.
