@@ -259,6 +259,41 @@ def read_figures(waves, cycles, memory, dout_start):
     }
 
 
+# TIMING BLOCK
+CONTROLS = ("acc", "wlen", "iso", "sae", "wde")
+
+
+def expected_pulses(cycle):
+    if not cycle.enable:
+        return set()
+    return {"acc", "wlen", "iso", "wde"} if cycle.write else {"acc", "wlen", "iso", "sae"}
+
+
+def check_timing(waves, cycles):
+    """Errors of the self-timed control: a missing, extra or unrecovered control pulse in any cycle."""
+    time = signal(waves, "time")
+    vdd, edges, stops = cycle_windows(time, waves, cycles)
+    half = vdd / 2
+    controls = {name: signal(waves, name) for name in CONTROLS}
+
+    errors = 0
+    margins = []
+    for cycle, start, stop in zip(cycles, edges, stops):
+        wanted = expected_pulses(cycle)
+        for name, values in controls.items():
+            rises = len(crossings(time, values, half, start, stop, rising=True))
+            errors += rises != (1 if name in wanted else 0)
+            # every control is low again before the next edge
+            errors += level_at(time, values, stop - SAMPLE_BEFORE_EDGE_NS * 1e-9) > half
+            falls = crossings(time, values, half, start, stop, rising=False)
+            if name in wanted and falls:
+                margins.append(stop - falls[-1])
+    figures = {"timing_errors": errors}
+    if margins:
+        figures["recovery_margin_ns"] = min(margins) * 1e9
+    return figures
+
+
 # CELL NODES
 def check_cells(waves, low=0.1, high=0.9):
     vdd = supply(waves)
@@ -277,7 +312,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["pattern", "read", "cells"])
+    parser.add_argument("bench", choices=["pattern", "read", "timing", "cells"])
     parser.add_argument("raw", nargs="?")
     args = parser.parse_args(argv)
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.raw")
@@ -288,6 +323,8 @@ def main(argv=None):
             make_cycles, make_contents, dout = sequence.SEQUENCES[args.bench]
             judge = check_pattern if args.bench == "pattern" else read_figures
             figures = judge(waves, make_cycles(), make_contents(), dout)
+        elif args.bench == "timing":
+            figures = check_timing(waves, sequence.timing_cycles())
         else:
             middle = check_cells(waves)
             if middle:

@@ -83,6 +83,21 @@ def current_cycles(pairs=4):
     return cycles
 
 
+def timing_cycles():
+    # back-to-back accesses at the self-test clock, every change of mode
+    return [
+        Cycle(5.0, 1, 0, 0, 0),
+        Cycle(5.0, 1, 1, 0, 0xFF),
+        Cycle(5.0, 1, 0, 0, 0),
+        Cycle(5.0, 1, 0, 0, 0),
+        Cycle(5.0, 1, 1, 0, 0x00),
+        Cycle(5.0, 1, 1, 0, 0xFF),
+        Cycle(5.0, 0, 0, 0, 0),
+        Cycle(10.0, 1, 0, 0, 0),
+        Cycle(10.0, 0, 0, 0, 0),
+    ]
+
+
 def read_start():
     contents = {address: 0xFF if address & 1 else 0x00 for address in range(WORDS)}
     contents.update({31: 0x00, 30: 0xFF})
@@ -99,6 +114,7 @@ SEQUENCES = {
     "read": (read_cycles, read_start, 0xFF),
     "current": (current_cycles, lambda: checker_start(False), 0x00),
     "leakage": (lambda: [Cycle(10.0, 0, 0, 0, 0)], lambda: checker_start(False), 0x00),
+    "timing": (timing_cycles, None, None),
 }
 
 
@@ -152,11 +168,14 @@ def stimulus(name):
         clock += [(time, "0"), (time + EDGE_NS, "{vdd}"), (high, "{vdd}"), (high + EDGE_NS, "0")]
     lines.append(f"vclk_in clk_in 0 pwl({pwl(clock)})")
 
-    # INPUTS, changed half a period before the edge that samples them
+    # INPUTS
     previous = {key: 0 for key in pins(cycles[0])}
     points = {key: [(0.0, "0")] for key in previous}
+    last_period = cycles[0].period_ns
     for time, cycle in zip(times, cycles):
-        change = time - cycle.period_ns / 2
+        # at the falling edge of the cycle before, so a change of period keeps setup and hold equal
+        change = time - last_period / 2
+        last_period = cycle.period_ns
         for key, level in pins(cycle).items():
             if level != previous[key]:
                 old = "{vdd}" if previous[key] else "0"
@@ -166,8 +185,10 @@ def stimulus(name):
     for key, trace in points.items():
         lines.append(f"v{key}_in {key}_in 0 pwl({pwl(trace)})")
 
-    lines += initial_conditions(make_contents(), dout)
-    lines.append(f".param tstop={stop:.4f}n")
+    if make_contents:
+        lines += initial_conditions(make_contents(), dout)
+    # one more nanosecond covers the bench buffer delay of the last edge
+    lines.append(f".param tstop={stop + 1.0:.4f}n")
     return "\n".join(lines) + "\n"
 
 

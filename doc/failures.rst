@@ -30,5 +30,23 @@ Runt on ISO at tt
 Whole-macro runs too slow for CI
    The first read bench took 374 s for five cycles, because a 10 ps transient step also capped the largest
    step and the Sparse solver was used. The benches now use KLU and a 50 ps largest step (114 s for the same
-   read, with access 3% and split and droop under 1% from the 10 ps run). A 200 ps largest step read a bit
-   wrong in the same bench, so it is not used.
+   read, with access 3% and split and droop under 1% from the 10 ps run).
+
+One-shot not set in a mismatch sample
+   In the second fixed-seed mismatch sample of the first pattern run at tt, no access ever started. The
+   set pulse of the one-shot (CLK and CLK delayed through three inverters) pulled the latch input only to
+   0.45 V for about 90 ps, and the latch output rose to 0.29 V and fell back. The set pulse now runs through
+   five inverters (about 0.3 ns at tt) and the AOI pull-down stack is 1 um wide, so the latch input reaches
+   ground well inside the pulse. The timing bench (row timing_mismatch) now runs the block with its macro
+   loads through every change of mode at the 5 ns clock, in 10 mismatch samples at every corner.
+
+Input change on a clock edge in the pattern bench
+   The stimulus writer changed every input half the new cycle's period before its edge. After the 5 ns
+   March cycles the final 10 ns idle cycle moved CE exactly on the edge of the last read, whose register
+   then took CE low, and the pattern bench counted a wordline error. Inputs now change at the falling edge
+   of the cycle before, and a unit test checks that no input moves within 2.3 ns of a rising edge.
+
+One-shot set pulse lost with a 200 ps step
+   With a 200 ps largest transient step the one-shot was never set, because the simulator stepped over
+   the short set pulse. The benches keep a 50 ps largest step (20 ps in the timing bench), and the wider
+   set pulse above adds margin.

@@ -238,3 +238,85 @@ def test_missing_cell_nodes_fail():
     del waves["v(xdut.xarray.xr0c0.q)"]
     with pytest.raises(measure.MeasureError):
         measure.check_cells(waves)
+
+
+# STIMULUS
+def pwl_points(line):
+    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [float(body[index].rstrip("n")) for index in range(0, len(body), 2)]
+
+
+@pytest.mark.parametrize("name", ["pattern", "read", "current", "timing"])
+def test_inputs_never_change_near_a_clock_edge(name):
+    text = sequence.stimulus(name)
+    make_cycles = sequence.SEQUENCES[name][0]
+    edges, _ = sequence.edge_times(make_cycles())
+    changes = []
+    for line in text.splitlines():
+        if line.startswith("v") and not line.startswith("vclk_in"):
+            changes += pwl_points(line)[1:]
+    assert changes
+    for change in changes:
+        assert min(abs(change - edge) for edge in edges) >= 2.3
+
+
+def test_stimulus_period_change_is_placed_at_the_falling_edge():
+    # the idle cycle after a 5 ns read must not move CE at that read's own edge
+    cycles = sequence.pattern_cycles()
+    edges, _ = sequence.edge_times(cycles)
+    ce = [line for line in sequence.stimulus("pattern").splitlines() if line.startswith("vce_in")][0]
+    last_change = pwl_points(ce)[-2]
+    assert last_change == pytest.approx(edges[-2] + 2.5)
+
+
+# TIMING BLOCK
+def control_waves(cycles, fall_ns, missing=None):
+    """Ideal control pulses: each expected control rises 0.5 ns after the edge and falls fall_ns after it."""
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, (stop + 1.0) * 1e-9, STEP)
+    clock = numpy.zeros_like(time)
+    controls = {name: numpy.zeros_like(time) for name in measure.CONTROLS}
+    for index, (start, cycle) in enumerate(zip(times, cycles)):
+        start *= 1e-9
+        clock = numpy.maximum(clock, ramp(time, start, 0, VDD) - ramp(time, start + cycle.period_ns * 0.5e-9, 0, VDD))
+        for name in measure.expected_pulses(cycle):
+            if missing == (index, name):
+                continue
+            pulse = ramp(time, start + 0.5e-9, 0, VDD) - ramp(time, start + fall_ns[index] * 1e-9, 0, VDD)
+            controls[name] = numpy.maximum(controls[name], pulse)
+    waves = {"time": time, "v(clk)": clock, "vdd": numpy.full_like(time, VDD)}
+    waves.update(controls)
+    return waves
+
+
+def timing_sequence():
+    return [Cycle(5.0, 1, 0, 0, 0), Cycle(5.0, 1, 1, 0, 0), Cycle(5.0, 0, 0, 0, 0), Cycle(10.0, 0, 0, 0, 0)]
+
+
+def test_timing_clean_run_and_known_margin():
+    cycles = timing_sequence()
+    figures = measure.check_timing(control_waves(cycles, [3.0, 3.5, 0, 0]), cycles)
+    assert figures["timing_errors"] == 0
+    # the write's controls cross 50% at 3.525 ns and the next edge at 5.025 ns
+    assert figures["recovery_margin_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.parametrize("falls", [[3.0, 4.2, 0, 0], [4.2, 3.0, 0, 0]])
+def test_timing_takes_the_smallest_margin(falls):
+    cycles = timing_sequence()
+    figures = measure.check_timing(control_waves(cycles, falls), cycles)
+    assert figures["recovery_margin_ns"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_missing_sense_enable_is_an_error():
+    cycles = timing_sequence()
+    figures = measure.check_timing(control_waves(cycles, [3.0, 3.5, 0, 0], missing=(0, "sae")), cycles)
+    assert figures["timing_errors"] == 1
+
+
+def test_unrecovered_control_is_an_error():
+    cycles = timing_sequence()
+    # the read's controls are still high at the write's edge: each is counted unrecovered and as a
+    # missing rise in the write, where four of them are expected
+    figures = measure.check_timing(control_waves(cycles, [5.5, 3.5, 0, 0]), cycles)
+    assert figures["timing_errors"] >= 4

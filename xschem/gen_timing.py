@@ -96,9 +96,11 @@ def stages(cell_load=4.0e-15, lumped_gates=2):
     # one-shot
     s.append(inv("clkd1", "CLK", "clkd1", 0.15, 0.3, "set-pulse delay, light load on CLK"))
     s.append(inv("clkd2", "clkd1", "clkd2", 0.15, 0.3, "L 0.25 stretches the set pulse", 0.25, 0.25))
-    s.append(inv("clkd3", "clkd2", "clkd3", 0.15, 0.3, "L 0.25, pulse about 3 gate delays", 0.25, 0.25))
-    s.append(aoi21("setgate", "go", "CLK", "clkd3", "gob", 0.5, 0.6,
-                   "AOI21 set half of the latch, 0.5 um stack wins quickly"))
+    s.append(inv("clkd3", "clkd2", "clkd3", 0.15, 0.3, "L 0.25 stretches the set pulse", 0.25, 0.25))
+    s.append(inv("clkd4", "clkd3", "clkd4", 0.15, 0.3, "L 0.25 stretches the set pulse", 0.25, 0.25))
+    s.append(inv("clkd5", "clkd4", "clkd5", 0.15, 0.3, "L 0.25, pulse about 0.3 ns at tt", 0.25, 0.25))
+    s.append(aoi21("setgate", "go", "CLK", "clkd5", "gob", 1.0, 0.6,
+                   "AOI21 set half, 1 um stack pulls gob to ground well inside the pulse"))
     s.append(nor2("rstgate", "rel", "gob", "go", 0.4, 0.8, "NOR2 reset half, reset dominates"))
 
     # delay chain

@@ -1,0 +1,91 @@
+* Ticsa self-timed control at the 5 ns self-test clock, loaded as in the macro
+.include $ROOT/benches/timing_stimulus.spice
+
+vbench vbench 0 {vdd}
+vdd vdd 0 {vdd}
+
+* CLOCK AND REGISTERS
+xbclk clk clk_in vbench 0 sg13g2_buf_1
+xbce ce ce_in vbench 0 sg13g2_buf_1
+xbwe we we_in vbench 0 sg13g2_buf_1
+xrce cer clk ce vdd vdd 0 sg13g2_dfrbpq_1
+xrwe wer clk we vdd vdd 0 sg13g2_dfrbpq_1
+
+xdut clk cer wer acc wlen iso sae wde vdd 0 ticsa_timing
+
+* PRECHARGE ENABLES, column 0 selected
+xpc0 pcb0 acc vdd vdd 0 sg13g2_and2_2
+xpc1 pcb1 acc 0 vdd 0 sg13g2_and2_2
+xwpc0 pcb0 0 cparasitic c=9.2f
+xwpc1 pcb1 0 cparasitic c=9.2f
+xwiso iso 0 cparasitic c=9.2f
+xwsae sae 0 cparasitic c=9.2f
+xwwde wde 0 cparasitic c=9.2f
+xwwlen wlen 0 cparasitic c=12.8f
+
+* ROW DRIVERS, row 0 addressed
+xwl0 vdd vdd wlen wl0 vdd 0 ticsa_wldriver
+xwl1 0 vdd wlen wl1 vdd 0 ticsa_wldriver
+xwl2 0 vdd wlen wl2 vdd 0 ticsa_wldriver
+xwl3 0 vdd wlen wl3 vdd 0 ticsa_wldriver
+xwl4 vdd 0 wlen wl4 vdd 0 ticsa_wldriver
+xwl5 0 0 wlen wl5 vdd 0 ticsa_wldriver
+xwl6 0 0 wlen wl6 vdd 0 ticsa_wldriver
+xwl7 0 0 wlen wl7 vdd 0 ticsa_wldriver
+xwl8 vdd 0 wlen wl8 vdd 0 ticsa_wldriver
+xwl9 0 0 wlen wl9 vdd 0 ticsa_wldriver
+xwl10 0 0 wlen wl10 vdd 0 ticsa_wldriver
+xwl11 0 0 wlen wl11 vdd 0 ticsa_wldriver
+xwl12 vdd 0 wlen wl12 vdd 0 ticsa_wldriver
+xwl13 0 0 wlen wl13 vdd 0 ticsa_wldriver
+xwl14 0 0 wlen wl14 vdd 0 ticsa_wldriver
+xwl15 0 0 wlen wl15 vdd 0 ticsa_wldriver
+xcwl0 wl0 0 cparasitic c=17.5f
+
+* SENSE AND WRITE LOADS, one slice of each kind per bit
+xsa0 dl0 dlb0 iso sae sa0 sab0 vdd 0 ticsa_senseamp
+xsa1 dl1 dlb1 iso sae sa1 sab1 vdd 0 ticsa_senseamp
+xsa2 dl2 dlb2 iso sae sa2 sab2 vdd 0 ticsa_senseamp
+xsa3 dl3 dlb3 iso sae sa3 sab3 vdd 0 ticsa_senseamp
+xsa4 dl4 dlb4 iso sae sa4 sab4 vdd 0 ticsa_senseamp
+xsa5 dl5 dlb5 iso sae sa5 sab5 vdd 0 ticsa_senseamp
+xsa6 dl6 dlb6 iso sae sa6 sab6 vdd 0 ticsa_senseamp
+xsa7 dl7 dlb7 iso sae sa7 sab7 vdd 0 ticsa_senseamp
+xwd0 vdd wde dl0 dlb0 vdd 0 ticsa_writedriver
+xwd1 vdd wde dl1 dlb1 vdd 0 ticsa_writedriver
+xwd2 vdd wde dl2 dlb2 vdd 0 ticsa_writedriver
+xwd3 vdd wde dl3 dlb3 vdd 0 ticsa_writedriver
+xwd4 vdd wde dl4 dlb4 vdd 0 ticsa_writedriver
+xwd5 vdd wde dl5 dlb5 vdd 0 ticsa_writedriver
+xwd6 vdd wde dl6 dlb6 vdd 0 ticsa_writedriver
+xwd7 vdd wde dl7 dlb7 vdd 0 ticsa_writedriver
+xpr0 dl0 dlb0 pcb0 vdd ticsa_precharge
+xpr1 dl1 dlb1 pcb0 vdd ticsa_precharge
+xpr2 dl2 dlb2 pcb0 vdd ticsa_precharge
+xpr3 dl3 dlb3 pcb0 vdd ticsa_precharge
+xpr4 dl4 dlb4 pcb0 vdd ticsa_precharge
+xpr5 dl5 dlb5 pcb0 vdd ticsa_precharge
+xpr6 dl6 dlb6 pcb0 vdd ticsa_precharge
+xpr7 dl7 dlb7 pcb0 vdd ticsa_precharge
+xhalf0 h0 hb0 pcb1 vdd ticsa_precharge
+xhalf1 h1 hb1 pcb1 vdd ticsa_precharge
+xhalf2 h2 hb2 pcb1 vdd ticsa_precharge
+xhalf3 h3 hb3 pcb1 vdd ticsa_precharge
+xhalf4 h4 hb4 pcb1 vdd ticsa_precharge
+xhalf5 h5 hb5 pcb1 vdd ticsa_precharge
+xhalf6 h6 hb6 pcb1 vdd ticsa_precharge
+xhalf7 h7 hb7 pcb1 vdd ticsa_precharge
+* output latches on SAE, 6 fF of gate each
+xcout sae 0 cparasitic c=48f
+
+.option method=gear klu
+.tran 10p {tstop} 0 20p
+
+.control
+set num_threads=1
+set filetype=ascii
+save v(clk) v(vdd) v(acc) v(wlen) v(iso) v(sae) v(wde)
+run
+write timing.raw
+.endc
+.end
