@@ -87,11 +87,35 @@ RESULTS_TABLE
 
 Simulated against the plan's budgets, at tt unless named (runs as above):
 
-BUDGET_TABLE
+| Quantity | Plan's budget | Simulated | Run |
+|---|---|---|---|
+| Bitline capacitance, half-selected | 20 to 30 fF | 21.0 fF | `bitline_cap` at tt |
+| Bitline capacitance, selected | 35 to 50 fF | 48.8 fF | `bitline_cap` at tt |
+| Cell read current | 25 uA at sf, 60 to 90 uA at fs | 53.7 uA at tt, 33.3 uA at sf, 68.2 uA at fs | `bitcell_read` at tt, sf, fs |
+| Split at SAE | 150 mV or more at sf | 184.6 mV at tt, 154.0 mV at sf | `read` at tt, sf |
+| Droop | 30% of VDD or less | 15.2% at tt, 15.9% at fs | `read` at tt, fs |
+| Access, CLK to DOUT 50% | 1.0 ns at tt, 1.6 ns at ss | 1.82 ns at tt, 3.04 ns at ss | `read` at tt, ss |
+| Supply current at 100 MHz | 150 uA | 197 uA | `current` at tt |
+| Standby leakage | 5 uA at ff | 5.5 uA | `leakage` at ff |
+| Offset sigma | 11 mV | 7.5 mV at tt, 8.2 mV at ff (30 samples each) | `offset` at tt, ff |
+
+Each run above is `signoff sim signoff/ticsa.toml BENCH --corner CORNER` on commit COMMIT_SIM. Access is
+slower than the plan's budget because the chain from CLK to SAE takes 1.44 ns at tt (clock-to-Q 0.20, SET
+and wordline settling 0.41, split window 0.24, dummy wordline 0.17, ISO and SAE 0.42), against 0.8 ns in
+the plan. It still meets the 4.0 ns row at every corner and the 2.5 ns stretch row at tt. Supply current
+is over the budget but inside the 250 uA row.
 
 ## Simulation cost
 
-CPU_TABLE
+The pattern deck holds 2,807 MOS devices (2,727 in the macro, the rest in the bench's buffers and DOUT
+loads), counted through the netlist hierarchy. One pattern run at tt (147 cycles, 1.43 us) took 109,724
+transient iterations, about 746 per cycle, and 2,385 s of analysis time, about 40 CPU minutes (ngspice's
+rusage, `signoff sim signoff/ticsa.toml pattern --corner tt` on commit COMMIT_SIM, with six other runs on
+the same machine). That is the plan's estimate of 40 minutes at tt. The cost is set mostly by the 50 ps
+largest step, not by switching, so the other corners cost about the same (the ss, sf, fs and ff runs
+finished within 10 minutes of each other).
+
+CI_TIME
 
 ## Using it
 
