@@ -29,9 +29,9 @@ added P1 to P3. Where a case is covered by a bench, the bench is named as it sta
        the cell current from sf to fs.
      - serious
      - NMOS-limited split window copying the cell stack. SAE reaches the latch through a dummy wordline, so
-       the wordline is low when SAE fires. The first cut still gave 38.7 to 39.0% at tt, ss and fs, so each
-       column now has its own precharge enable and the half-selected column stays clamped (15.2% at tt,
-       15.9% at fs).
+       the wordline is low when SAE fires. The first integrated netlists still gave 38.7 to 39.0% at tt,
+       ss and fs, so each column now has its own precharge enable and the half-selected column stays
+       clamped (16.8% at ss, the worst corner, in the CI run of commit 12f4f1f).
      - read bench, droop over every bitline of every slice (bitline_droop, every corner)
    * - R3
      - The selected bitline also carries the data line and a latch node (33 to 49 fF). At sf the window gave
@@ -64,7 +64,7 @@ added P1 to P3. Where a case is covered by a bench, the bench is named as it sta
      - Pull-up current at most half the access current at sf, 1.08 V, -40 C. The pull-up is 0.15/0.20 um,
        23.5 uA against 57.5 uA of access current (ratio 0.41).
      - bitcell write bench at sf (row cell_write_sf): both values written, 0.122 ns from the wordline to the
-       flip (``signoff sim signoff/ticsa.toml bitcell_write --corner sf``); pattern bench at sf
+       flip in the CI run of commit 12f4f1f; pattern bench at sf
    * - R8
      - Cells left at their metastable point by a failed operating point draw 15 to 20 uA each in the leakage
        bench.
@@ -137,8 +137,9 @@ added P1 to P3. Where a case is covered by a bench, the bench is named as it sta
        after about twice RELEASE, 4.2 to 4.8 ns at ss, so a 5 ns clock drops accesses.
      - serious
      - None needed in the plan's circuit. The chain stages are skewed, with a slow set edge and a fast reset
-       edge, so recovery is RELEASE plus a few fast stages (3.83 ns at ss in the timing block's own bench).
-     - pattern bench, March fragment at 5 ns at every corner (C1)
+       edge, so recovery is RELEASE plus a few fast stages. Every control is low 1.87 ns before the next
+       5 ns edge at ss, the worst of 10 mismatch samples (timing bench, CI run of commit 12f4f1f).
+     - pattern bench, March fragment at 5 ns at every corner (C1); timing bench (row timing_mismatch)
    * - P2
      - (review of the per-column precharge) Switching lasts until the chain has recovered, so a pattern run
        costs about twice the plan's CPU estimate and an ss run could exceed its run limit.
@@ -151,7 +152,7 @@ added P1 to P3. Where a case is covered by a bench, the bench is named as it sta
        precharge turns on one AND gate later, so the order of WDE falling and precharge returning is set by
        loads alone. A late WDE fights the precharge.
      - minor
-     - In the timing block WDE falls 11 ps after ACC at tt and the precharge enable follows ACC through an
-       AND gate, so WDE is already falling when the precharge turns on. A crowbar of a few tens of ps
-       remains and is accepted.
+     - In the timing block's own bench WDE fell 11 ps after ACC at tt, and the precharge enable follows
+       ACC through an AND gate, so WDE is already falling when the precharge turns on. A crowbar of a few
+       tens of ps remains and is accepted.
      - pattern bench (every read after a write in the same column)

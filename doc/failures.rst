@@ -4,49 +4,52 @@ Design failures
 Each failure met while building the macro, with its cause and the fix.
 
 Half-selected bitline droop at the limit
-   With one precharge enable for both columns of a slice, the first whole-macro read bench gave 38.7% droop
-   at tt, 39.0% at ss and 38.9% at fs against the 40% limit, while the selected split was 184 to 205 mV. The
-   half-selected line carries only the array column and its precharge (about 20 fF), the selected line also
-   the data line and the latch node through the open isolation pair, so the half-selected line falls about
-   2.4 times as far as the split. The split window cannot shrink, because sf was already down to 153 mV.
-   Each column now has its own precharge enable (ACC and its column select), so the half-selected column
-   stays clamped while the wordline is open. Droop fell to 15.2% at tt and 15.9% at fs.
+   With one precharge enable for both columns of a slice, the read bench on the first integrated netlists
+   (``signoff sim`` before the first commit) gave 38.7% droop at tt, 39.0% at ss and 38.9% at fs against the
+   40% limit, while the selected split was 184 to 205 mV. The half-selected line carries only the array column
+   and its precharge (about 20 fF), the selected line also the data line and the latch node through the open
+   isolation pair, so the half-selected line falls about 2.4 times as far as the split. The split window
+   cannot shrink, because sf was already down to 153 mV. Each column now has its own precharge enable (ACC and
+   its column select), so the half-selected column stays clamped while the wordline is open. In the CI run of
+   commit 12f4f1f droop is 16.6% at tt and 16.8% at ss, the worst corner.
 
 Wordline driver too slow at ss
-   The first wordline driver (NAND3 NMOS 0.6 um, inverter 0.6/1.2 um) took 233 ps from WLEN to the wordline
-   at ss. It was widened to NAND3 NMOS 1.5 um and inverter 1.5/3.0 um (162 ps), and the dummy wordline in
-   the timing block copies the new sizes.
+   In a decoder bench run while the first cut was designed (not kept in the project), the first wordline
+   driver (NAND3 NMOS 0.6 um, inverter 0.6/1.2 um) took 233 ps from WLEN to the wordline at ss. It was widened
+   to NAND3 NMOS 1.5 um and inverter 1.5/3.0 um (162 ps), and the dummy wordline in the timing block copies
+   the new sizes.
 
 Output latch too slow at ss
-   A NAND-gated SR latch gave 0.46 ns from SAE to DOUT at ss, over its 0.4 ns share of the access. The
-   latch is now an AOI form, with a stack on the buffered sense node and SAE that pulls DOUT down directly
-   on a read of 0.
+   In a slice bench run while the first cut was designed (not kept in the project), a NAND-gated SR latch gave
+   0.46 ns from SAE to DOUT at ss, over its 0.4 ns share of the access. The latch is now an AOI form, with a
+   stack on the buffered sense node and SAE that pulls DOUT down directly on a read of 0.
 
 Runt on ISO at tt
-   The first timing block armed ISO from a chain tap, which raced the slow rise of the dummy wordline and
-   put a runt pulse on ISO. ISO is now armed by a small latch that is set while the dummy wordline is high,
-   so ISO can rise only after the dummy row has gone up and come back down.
+   In the timing block's own bench during the first cut (not kept in the project), the first version armed ISO
+   from a chain tap, which raced the slow rise of the dummy wordline and put a runt pulse on ISO. ISO is now
+   armed by a small latch that is set while the dummy wordline is high, so ISO can rise only after the dummy
+   row has gone up and come back down.
 
 Whole-macro runs too slow for CI
    The first read bench took 374 s for five cycles, because a 10 ps transient step also capped the largest
-   step and the Sparse solver was used. The benches now use KLU and a 50 ps largest step (114 s for the same
-   read, with access 3% and split and droop under 1% from the 10 ps run).
+   step and the Sparse solver was used. The benches now use KLU and a 50 ps largest step. On the same netlists
+   the read then took 114 s, with access 3% and split and droop under 1% away from a 10 ps run.
 
 One-shot not set in a mismatch sample
-   In the second fixed-seed mismatch sample of the first pattern run at tt, no access ever started. The
-   set pulse of the one-shot (CLK and CLK delayed through three inverters) pulled the latch input only to
-   0.45 V for about 90 ps, and the latch output rose to 0.29 V and fell back. The set pulse now runs through
-   five inverters (about 0.3 ns at tt) and the AOI pull-down stack is 1 um wide, so the latch input reaches
-   ground well inside the pulse. The timing bench (row timing_mismatch) now runs the block with its macro
-   loads through every change of mode at the 5 ns clock, in 10 mismatch samples at every corner.
+   In the second fixed-seed mismatch sample of the first pattern run at tt, no access ever started. The set
+   pulse of the one-shot (CLK and CLK delayed through three inverters) pulled the latch input only to 0.45 V
+   for about 90 ps, and the latch output rose to 0.29 V and fell back. The set pulse now runs through five
+   inverters (about 0.3 ns at tt) and the AOI pull-down stack is 1 um wide, so the latch input reaches ground
+   well inside the pulse. The timing bench (row timing_mismatch) now runs the block with its macro loads
+   through every change of mode at the 5 ns clock, in 10 mismatch samples at every corner.
 
 Input change on a clock edge in the pattern bench
-   The stimulus writer changed every input half the new cycle's period before its edge. After the 5 ns
-   March cycles the final 10 ns idle cycle moved CE exactly on the edge of the last read, whose register
-   then took CE low, and the pattern bench counted a wordline error. Inputs now change at the falling edge
-   of the cycle before, and a unit test checks that no input moves within 2.3 ns of a rising edge.
+   The stimulus writer changed every input half the new cycle's period before its edge. After the 5 ns March
+   cycles the final 10 ns idle cycle moved CE exactly on the edge of the last read, whose register then took
+   CE low, and the pattern bench counted a wordline error. Inputs now change at the falling edge of the cycle
+   before, and a unit test checks that no input moves within 2.3 ns of a rising edge.
 
 One-shot set pulse lost with a 200 ps step
-   With a 200 ps largest transient step the one-shot was never set, because the simulator stepped over
-   the short set pulse. The benches keep a 50 ps largest step (20 ps in the timing bench), and the wider
-   set pulse above adds margin.
+   With a 200 ps largest transient step the one-shot was never set, because the simulator stepped over the
+   short set pulse. The benches keep a 50 ps largest step (20 ps in the timing bench), and the wider set pulse
+   above adds margin.

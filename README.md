@@ -80,42 +80,71 @@ The following orders must hold at every corner and mismatch sample:
 
 ## Results
 
-Figures are from the schematic (every block as transistors with estimated wire loads), from `signoff sim`
-runs named in each row. The slice is not drawn yet, so no figure comes from an extracted layout.
+Every figure below is from the schematic, with every block as transistors and estimated wire loads. The
+slice is not drawn yet, so no figure comes from an extracted layout, although the specification sets
+several rows on extracted transistors. The table is `spec/table.md` of the `signoff run
+signoff/ticsa.toml` that `.ci/run` made on a clean clone of commit 12f4f1f (verdict SIGNOFF OPEN, every
+open item listed in `signoff/pending`). Worst is the worst corner or mismatch sample of the row. The
+pattern rows also count the bit-order words (0x0F, 0x33 and 0x55) and the March fragment at 5 ns, 584
+bits in all at every corner, with no wordline error and no DOUT bit moved in a write.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse over all 32 words at 100 MHz, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Checkerboard and inverse over all 32 words at 100 MHz, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Checkerboard and inverse over all 32 words at 100 MHz, fixed-seed mismatch | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
+| Read access, clock edge to valid data | at most 4 | 2.8365 | ns | ss | 1.2648 | 2.8365 | met on the schematic |
+| Read access at typical, stretch | at most 2.5 | 1.7562 | ns | tt | 1.7562 | 1.7562 | met on the schematic (stretch) |
+| Bitline differential at sense enable | at least 100 | 149.55 | mV | sf | 149.55 | 206.82 | met on the schematic |
+| Largest bitline fall during a read, selected or half-selected | at most 40 | 16.773 | % of VDD | ss | 12.348 | 16.773 | met on the schematic |
+| Sense amplifier input offset, sigma, no trim | at most 15 | 8.1532 | mV | ff, sigma of 30 samples | 7.0721 | 8.1532 | met on the schematic |
+| Sense amplifier input offset, sigma, stretch | at most 8 | 7.4849 | mV | tt, sigma of 30 samples | 7.4849 | 7.4849 | met on the schematic (stretch) |
+| Average supply current, 100 MHz read-write pattern, self-test logic excluded | at most 250 | 196.18 | uA | tt | 196.18 | 196.18 | met on the schematic |
+| Standby leakage, clock stopped, wordlines low, precharge on | at most 10 | 5.5195 | uA | ff | 5.5195 | 5.5195 | met on the schematic |
+| Timed model against transistor access time | at most 10 |  | % |  |  |  | not measured |
+| March C- controller, self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs left unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routed self-test controller, router violations | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at 200 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Drawn column slice, reported and not bound | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Bitcell alone with its bitline load writes both values | at least 1 | 1 |  | sf | 1 | 1 | met on the schematic |
+| Control pulses of reads, writes and idle cycles at the 5 ns clock, each recovered before the next edge | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 
 Simulated against the plan's budgets, at tt unless named (runs as above):
 
 | Quantity | Plan's budget | Simulated | Run |
 |---|---|---|---|
-| Bitline capacitance, half-selected | 20 to 30 fF | 21.0 fF | `bitline_cap` at tt |
-| Bitline capacitance, selected | 35 to 50 fF | 48.8 fF | `bitline_cap` at tt |
-| Cell read current | 25 uA at sf, 60 to 90 uA at fs | 53.7 uA at tt, 33.3 uA at sf, 68.2 uA at fs | `bitcell_read` at tt, sf, fs |
-| Split at SAE | 150 mV or more at sf | 184.6 mV at tt, 154.0 mV at sf | `read` at tt, sf |
-| Droop | 30% of VDD or less | 15.2% at tt, 15.9% at fs | `read` at tt, fs |
-| Access, CLK to DOUT 50% | 1.0 ns at tt, 1.6 ns at ss | 1.82 ns at tt, 3.04 ns at ss | `read` at tt, ss |
-| Supply current at 100 MHz | 150 uA | 197 uA | `current` at tt |
-| Standby leakage | 5 uA at ff | 5.5 uA | `leakage` at ff |
-| Offset sigma | 11 mV | 7.5 mV at tt, 8.2 mV at ff (30 samples each) | `offset` at tt, ff |
+| Bitline capacitance, half-selected | 20 to 30 fF | 21.0 fF | `bitline_cap` at tt (a) |
+| Bitline capacitance, selected | 35 to 50 fF | 48.8 fF | `bitline_cap` at tt (a) |
+| Cell read current | 25 uA at sf, 60 to 90 uA at fs | 53.7 uA at tt, 33.3 uA at sf, 68.2 uA at fs | `bitcell_read` (a) |
+| Split at SAE | 150 mV or more at sf | 200.2 mV at tt, 149.5 mV at sf | `read` (b) |
+| Droop | 30% of VDD or less | 16.6% at tt, 16.2% at fs, 16.8% at ss | `read` (b) |
+| Access, CLK to DOUT 50% | 1.0 ns at tt, 1.6 ns at ss and sf | 1.76 ns at tt, 2.84 ns at ss, 2.20 ns at sf | `read` (b) |
+| Supply current at 100 MHz | 150 uA | 196.2 uA | `current` at tt (b) |
+| Standby leakage | 5 uA at ff | 5.52 uA | `leakage` at ff (b) |
+| Offset sigma, 30 samples | 11 mV | 7.5 mV at tt, 8.2 mV at ff | `offset` (b) |
 
-Each run above is `signoff sim signoff/ticsa.toml BENCH --corner CORNER` on commit COMMIT_SIM. Access is
-slower than the plan's budget because the chain from CLK to SAE takes 1.44 ns at tt (clock-to-Q 0.20, SET
-and wordline settling 0.41, split window 0.24, dummy wordline 0.17, ISO and SAE 0.42), against 0.8 ns in
-the plan. It still meets the 4.0 ns row at every corner and the 2.5 ns stretch row at tt. Supply current
-is over the budget but inside the 250 uA row.
+(a) `signoff sim signoff/ticsa.toml BENCH --corner CORNER` on commit 12f4f1f, because no row uses these
+benches. (b) The CI run named above.
+
+Access is slower than the plan's budget because the control chain from CLK to SAE (register, SET and
+wordline settling, split window, dummy wordline, then ISO and SAE) is longer than the plan allowed. It
+still meets the 4.0 ns row at every corner and the 2.5 ns stretch row at tt. Supply current is over the
+budget but inside the 250 uA row, and the split at sf is 0.5 mV under the plan's 150 mV target and well
+over the 100 mV row.
 
 ## Simulation cost
 
 The pattern deck holds 2,807 MOS devices (2,727 in the macro, the rest in the bench's buffers and DOUT
-loads), counted through the netlist hierarchy. One pattern run at tt (147 cycles, 1.43 us) took 109,724
-transient iterations, about 746 per cycle, and 2,385 s of analysis time, about 40 CPU minutes (ngspice's
-rusage, `signoff sim signoff/ticsa.toml pattern --corner tt` on commit COMMIT_SIM, with six other runs on
-the same machine). That is the plan's estimate of 40 minutes at tt. The cost is set mostly by the 50 ps
-largest step, not by switching, so the other corners cost about the same (the ss, sf, fs and ff runs
-finished within 10 minutes of each other).
+loads), counted through the netlist hierarchy. In the CI run named above, the pattern run at tt (147 cycles,
+1.43 us) took 109,764 transient iterations, about 747 per cycle, and 1,975 s of analysis time, about 33 CPU
+minutes (ngspice's rusage in its log). The plan estimated 40 minutes. The cost is set mostly by the 50 ps
+largest step rather than by switching, so the other corners cost about the same (1,926 to 2,080 s).
 
-CI_TIME
+The whole `.ci/run` took 2,101 s (35 minutes) on 8 cores, against the plan's estimate of 75 minutes and
+over the 30 minutes that CI aims at. The seven pattern runs (five corners and two mismatch samples) run
+side by side and set that time. The pattern bench's run limit is 90 minutes.
 
 ## Using it
 
@@ -135,7 +164,7 @@ SIGNOFF PASS is signed off. Everything that is not met or not built yet is liste
 
 | Path | Content |
 |---|---|
-| `xschem/` | Leaf cells. `gen_column_cells.py` and `gen_timing.py` write the column cells and the timing block from their size tables, and the bitcell, predecoder and wordline driver are drawn by hand |
+| `xschem/` | Leaf cells. `gen_column_cells.py` and `gen_timing.py` write the column cells and the timing block from their size tables, and the bitcell, predecoder and wordline driver schematics are written by hand |
 | `spice/` | Array (written by `gen_array.py`), column slice and macro netlists |
 | `benches/` | ngspice decks, the access sequences and stimulus they use (`sequence.py`, which writes the `*_stimulus.spice` files), and the measurements (`measure.py`) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
