@@ -202,13 +202,13 @@ def test_split_of_the_wrong_sign_reads_negative():
 
 # RAW FILES
 def test_raw_reader_known_file():
-    waves = measure.read_raw(os.path.join(HERE, "cases", "two_vectors.raw"))
+    waves = measure.read_raw(os.path.join(HERE, "cases", "two_vectors.ascii"))
     assert list(waves) == ["time", "v(clk)", "dout0"]
     assert waves["v(clk)"][2] == pytest.approx(0.6)
     assert waves["dout0"][-1] == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("name", ["truncated.raw", "no_values.raw", "garbled_value.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["truncated.ascii", "no_values.ascii", "garbled_value.ascii", "missing.ascii"])
 def test_raw_reader_rejects_bad_files(name):
     with pytest.raises(measure.MeasureError):
         measure.read_raw(os.path.join(HERE, "cases", name))
