@@ -6,7 +6,7 @@
 .include $ROOT/benches/current_stimulus.spice
 .include $ROOT/benches/cell_nodes.spice
 
-* the first (idle) cycle is start-up and is left out of the average
+* the first (idle) cycle is start-up and the nanosecond after the last cycle is margin, so both are left out
 .option method=gear klu
 .tran 10p {tstop} 20n 50p
 
@@ -15,7 +15,7 @@ set num_threads=1
 set filetype=ascii
 save i(vdd) v(vdd)
 run
-let tend = time[length(time) - 1]
+let tend = time[length(time) - 1] - 1n
 meas tran iavg avg i(vdd) from=20n to=$&tend
 let idd_ua = -iavg * 1e6
 print idd_ua
