@@ -85,7 +85,9 @@ slice is not drawn yet, so no figure comes from an extracted layout, although th
 several rows on extracted transistors. The table is `spec/table.md` of the `signoff run
 signoff/ticsa.toml` that `.ci/run` made on a clean clone of commit 12f4f1f (verdict SIGNOFF OPEN, every
 open item listed in `signoff/pending`). Worst is the worst corner or mismatch sample of the row. The
-pattern rows also count the bit-order words (0x0F, 0x33 and 0x55) and the March fragment at 5 ns, 584
+supply current row was made with an averaging window that ran 1 ns into the idle time after the last
+cycle. The window now ends with the last cycle, and `signoff sim signoff/ticsa.toml current --corner tt`
+on commit 416216f gives 198.6 uA. The pattern rows also count the bit-order words (0x0F, 0x33 and 0x55) and the March fragment at 5 ns, 584
 bits in all at every corner, with no wordline error and no DOUT bit moved in a write.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -121,7 +123,7 @@ Simulated against the plan's budgets, at tt unless named (runs as above):
 | Split at SAE | 150 mV or more at sf | 200.2 mV at tt, 149.5 mV at sf | `read` (b) |
 | Droop | 30% of VDD or less | 16.6% at tt, 16.2% at fs, 16.8% at ss | `read` (b) |
 | Access, CLK to DOUT 50% | 1.0 ns at tt, 1.6 ns at ss and sf | 1.76 ns at tt, 2.84 ns at ss, 2.20 ns at sf | `read` (b) |
-| Supply current at 100 MHz | 150 uA | 196.2 uA | `current` at tt (b) |
+| Supply current at 100 MHz | 150 uA | 198.6 uA | `current` at tt, commit 416216f |
 | Standby leakage | 5 uA at ff | 5.52 uA | `leakage` at ff (b) |
 | Offset sigma, 30 samples | 11 mV | 7.5 mV at tt, 8.2 mV at ff | `offset` (b) |
 
