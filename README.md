@@ -81,14 +81,14 @@ The following orders must hold at every corner and mismatch sample:
 ## Results
 
 Every figure below is from the schematic, with every block as transistors and estimated wire loads. The
-slice is not drawn yet, so no figure comes from an extracted layout, although the specification sets
-several rows on extracted transistors. The table is `spec/table.md` of the `signoff run
-signoff/ticsa.toml` that `.ci/run` made on a clean clone of commit 12f4f1f (verdict SIGNOFF OPEN, every
-open item listed in `signoff/pending`). Worst is the worst corner or mismatch sample of the row. The
-supply current row was made with an averaging window that ran 1 ns into the idle time after the last
-cycle. The window now ends with the last cycle, and `signoff sim signoff/ticsa.toml current --corner tt`
-on commit 416216f gives 198.6 uA. The pattern rows also count the bit-order words (0x0F, 0x33 and 0x55) and the March fragment at 5 ns, 584
-bits in all at every corner, with no wordline error and no DOUT bit moved in a write.
+slice is not drawn yet, so no figure comes from an extracted layout, although the specification sets several
+rows on extracted transistors. The table is `spec/table.md` of the `signoff run signoff/ticsa.toml` that
+`.ci/run` made on a clean clone of commit 12f4f1f (verdict SIGNOFF OPEN, every open item listed in
+`signoff/pending`). Worst is the worst corner or mismatch sample of the row. The supply current row was made
+with an averaging window that ran 1 ns into the idle time after the last cycle. The window now ends with the
+last cycle, and `signoff sim signoff/ticsa.toml current --corner tt` on commit 416216f gives 198.6 uA. The
+pattern rows also count the bit-order words (0x0F, 0x33 and 0x55) and the March fragment at 5 ns, 584 bits
+in all at every corner, with no wordline error and no DOUT bit moved in a write.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
