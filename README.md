@@ -113,7 +113,7 @@ in all at every corner, with no wordline error and no DOUT bit moved in a write.
 | Bitcell alone with its bitline load writes both values | at least 1 | 1 |  | sf | 1 | 1 | met on the schematic |
 | Control pulses of reads, writes and idle cycles at the 5 ns clock, each recovered before the next edge | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 
-Simulated against the plan's budgets, at tt unless named (runs as above):
+The table below sets simulated figures against the plan's budgets. Each names its run.
 
 | Quantity | Plan's budget | Simulated | Run |
 |---|---|---|---|
