@@ -62,7 +62,8 @@ added P1 to P3. Where a case is covered by a bench, the bench is named as it sta
      - A cell ratio set at typical refuses a write at sf (pull-up to access current ratio 0.86).
      - serious
      - Pull-up current at most half the access current at sf, 1.08 V, -40 C. The pull-up is 0.15/0.20 um,
-       23.5 uA against 57.5 uA of access current (ratio 0.41).
+       23.5 uA against 57.5 uA of access current (ratio 0.41) in a cell bench run during the first cut and
+       not kept in the project.
      - bitcell write bench at sf (row cell_write_sf): both values written, 0.122 ns from the wordline to the
        flip in the CI run of commit 12f4f1f; pattern bench at sf
    * - R8

@@ -53,3 +53,8 @@ One-shot set pulse lost with a 200 ps step
    With a 200 ps largest transient step the one-shot was never set, because the simulator stepped over the
    short set pulse. The benches keep a 50 ps largest step (20 ps in the timing bench), and the wider set pulse
    above adds margin.
+
+Supply current averaged into idle time
+   The current bench averaged the supply current up to the end of the run, which lay 1 ns into the idle
+   time after the last cycle, so the figure was low by about 1% (196.2 uA in the CI run of commit 12f4f1f).
+   The window now ends with the last cycle (198.6 uA, ``signoff sim`` at tt on commit 416216f).
