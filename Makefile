@@ -6,9 +6,9 @@ GENERATED := build/generated/ticsa_array.spice build/generated/cell_nodes.spice 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists generated regenerate unit sim test clean
+.PHONY: all netlists generated layout regenerate unit sim test clean
 
-all: netlists generated
+all: netlists generated layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
 	@test -s $@ && grep -qi '^\.subckt $* ' $@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ticsa_slice.gds build/layout/ticsa_slice_pair.gds
+
+# Magic writes the slice and its device cells into its working folder
+build/layout/ticsa_slice.gds: layout/ticsa_slice.tcl
+	@mkdir -p $(dir $@)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ticsa_slice.tcl >magic.log 2>&1
+	@test -s $@
+
+build/layout/ticsa_slice_pair.gds: layout/ticsa_slice_pair.tcl build/layout/ticsa_slice.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ticsa_slice_pair.tcl >magic_pair.log 2>&1
+	@test -s $@
 
 generated: $(GENERATED)
 
