@@ -12,10 +12,4 @@ Xmux BL0 BLB0 BL1 BLB1 DL DLB S0 S1 VDD VSS ticsa_colmux
 Xsense DL DLB ISO SAE SA SAB VDD VSS ticsa_senseamp
 Xwrite DIN WDE DL DLB VDD VSS ticsa_writedriver
 
-* WIRE LOADS
-* Data lines run the 20 um height of the slice on Metal2 with their contacts.
-XCdl DL VSS cparasitic C=5f
-XCdlb DLB VSS cparasitic C=5f
-XCsa SA VSS cparasitic C=1f
-XCsab SAB VSS cparasitic C=1f
 .ends
