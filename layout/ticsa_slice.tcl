@@ -91,7 +91,7 @@ box values 0 0 0 0
 
 # ROWS
 # Every row is placed below the one above it, from the bitline edge down to the ground rail.
-set top 27.44
+set top 28.14
 set yP0 [expr {$top - 0.8}]
 set yP1 [expr {$yP0 - 1.78}]
 set yMP [expr {$yP1 - 2.48}]
@@ -102,8 +102,8 @@ set yD1 [expr {$nmosBottom - 0.8}]
 set yD2 [expr {$nmosBottom - 1.35}]
 set yMW [expr {$nmosBottom - 1.46}]
 set yJ [expr {$yMW - 0.85}]
-set yT [expr {$yMW - 0.95}]
-set yU [expr {$yMW - 1.5}]
+set yT [expr {$yMW - 0.8}]
+set yU [expr {$yMW - 1.71}]
 set yV1 [expr {$yMW - 1.275}]
 set yWN [expr {$yV1 - 1.055}]
 set writeGap [expr {$yWN - 0.5}]
@@ -119,7 +119,7 @@ set yA [expr {$yX2 - 1.25}]
 set yB [expr {$yA - 2.0}]
 set yT1 [expr {$yB - 1.25}]
 set yT2 [expr {$yT1 - 0.55}]
-set yMT [expr {$yB - 2.3}]
+set yMT [expr {$yB - 3.0}]
 set yV2 [expr {$yMT - 1.055}]
 set bottom [expr {$yV2 - 0.35}]
 
@@ -166,15 +166,19 @@ foreach x {0.79 1.30 1.81 2.32 2.88 3.39 3.90 4.41} {
     via 1 $x $yMP
     via 1 $x $yMN
 }
-via 1 0.30 [expr {$yMP + 1.23}] h
-via 1 0.30 [expr {$nmosBottom - 0.32}] h
-track m2 0.30 [expr {$nmosBottom - 0.32}] [expr {$yMP + 1.23}]
+# S1 jumpers at both edges, so DL and DLB see the same.
+foreach x {0.30 4.90} {
+    via 1 $x [expr {$yMP + 1.23}] h
+    via 1 $x [expr {$nmosBottom - 0.32}] h
+    track m2 $x [expr {$nmosBottom - 0.32}] [expr {$yMP + 1.23}]
+}
 
 # DATA LINES
-# The two outer taps continue down; the inner ones meet them on Metal3.
+# The two outer taps continue down and the inner ones meet them on Metal3. The DL stub runs
+# on to the depth of the DLB one.
 track m2 1.30 $yMI $yMP
 track m2 3.90 $yMI $yMP
-track m2 2.88 $yD1 $yMP
+track m2 2.88 [expr {$yD2 - 0.15}] $yMP
 track m2 2.32 $yD2 $yMP
 via 2 1.30 $yD1
 via 2 2.88 $yD1
@@ -196,45 +200,48 @@ foreach {left right} {0.79 1.81 3.39 4.41} {
 }
 ptap $yV1
 device n 0.79 $yWN 1.0 0.13 2 bottom
-device n 2.45 $yWN 1.0 0.13 2 bottom
-foreach x {0.28 1.30 1.94 2.96} {
+device n 4.41 $yWN 1.0 0.13 2 bottom
+foreach x {0.28 1.30 3.90 4.92} {
     strip $x [expr {$yWN + 0.3}] $yV1
 }
 device p 1.045 $yWP 1.0 0.13 1 top
-device p 2.705 $yWP 1.0 0.13 1 top
-rect poly 0.895 [expr {$writeGap - 0.73}] 1.195 [expr {$writeGap - 0.07}]
-rect poly 2.555 [expr {$writeGap - 0.73}] 2.855 [expr {$writeGap - 0.07}]
-rect m1 0.965 [expr {$writeGap - 0.66}] 1.125 [expr {$writeGap - 0.14}]
-rect m1 2.575 [expr {$writeGap - 0.66}] 3.01 [expr {$writeGap - 0.14}]
+device p 4.155 $yWP 1.0 0.13 1 top
+foreach x {1.045 4.155} {
+    rect poly [expr {$x - 0.15}] [expr {$writeGap - 0.73}] [expr {$x + 0.15}] [expr {$writeGap - 0.07}]
+    rect m1 [expr {$x - 0.08}] [expr {$writeGap - 0.66}] [expr {$x + 0.08}] [expr {$writeGap - 0.14}]
+}
 rect m1 0.19 [expr {$writeGap - 0.30}] 0.5 [expr {$writeGap - 0.14}]
 rect m1 0.19 [expr {$writeGap - 0.44}] 0.41 [expr {$writeGap - 0.14}]
 stack 0.30 [expr {$writeGap - 0.29}] 1 4
-via 1 2.90 [expr {$writeGap - 0.29}]
-foreach x {1.30 2.96} {
+rect m1 4.70 [expr {$writeGap - 0.30}] 5.01 [expr {$writeGap - 0.14}]
+rect m1 4.79 [expr {$writeGap - 0.44}] 5.01 [expr {$writeGap - 0.14}]
+via 1 4.90 [expr {$writeGap - 0.29}]
+foreach x {1.30 3.90} {
     strip $x $yR3 [expr {$yWP - 0.3}]
 }
 ntap $yR3
 
 # DRIVER NETS
-# DTRUE joins its pass gate from above and its inverter from below on Metal3, DINB likewise.
-via 1 1.81 $yMW
-track m2 1.81 $yT $yMW
-via 1 2.45 $yWN
-via 1 2.45 $yWP
-track m2 2.45 $yWP $yT
+# The two inverters mirror each other, so DTRUE and DINB cross on Metal3. Each Metal2
+# stub beside DL has its twin beside DLB, including the ends beyond the vias.
+foreach x {0.79 4.41} {
+    via 1 $x $yWN
+    via 1 $x $yWP
+    track m2 $x $yWP $yT
+}
+foreach x {1.81 3.39} {
+    via 1 $x $yMW
+    track m2 $x $yU $yMW
+}
+track m2 0.30 [expr {$writeGap - 0.29}] $yU
+track m2 4.90 [expr {$writeGap - 0.29}] $yU
+via 2 4.41 $yT
 via 2 1.81 $yT
-via 2 2.45 $yT
-rect m3 1.70 [expr {$yT - 0.11}] 2.56 [expr {$yT + 0.11}]
-via 1 3.39 $yMW
-track m2 3.39 $yU $yMW
-via 1 0.79 $yWN
-via 1 0.79 $yWP
-track m2 0.79 $yWP $yU
-track m2 2.90 [expr {$writeGap - 0.29}] $yU
+rect m3 0.68 [expr {$yT - 0.11}] 4.52 [expr {$yT + 0.11}]
 via 2 0.79 $yU
-via 2 2.90 $yU
 via 2 3.39 $yU
-rect m3 0.68 [expr {$yU - 0.11}] 3.50 [expr {$yU + 0.11}]
+via 2 4.90 $yU
+rect m3 0.19 [expr {$yU - 0.11}] 5.01 [expr {$yU + 0.11}]
 
 # ISOLATION PAIR
 line m1 [expr {$yMI + 0.64}] [expr {$yMI + 0.84}]
@@ -349,16 +356,19 @@ via 1 0.0 $yV2 h
 via 1 5.2 $yV2 h
 
 # SUPPLIES
-# Metal4 straps join the rails. The ground stack keeps off the right edge, where the
-# neighbour's edge via lands.
+# Metal4 straps join the rails, VDD just right of the centre and VSS just left of it.
 foreach y [list [expr {$yP0 - 0.815}] [expr {$yP1 - 0.815}] $yR3 $yR4] {
-    stack 2.60 $y 1 4 h
+    stack 2.90 $y 1 4 h
 }
-track m4 2.60 [expr {$yR4 - 0.15}] [expr {$yP0 - 0.665}]
-stack 4.90 $yV1 1 4 h
-stack 3.70 $yV2 1 4 h
-track m4 3.70 [expr {$yV2 - 0.15}] [expr {$yV1 + 0.11}]
-rect m4 3.59 [expr {$yV1 - 0.11}] 5.01 [expr {$yV1 + 0.11}]
+track m4 2.90 [expr {$yR4 - 0.15}] [expr {$yP0 - 0.665}]
+foreach y [list $yV1 $yV2] {
+    via 1 2.30 $y h
+    rect m2 2.19 [expr {$y - 0.34}] 2.41 [expr {$y + 0.34}]
+    via 2 2.30 $y v h
+    rect m3 1.96 [expr {$y - 0.11}] 2.64 [expr {$y + 0.11}]
+    via 3 2.30 $y h
+}
+track m4 2.30 [expr {$yV2 - 0.15}] [expr {$yV1 + 0.15}]
 track m4 0.30 $bottom [expr {$writeGap - 0.29}]
 
 # PINS
