@@ -1,6 +1,5 @@
 * Ticsa bitline capacitance, selected and half-selected, from a known charge
 .include $ROOT/spice/ticsa_array.spice
-.include $ROOT/spice/ticsa_slice.spice
 
 vdd vdd 0 {vdd}
 

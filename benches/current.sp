@@ -1,6 +1,5 @@
 * Ticsa supply current: alternating write and read at 100 MHz
 .include $ROOT/spice/ticsa_array.spice
-.include $ROOT/spice/ticsa_slice.spice
 .include $ROOT/spice/ticsa.spice
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/current_stimulus.spice

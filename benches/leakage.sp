@@ -1,6 +1,5 @@
 * Ticsa standby leakage: clock stopped low, wordlines low, precharge on
 .include $ROOT/spice/ticsa_array.spice
-.include $ROOT/spice/ticsa_slice.spice
 .include $ROOT/spice/ticsa.spice
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/leakage_stimulus.spice

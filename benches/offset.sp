@@ -1,7 +1,5 @@
 Ticsa sense amplifier input offset
 
-.include $ROOT/spice/ticsa_slice.spice
-
 * SUPPLY
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0

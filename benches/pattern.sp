@@ -1,6 +1,5 @@
 * Ticsa pattern: checkerboard and inverse over all 32 words, bit order, March fragment at 5 ns
 .include $ROOT/spice/ticsa_array.spice
-.include $ROOT/spice/ticsa_slice.spice
 .include $ROOT/spice/ticsa.spice
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/pattern_stimulus.spice

@@ -1,6 +1,5 @@
 * Ticsa read: farthest row, opposing background, opposite value written in the same column just before
 .include $ROOT/spice/ticsa_array.spice
-.include $ROOT/spice/ticsa_slice.spice
 .include $ROOT/spice/ticsa.spice
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/read_stimulus.spice
