@@ -6,7 +6,7 @@ GENERATED := build/generated/ticsa_array.spice build/generated/cell_nodes.spice 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists generated layout regenerate unit sim test clean
+.PHONY: all netlists generated layout plot regenerate unit sim test clean
 
 all: netlists generated layout
 
@@ -32,6 +32,10 @@ build/layout/ticsa_slice.gds: layout/ticsa_slice.tcl
 build/layout/ticsa_slice_pair.gds: layout/ticsa_slice_pair.tcl build/layout/ticsa_slice.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ticsa_slice_pair.tcl >magic_pair.log 2>&1
 	@test -s $@
+
+# the picture is committed, so this target is run by hand after a layout change
+plot: build/layout/ticsa_slice.gds
+	$(PYTHON_EXE) layout/plot_slice.py build/layout/ticsa_slice.gds doc/ticsa_slice.png
 
 generated: $(GENERATED)
 
