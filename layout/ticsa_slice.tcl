@@ -327,8 +327,17 @@ foreach y [list $yRowA $yRowB] {
     via 1 0.0 $y
     via 1 5.2 $y
 }
-track m2 0.0 [expr {$yGround2 - 0.15}] [expr {$yRowA + 0.15}]
-track m2 5.2 [expr {$yGround2 - 0.15}] [expr {$yRowA + 0.15}]
+track m2 0.0 [expr {$yGround2 - 0.15}] [expr {$yRowA + 1.42}]
+track m2 5.2 [expr {$yGround2 - 0.15}] [expr {$yRowA + 1.42}]
+
+# LATCH SHIELDS
+# Ground rails above and below the latch. The lower one keeps the SAB pieces, which lie lower
+# than the SA ones, away from the rising SAE line, and the upper one gives SA the same load.
+foreach y [list [expr {$yRowA + 1.27}] [expr {$yRowB - 1.27}]] {
+    ptap $y
+    via 1 0.0 $y h
+    via 1 5.2 $y h
+}
 
 # TAIL
 foreach x {1.97 3.23} {
@@ -369,6 +378,10 @@ foreach y [list $yGround1 $yGround2] {
 }
 track m4 2.30 [expr {$yGround2 - 0.15}] [expr {$yGround1 + 0.15}]
 track m4 0.30 $bottom [expr {$inverterGap - 0.29}]
+
+# A ground twin of the DIN strap gives SAB the load that DIN puts on SA.
+track m4 4.90 $bottom [expr {$inverterGap - 0.29}]
+rect m4 2.19 [expr {$yGround2 - 0.11}] 5.01 [expr {$yGround2 + 0.11}]
 
 # PINS
 pin BL0 m2 0.79 [expr {$top - 0.1}]
