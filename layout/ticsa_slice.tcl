@@ -90,6 +90,7 @@ load ticsa_slice
 box values 0 0 0 0
 
 # ROWS
+# The top is chosen so that the bottom edge lands on y = 0.
 set top 28.14
 set yPrecharge0 [expr {$top - 0.8}]
 set yPrecharge1 [expr {$yPrecharge0 - 1.78}]
@@ -123,6 +124,8 @@ set yGround2 [expr {$yTail - 1.055}]
 set bottom [expr {$yGround2 - 0.35}]
 
 # WELLS
+# Both wells reach 0.3 um past the slice edges and merge with the neighbour's, because the
+# precharge strips come within 0.03 um of the edge.
 rect nwell -0.3 [expr {$muxPmosBottom - 0.4}] 5.5 $top
 rect nwell -0.3 [expr {$yLatchPmos - 1.26}] 5.5 [expr {$inverterGap - 0.4}]
 
