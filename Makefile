@@ -5,6 +5,7 @@ GENERATED := build/generated/ticsa_array.spice build/generated/cell_nodes.spice 
 	$(STIMULI:%=build/generated/%_stimulus.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: all netlists generated layout plot regenerate unit sim test clean
 
