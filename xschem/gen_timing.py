@@ -118,7 +118,11 @@ def stages(cell_load=4.0e-15, lumped_gates=2):
     s.append(chain_stage("ch12", "ch11", "ch12", "p", 0.5, "slow rise L 0.5, precharge restore", wfast=0.5))
     s.append(inv("ch13", "ch12", "ch13", 0.5, 1.0, "tap RELEASE, drops SAE"))
     s.append(inv("ch14", "ch13", "rel", 0.4, 0.8, "resets the latch until the chain has recovered to here"))
-    s.append(inv("ch15", "rel", "ch15", 0.5, 1.0, "one stage after RELEASE, drops ISO"))
+    s.append(inv("saelow", "SAE", "saelow", 1.0, 0.3,
+                 "switches near 0.3 V, so it rises only once SAE is below the tail threshold"))
+    s.append(nand("isorst", ["rel", "saelow"], "ch15", 0.8, 1.0,
+                  "drops ISO one stage after RELEASE, and only with SAE low, so no tail sinks current "
+                  "through a reopened isolation pair"))
 
     # access gating
     s.append(inv("weinv", "WER", "web", 0.3, 0.6, "light load on the register"))
@@ -161,8 +165,11 @@ def stages(cell_load=4.0e-15, lumped_gates=2):
     s.append(iso)
     s.append(inv("isodrv", "isob", "ISO", 1.5, 5.0, "16 isolation PMOS of 1 um, three gate inputs and 45 um, about 45 fF"))
 
-    s.append(nand("saegate", ["ISO", "web", "ch13"], "saeb", 1.2, 1.2, "NAND3 on ISO, so SAE always follows ISO"))
-    s.append(inv("saedrv", "saeb", "SAE", 2.0, 6.0, "8 latch tails of 2 um and 16 latch inputs, about 65 fF"))
+    s.append(nand("saegate", ["ISO", "web", "ch13"], "saeb", 2.4, 2.0,
+                  "NAND3 on ISO, so SAE always follows ISO; 2.4 um stack for the 18 um driver"))
+    s.append(inv("saedrv", "saeb", "SAE", 6.0, 12.0,
+                 "8 latch tails of 4 um and 8 output latches of 11 um, 120 um of gate and 9 fF of wire, "
+                 "about 200 fF"))
 
     s.append(nand("wdegate", ["ISO", "WER", "ch11"], "wdeb", 1.2, 1.0, "NAND3 on ISO, so WDE follows ISO"))
     s.append(inv("wdedrv", "wdeb", "WDE", 1.5, 4.0, "16 pass-gate NMOS of 1 um and 45 um, about 50 fF"))
