@@ -6,7 +6,7 @@
 * INPUT REGISTERS
 xrce cer CLK CE VDD VDD VSS sg13g2_dfrbpq_1
 xrwe wer CLK WE VDD VDD VSS sg13g2_dfrbpq_1
-xra0 ar0 CLK A0 VDD VDD VSS sg13g2_dfrbpq_1
+xra0 ar0 ar0b CLK A0 VDD VDD VSS sg13g2_dfrbp_1
 xra1 ar1 CLK A1 VDD VDD VSS sg13g2_dfrbpq_1
 xra2 ar2 CLK A2 VDD VDD VSS sg13g2_dfrbpq_1
 xra3 ar3 CLK A3 VDD VDD VSS sg13g2_dfrbpq_1
@@ -21,9 +21,12 @@ xrd6 dr6 CLK DIN6 VDD VDD VSS sg13g2_dfrbpq_1
 xrd7 dr7 CLK DIN7 VDD VDD VSS sg13g2_dfrbpq_1
 
 * COLUMN SELECT
-* s0 picks the even column of each pair, s1 the odd one; both run over the 8 slices
-xsel0 s0 ar0 VDD VSS sg13g2_inv_2
-xsel1 s1 s0 VDD VSS sg13g2_inv_2
+* s0 picks the even column of each pair, s1 the odd one. Each carries 16 mux gates of 5 um and 42 um of
+* wire, about 85 fF. They are driven side by side from Q and Q_N, so the newly selected column's enable
+* has settled before ACC rises. In series, s1 settled 0.17 ns after ACC and the precharge of an odd
+* column turned off after its wordline had risen (sf).
+xsel0 s0 ar0 VDD VSS sg13g2_inv_8
+xsel1 s1 ar0b VDD VSS sg13g2_inv_8
 xws0 s0 VSS cparasitic c=9.2f
 xws1 s1 VSS cparasitic c=9.2f
 
