@@ -11,6 +11,9 @@ import sequence  # noqa: E402
 
 SAMPLE_BEFORE_EDGE_NS = 0.05
 
+# Below the lowest sg13_lv threshold at every corner, so a device counts as on from this far off its rail.
+THRESHOLD_V = 0.3
+
 
 class MeasureError(Exception):
     pass
@@ -294,6 +297,159 @@ def check_timing(waves, cycles):
     return figures
 
 
+# ORDERS OF THE CONTROL EDGES
+def first_crossing(time, values, threshold, start, stop, rising, name):
+    found = crossings(time, values, threshold, start, stop, rising=rising)
+    if not found:
+        raise MeasureError(f"{name} never {'rises above' if rising else 'falls below'} {threshold:.3g} V")
+    return found[0]
+
+
+def control_orders(waves, cycles, precharge_of):
+    """Margins of the orders that the sense amplifier and write driver rely on, each positive when it holds.
+
+    precharge_of(cycle) names the precharge enable of the selected column.
+    """
+    time = signal(waves, "time")
+    vdd, edges, stops = cycle_windows(time, waves, cycles)
+    on_high, off_low = THRESHOLD_V, vdd - THRESHOLD_V
+    iso, sae, wde = (signal(waves, name) for name in ("iso", "sae", "wde"))
+
+    margins = {"iso_before_sae": [], "sae_off_before_iso": [], "precharge_before_wde": []}
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not cycle.enable:
+            continue
+        if cycle.write:
+            enable = signal(waves, precharge_of(cycle))
+            off = first_crossing(time, enable, off_low, start, stop, True, precharge_of(cycle))
+            driven = first_crossing(time, wde, on_high, start, stop, True, "wde")
+            margins["precharge_before_wde"].append(driven - off)
+            continue
+        isolated = first_crossing(time, iso, off_low, start, stop, True, "iso")
+        fired = first_crossing(time, sae, on_high, start, stop, True, "sae")
+        margins["iso_before_sae"].append(fired - isolated)
+        # the isolation pair must stay off until the tail has stopped
+        released = crossings(time, sae, on_high, fired, stop, rising=False)
+        reopened = crossings(time, iso, off_low, isolated, stop, rising=False)
+        if not released or not reopened:
+            raise MeasureError("SAE or ISO does not fall within its cycle")
+        margins["sae_off_before_iso"].append(reopened[0] - released[0])
+    return margins
+
+
+def wordline_orders(waves, cycles, precharge_of, wordline_of):
+    time = signal(waves, "time")
+    vdd, edges, stops = cycle_windows(time, waves, cycles)
+    margins = []
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not cycle.enable:
+            continue
+        enable = signal(waves, precharge_of(cycle))
+        off = first_crossing(time, enable, vdd - THRESHOLD_V, start, stop, True, precharge_of(cycle))
+        opened = first_crossing(time, signal(waves, wordline_of(cycle)), THRESHOLD_V, start, stop, True,
+                                wordline_of(cycle))
+        margins.append(opened - off)
+    return margins
+
+
+def order_figures(margins):
+    figures = {}
+    errors = 0
+    for name, values in margins.items():
+        if values:
+            figures[f"{name}_ps"] = min(values) * 1e12
+            errors += sum(value <= 0 for value in values)
+    figures["order_errors"] = errors
+    return figures
+
+
+def macro_precharge(cycle):
+    return f"pcb{cycle.address & 1}"
+
+
+def macro_wordline(cycle):
+    return f"wl{cycle.address >> 1}"
+
+
+# SENSE NODES
+SENSE_NODES = ("sa", "sab", "dl", "dlb")
+
+
+def sense_node_figures(waves, cycles):
+    """Highest level on the read slice's sense and data lines, and their lowest level once SAE falls."""
+    time = signal(waves, "time")
+    vdd, edges, stops = cycle_windows(time, waves, cycles)
+    nodes = [signal(waves, name) for name in SENSE_NODES]
+    data_lines = nodes[2:]
+    sense = signal(waves, "sae")
+
+    highest = max(window_max(time, node, edges[0], stops[-1]) for node in nodes)
+    lowest = None
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not cycle.enable or cycle.write:
+            continue
+        # from the first move of SAE's falling edge to the next clock edge
+        release = crossings(time, sense, vdd - THRESHOLD_V, start, stop, rising=False)
+        if not release:
+            raise MeasureError("SAE does not fall within a read cycle")
+        floor = min(window_min(time, line, release[-1], stop) for line in data_lines)
+        lowest = floor if lowest is None else min(lowest, floor)
+    if lowest is None:
+        raise MeasureError("no read cycle")
+    return {
+        "vmax_v": highest,
+        "overshoot_mv": (highest - vdd) * 1e3,
+        "release_dip_mv": (vdd - lowest) * 1e3,
+    }
+
+
+# BENCHES
+def read_bench(waves):
+    make_cycles, make_contents, dout = sequence.SEQUENCES["read"]
+    cycles = make_cycles()
+    figures = read_figures(waves, cycles, make_contents(), dout)
+    margins = control_orders(waves, cycles, macro_precharge)
+    margins["precharge_before_wordline"] = wordline_orders(waves, cycles, macro_precharge, macro_wordline)
+    figures.update(order_figures(margins))
+    figures.update(sense_node_figures(waves, cycles))
+    return figures
+
+
+def timing_bench(waves):
+    cycles = sequence.timing_cycles()
+    figures = check_timing(waves, cycles)
+    # column 0 is selected throughout
+    orders = order_figures(control_orders(waves, cycles, lambda cycle: "pcb0"))
+    figures["timing_errors"] += orders.pop("order_errors")
+    figures.update(orders)
+    return figures
+
+
+# POWER-UP
+def check_powerup(waves, cycles):
+    """Wrong bits read back after power-up; only words written since power-up are read."""
+    time = signal(waves, "time")
+    vdd, edges, stops = cycle_windows(time, waves, cycles)
+    douts = [signal(waves, f"dout{bit}") for bit in range(sequence.BITS)]
+    written = {}
+    errors = bits = 0
+    for cycle, stop in zip(cycles, stops):
+        if not cycle.enable:
+            continue
+        if cycle.write:
+            written[cycle.address] = cycle.data
+            continue
+        if cycle.address not in written:
+            raise MeasureError(f"word {cycle.address} is read before it is written")
+        sample = stop - SAMPLE_BEFORE_EDGE_NS * 1e-9
+        for bit, dout in enumerate(douts):
+            bits += 1
+            errors += (level_at(time, dout, sample) > vdd / 2) != bool((written[cycle.address] >> bit) & 1)
+    if not bits:
+        raise MeasureError("no read cycle")
+    return {"errors": errors, "bits_checked": bits}
+
+
 # CELL NODES
 def check_cells(waves, low=0.1, high=0.9):
     vdd = supply(waves)
@@ -312,19 +468,22 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["pattern", "read", "timing", "cells"])
+    parser.add_argument("bench", choices=["pattern", "read", "powerup", "timing", "cells"])
     parser.add_argument("raw", nargs="?")
     args = parser.parse_args(argv)
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.raw")
 
     try:
         waves = read_raw(raw)
-        if args.bench in ("pattern", "read"):
-            make_cycles, make_contents, dout = sequence.SEQUENCES[args.bench]
-            judge = check_pattern if args.bench == "pattern" else read_figures
-            figures = judge(waves, make_cycles(), make_contents(), dout)
+        if args.bench == "pattern":
+            make_cycles, make_contents, dout = sequence.SEQUENCES["pattern"]
+            figures = check_pattern(waves, make_cycles(), make_contents(), dout)
+        elif args.bench == "read":
+            figures = read_bench(waves)
+        elif args.bench == "powerup":
+            figures = check_powerup(waves, sequence.powerup_cycles())
         elif args.bench == "timing":
-            figures = check_timing(waves, sequence.timing_cycles())
+            figures = timing_bench(waves)
         else:
             middle = check_cells(waves)
             if middle:

@@ -16,7 +16,19 @@ save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6
 + v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
 + v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7)
 + v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15)
++ v(xdut.iso) v(xdut.wde) v(xdut.pcb0) v(xdut.pcb1) v(xdut.wl14) v(xdut.wl15)
++ v(xdut.sa0) v(xdut.sab0) v(xdut.xslice0.dl) v(xdut.xslice0.dlb)
 run
+let iso = v(xdut.iso)
+let wde = v(xdut.wde)
+let pcb0 = v(xdut.pcb0)
+let pcb1 = v(xdut.pcb1)
+let wl14 = v(xdut.wl14)
+let wl15 = v(xdut.wl15)
+let sa = v(xdut.sa0)
+let sab = v(xdut.sab0)
+let dl = v(xdut.xslice0.dl)
+let dlb = v(xdut.xslice0.dlb)
 let sae = v(xdut.sae)
 let bl0 = v(xdut.bl0)
 let bl1 = v(xdut.bl1)
@@ -53,5 +65,6 @@ let blb15 = v(xdut.blb15)
 write read.raw clk vdd sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ iso wde pcb0 pcb1 wl14 wl15 sa sab dl dlb
 .endc
 .end

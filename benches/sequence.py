@@ -66,10 +66,14 @@ def read_cycles():
     # word 31 (row 15, odd columns) holds 0x00 and word 30 (row 15, even columns) 0xFF;
     # every other cell of those columns holds the opposite value, set by .ic
     return [
+        # registers take A[0] = 0, so the first write changes column
+        Cycle(5.0, 0, 0, 0, 0),
         Cycle(10.0, 1, 1, 29, 0xFF),
         Cycle(10.0, 1, 0, 31, 0),
         Cycle(10.0, 1, 1, 28, 0x00),
         Cycle(10.0, 1, 0, 30, 0),
+        # even to odd column in a read
+        Cycle(10.0, 1, 0, 31, 0),
         Cycle(10.0, 0, 0, 0, 0),
     ]
 
@@ -98,6 +102,17 @@ def timing_cycles():
     ]
 
 
+def powerup_cycles():
+    # two words of unequal bits in different rows and columns, written and read back
+    return [
+        Cycle(10.0, 1, 1, 5, 0xA5),
+        Cycle(10.0, 1, 1, 18, 0x3C),
+        Cycle(10.0, 1, 0, 5, 0),
+        Cycle(10.0, 1, 0, 18, 0),
+        Cycle(10.0, 0, 0, 0, 0),
+    ]
+
+
 def read_start():
     contents = {address: 0xFF if address & 1 else 0x00 for address in range(WORDS)}
     contents.update({31: 0x00, 30: 0xFF})
@@ -115,6 +130,7 @@ SEQUENCES = {
     "current": (current_cycles, lambda: checker_start(False), 0x00),
     "leakage": (lambda: [Cycle(10.0, 0, 0, 0, 0)], lambda: checker_start(False), 0x00),
     "timing": (timing_cycles, None, None),
+    "powerup": (powerup_cycles, None, None),
 }
 
 

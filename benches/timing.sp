@@ -75,16 +75,41 @@ xhalf4 h4 hb4 pcb1 vdd ticsa_precharge
 xhalf5 h5 hb5 pcb1 vdd ticsa_precharge
 xhalf6 h6 hb6 pcb1 vdd ticsa_precharge
 xhalf7 h7 hb7 pcb1 vdd ticsa_precharge
-* output latches on SAE, 6 fF of gate each
-xcout sae 0 cparasitic c=48f
+
+* OUTPUT LATCHES, each with its DOUT load
+xol0 sa0 sab0 sae q0 vdd 0 ticsa_outlatch
+xol1 sa1 sab1 sae q1 vdd 0 ticsa_outlatch
+xol2 sa2 sab2 sae q2 vdd 0 ticsa_outlatch
+xol3 sa3 sab3 sae q3 vdd 0 ticsa_outlatch
+xol4 sa4 sab4 sae q4 vdd 0 ticsa_outlatch
+xol5 sa5 sab5 sae q5 vdd 0 ticsa_outlatch
+xol6 sa6 sab6 sae q6 vdd 0 ticsa_outlatch
+xol7 sa7 sab7 sae q7 vdd 0 ticsa_outlatch
+xq0 y0 q0 vbench 0 sg13g2_inv_1
+xq1 y1 q1 vbench 0 sg13g2_inv_1
+xq2 y2 q2 vbench 0 sg13g2_inv_1
+xq3 y3 q3 vbench 0 sg13g2_inv_1
+xq4 y4 q4 vbench 0 sg13g2_inv_1
+xq5 y5 q5 vbench 0 sg13g2_inv_1
+xq6 y6 q6 vbench 0 sg13g2_inv_1
+xq7 y7 q7 vbench 0 sg13g2_inv_1
+xwq0 q0 0 cparasitic c=10f
+xwq1 q1 0 cparasitic c=10f
+xwq2 q2 0 cparasitic c=10f
+xwq3 q3 0 cparasitic c=10f
+xwq4 q4 0 cparasitic c=10f
+xwq5 q5 0 cparasitic c=10f
+xwq6 q6 0 cparasitic c=10f
+xwq7 q7 0 cparasitic c=10f
 
 .option method=gear klu
-.tran 10p {tstop} 0 20p
+* a 10 ps step resolves the orders of the ISO, SAE and WDE edges
+.tran 10p {tstop} 0 10p
 
 .control
 set num_threads=1
 set filetype=ascii
-save v(clk) v(vdd) v(acc) v(wlen) v(iso) v(sae) v(wde)
+save v(clk) v(vdd) v(acc) v(wlen) v(iso) v(sae) v(wde) v(pcb0)
 run
 write timing.raw
 .endc

@@ -246,7 +246,7 @@ def pwl_points(line):
     return [float(body[index].rstrip("n")) for index in range(0, len(body), 2)]
 
 
-@pytest.mark.parametrize("name", ["pattern", "read", "current", "timing"])
+@pytest.mark.parametrize("name", ["pattern", "read", "current", "timing", "powerup"])
 def test_inputs_never_change_near_a_clock_edge(name):
     text = sequence.stimulus(name)
     make_cycles = sequence.SEQUENCES[name][0]
@@ -320,3 +320,168 @@ def test_unrecovered_control_is_an_error():
     # missing rise in the write, where four of them are expected
     figures = measure.check_timing(control_waves(cycles, [5.5, 3.5, 0, 0]), cycles)
     assert figures["timing_errors"] >= 4
+
+
+# ORDERS OF THE CONTROL EDGES
+def pulse(time, rise, fall, width=50e-12):
+    # 0 to VDD and back, with 50 ps linear edges starting at rise and fall
+    return ramp(time, rise, 0, VDD, width) - ramp(time, fall, 0, VDD, width)
+
+
+def order_waves(cycles, iso, sae, wde, enables, wordlines=None):
+    """Control edges given in ns after each cycle's clock edge, as (rise, fall) pairs per cycle index."""
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, (stop + 1.0) * 1e-9, STEP)
+    clock = numpy.zeros_like(time)
+    for start, cycle in zip(times, cycles):
+        clock = numpy.maximum(clock, pulse(time, start * 1e-9, (start + cycle.period_ns / 2) * 1e-9))
+    waves = {"time": time, "v(clk)": clock, "vdd": numpy.full_like(time, VDD)}
+    for name, edges in [("iso", iso), ("sae", sae), ("wde", wde)] + list(enables.items()) + list((wordlines or {}).items()):
+        values = numpy.zeros_like(time)
+        for index, (rise, fall) in edges.items():
+            start = times[index]
+            values = numpy.maximum(values, pulse(time, (start + rise) * 1e-9, (start + fall) * 1e-9))
+        waves[name] = values
+    return waves
+
+
+def order_sequence():
+    return [Cycle(5.0, 1, 0, 0, 0), Cycle(5.0, 1, 1, 0, 0xFF), Cycle(5.0, 1, 0, 0, 0), Cycle(5.0, 0, 0, 0, 0)]
+
+
+def first_select(cycle):
+    return "pcb0"
+
+
+def test_orders_known_margins():
+    cycles = order_sequence()
+    # ISO rises at 1.0 ns and SAE at 1.2 ns; SAE falls at 3.0 ns and ISO at 3.3 ns
+    waves = order_waves(cycles, iso={0: (1.0, 3.3), 1: (0.6, 3.3), 2: (1.0, 3.3)},
+                        sae={0: (1.2, 3.0), 2: (1.2, 3.0)}, wde={1: (0.7, 3.0)},
+                        enables={"pcb0": {0: (0.5, 3.0), 1: (0.5, 3.0), 2: (0.5, 3.0)}})
+    figures = measure.order_figures(measure.control_orders(waves, cycles, first_select))
+    # 0.3 V from either rail lies 12.5 ps into a 50 ps edge, so each margin loses 25 ps
+    assert figures["iso_before_sae_ps"] == pytest.approx(200 - 25, abs=3)
+    assert figures["sae_off_before_iso_ps"] == pytest.approx(300 - 25, abs=3)
+    assert figures["precharge_before_wde_ps"] == pytest.approx(200 - 25, abs=3)
+    assert figures["order_errors"] == 0
+
+
+def test_swapped_release_is_an_order_error():
+    cycles = order_sequence()
+    # ISO falls 100 ps before SAE in the first read
+    waves = order_waves(cycles, iso={0: (1.0, 2.9), 1: (0.6, 3.3), 2: (1.0, 3.3)},
+                        sae={0: (1.2, 3.0), 2: (1.2, 3.0)}, wde={1: (0.7, 3.0)},
+                        enables={"pcb0": {0: (0.5, 3.0), 1: (0.5, 3.0), 2: (0.5, 3.0)}})
+    figures = measure.order_figures(measure.control_orders(waves, cycles, first_select))
+    assert figures["sae_off_before_iso_ps"] == pytest.approx(-100 - 25, abs=3)
+    assert figures["order_errors"] == 1
+
+
+@pytest.mark.parametrize("first, second", [(3.1, 3.4), (3.4, 3.1)])
+def test_orders_take_the_smallest_margin(first, second):
+    cycles = order_sequence()
+    waves = order_waves(cycles, iso={0: (1.0, first), 1: (0.6, 3.3), 2: (1.0, second)},
+                        sae={0: (1.2, 3.0), 2: (1.2, 3.0)}, wde={1: (0.7, 3.0)},
+                        enables={"pcb0": {0: (0.5, 3.0), 1: (0.5, 3.0), 2: (0.5, 3.0)}})
+    figures = measure.order_figures(measure.control_orders(waves, cycles, first_select))
+    assert figures["sae_off_before_iso_ps"] == pytest.approx(100 - 25, abs=3)
+
+
+def test_write_driver_before_precharge_is_an_order_error():
+    cycles = order_sequence()
+    waves = order_waves(cycles, iso={0: (1.0, 3.3), 1: (0.6, 3.3), 2: (1.0, 3.3)},
+                        sae={0: (1.2, 3.0), 2: (1.2, 3.0)}, wde={1: (0.5, 3.0)},
+                        enables={"pcb0": {0: (0.5, 3.0), 1: (0.58, 3.0), 2: (0.5, 3.0)}})
+    figures = measure.order_figures(measure.control_orders(waves, cycles, first_select))
+    assert figures["precharge_before_wde_ps"] == pytest.approx(-80 - 25, abs=3)
+    assert figures["order_errors"] == 1
+
+
+def test_orders_without_sense_enable_fail():
+    cycles = order_sequence()
+    waves = order_waves(cycles, iso={0: (1.0, 3.3), 1: (0.6, 3.3), 2: (1.0, 3.3)},
+                        sae={0: (1.2, 3.0), 2: (1.2, 3.0)}, wde={1: (0.7, 3.0)},
+                        enables={"pcb0": {0: (0.5, 3.0), 1: (0.5, 3.0), 2: (0.5, 3.0)}})
+    del waves["sae"]
+    with pytest.raises(measure.MeasureError):
+        measure.control_orders(waves, cycles, first_select)
+    waves["sae"] = numpy.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.control_orders(waves, cycles, first_select)
+
+
+@pytest.mark.parametrize("late, early", [(0.9, 0.62), (0.62, 0.9)])
+def test_wordline_after_precharge_of_the_new_column(late, early):
+    # word 3 is odd and sits in row 1, word 4 is even and sits in row 2
+    cycles = [Cycle(5.0, 1, 0, 3, 0), Cycle(5.0, 1, 0, 4, 0), Cycle(5.0, 0, 0, 0, 0)]
+    waves = order_waves(cycles, iso={}, sae={}, wde={},
+                        enables={"pcb1": {0: (0.6, 3.0)}, "pcb0": {1: (0.6, 3.0)}},
+                        wordlines={"wl1": {0: (late, 2.0)}, "wl2": {1: (early, 2.0)}})
+    margins = measure.wordline_orders(waves, cycles, measure.macro_precharge, measure.macro_wordline)
+    # the wordline crosses 0.3 V 12.5 ps into its edge, the enable crosses 0.9 V 37.5 ps into its own
+    assert min(margins) * 1e12 == pytest.approx(20 - 25, abs=3)
+    assert max(margins) * 1e12 == pytest.approx(300 - 25, abs=3)
+    figures = measure.order_figures({"precharge_before_wordline": margins})
+    assert figures["order_errors"] == 1
+
+
+# SENSE NODES
+def sense_waves(cycles, peak, dips):
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, (stop + 1.0) * 1e-9, STEP)
+    clock = numpy.zeros_like(time)
+    for start, cycle in zip(times, cycles):
+        clock = numpy.maximum(clock, pulse(time, start * 1e-9, (start + cycle.period_ns / 2) * 1e-9))
+    waves = {"time": time, "v(clk)": clock, "vdd": numpy.full_like(time, VDD)}
+    level = numpy.full_like(time, VDD)
+    sense = numpy.zeros_like(time)
+    dl = level.copy()
+    for index, start in enumerate(times):
+        if index not in dips:
+            continue
+        start *= 1e-9
+        sense = numpy.maximum(sense, pulse(time, start + 1.0e-9, start + 3.0e-9))
+        # a dip that starts once SAE has begun to fall, and one before it that must not count
+        dl = dl - ramp(time, start + 3.05e-9, 0, dips[index]) + ramp(time, start + 3.3e-9, 0, dips[index])
+        dl = dl - ramp(time, start + 0.6e-9, 0, 0.5) + ramp(time, start + 0.8e-9, 0, 0.5)
+    sa = level + ramp(time, times[0] * 1e-9 + 1.1e-9, 0, peak) - ramp(time, times[0] * 1e-9 + 1.4e-9, 0, peak)
+    waves.update({"sa": sa, "sab": level.copy(), "dl": dl, "dlb": level.copy(), "sae": sense})
+    return waves
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.2), (0.2, 0.08)])
+def test_sense_node_peak_and_release_dip(first, second):
+    cycles = [Cycle(5.0, 1, 0, 0, 0), Cycle(5.0, 1, 1, 0, 0), Cycle(5.0, 1, 0, 1, 0), Cycle(5.0, 0, 0, 0, 0)]
+    figures = measure.sense_node_figures(sense_waves(cycles, 0.13, {0: first, 2: second}), cycles)
+    assert figures["vmax_v"] == pytest.approx(1.33, abs=0.002)
+    assert figures["overshoot_mv"] == pytest.approx(130, abs=2)
+    assert figures["release_dip_mv"] == pytest.approx(200, abs=2)
+
+
+def test_sense_nodes_missing_data_line_fail():
+    cycles = [Cycle(5.0, 1, 0, 0, 0), Cycle(5.0, 0, 0, 0, 0)]
+    waves = sense_waves(cycles, 0.1, {0: 0.1})
+    del waves["dlb"]
+    with pytest.raises(measure.MeasureError):
+        measure.sense_node_figures(waves, cycles)
+
+
+# POWER-UP
+def test_powerup_counts_wrong_bits():
+    cycles = sequence.powerup_cycles()
+    contents = {address: 0 for address in range(32)}
+    waves = build_waves(cycles, contents, 0x00, [1.5, 1.5])
+    # the waves read 0xA5 back from word 5 and 0x3C from word 18
+    assert measure.check_powerup(waves, cycles) == {"errors": 0, "bits_checked": 16}
+    wrong = list(cycles)
+    wrong[1] = Cycle(10.0, 1, 1, 18, 0x3D)
+    assert measure.check_powerup(waves, wrong)["errors"] == 1
+
+
+def test_powerup_read_of_an_unwritten_word_fails():
+    cycles = sequence.powerup_cycles()
+    waves = build_waves(cycles, {address: 0 for address in range(32)}, 0x00, [1.5, 1.5])
+    skipped = [Cycle(10.0, 0, 0, 0, 0)] + cycles[1:]
+    with pytest.raises(measure.MeasureError):
+        measure.check_powerup(waves, skipped)
