@@ -58,3 +58,54 @@ Supply current averaged into idle time
    The current bench averaged the supply current up to the end of the run, which lay 1 ns into the idle
    time after the last cycle, so the figure was low by about 1% (196.2 uA in the CI run of commit 12f4f1f).
    The window now ends with the last cycle (198.6 uA, ``signoff sim`` at tt on commit 416216f).
+
+Slice DRC at the taps
+   The first drawn slice broke pSD.d1 and Cnt.g1, because the N-taps sat 0.32 um from PMOS diffusion while the
+   generator's pSD reaches 0.30 um past it, and pSD.j, because the P-tap's pSD, which Magic grows 0.03 um past
+   the drawn area, came 0.28 um from NMOS gates. Taps now keep 0.36 um from p-diffusion and 0.40 um from
+   n-diffusion.
+
+Metal notches at via landings
+   Landings of 0.22 um on 0.20 um tracks left 0.01 um notches (M1.b, M2.b), and vertical landings stuck out of
+   0.2 um lines and rails. Tracks are now 0.22 um wide and landings are laid along the lines.
+
+Via spacing seen only in the abutted pair
+   DRC of two slices side by side found V1.b between the ground via stack at the right edge (x = 4.90 um) and the
+   neighbour's edge via, 0.1 um apart. The strap stacks moved to the centre of the slice.
+
+Pair without pin shapes
+   LVS of the abutted pair failed with "the port BL0_A has no label on a drawn shape of the top cell", because
+   the labels sat over the subcells' metal only. A small patch of the pin's own metal is now painted under
+   each label. Magic's ``findlabel`` also fails under ``-dnull`` ("Box tool must be present"), so the slice
+   script writes its pin positions to ``ticsa_slice.pins`` and the pair script reads them.
+
+Data-line imbalance in the first drawn slice
+   The write-driver inverters were not mirrored, so DL and DLB differed by 4.2% in extracted capacitance.
+   Mirrored inverters and twin Metal2 stubs bring the difference to 1.4%.
+
+Systematic offset of the extracted slice
+   With no mismatch (``--samples 0``) the extracted slice gave 2.87 mV of offset against 0.06 mV on the
+   schematic. The latch moves about 20 mV for each fF of imbalance between SA and SAB, and their wiring
+   differed. Removing the sense-node wiring capacitors from a run's netlist gave -0.06 mV, which pinned the
+   cause. One ground shield under the latch gave 4.98 mV. A second shield above it and a ground twin of the
+   DIN strap on Metal4 bring it to 0.06 mV (SA and SAB now differ by 0.34%).
+
+ISO reopened while the tails still conducted
+   SAE's 2/6 um driver was sized for about 65 fF, but SAE carries eight 4 um tails and the output latches,
+   about 200 fF, so it fell in about 350 ps against ISO's 160 ps, and ISO fell 150 to 180 ps before SAE at
+   every corner (timing bench with the real latch load). SAE's driver is now 6/12 um and ISO's reset waits for
+   an inverter on SAE that switches near 0.3 V, so ISO falls 142 to 406 ps after SAE (read bench, five
+   corners, ``signoff sim`` on commit c539607).
+
+Odd column selected after the precharge enable
+   s0 and s1 came from two inv_2 in series, so s1 settled about 0.17 ns after ACC. On an even to odd change
+   the odd column's precharge turned off 112 ps after the wordline rose and 121 ps after WDE at sf. The A0
+   register is now a sg13g2_dfrbp_1 and s0 and s1 are driven side by side from Q and Q_N by inv_8, so the
+   precharge is off 61 to 160 ps before the wordline (read bench, five corners, commit c539607).
+
+Planted circuit faults that crashed instead of missing a row
+   The first two attempts at a read-bench fault moved the window load onto the stack node or cut it from 4 to
+   2 fF. The dummy wordline then never fired, every read was wrong and the bench failed to run, which is no
+   catch. A third, the ISO reset input tied off, still met the order row at sf because the larger SAE driver
+   keeps the order on its own. The fault kept takes WDE from the SET tap instead of ISO, which misses
+   ``read_orders`` at sf with WDE 236 ps ahead of the precharge enable while the reads still work.
