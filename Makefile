@@ -6,7 +6,7 @@ GENERATED := build/generated/ticsa_array.spice build/generated/cell_nodes.spice 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists generated regenerate unit sim test clean
+.PHONY: all netlists generated regenerate unit sim test crossings clean
 
 all: netlists generated
 
@@ -50,6 +50,12 @@ test: all unit
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# once per circuit change, outside CI: about an hour on two cores
+crossings: all
+	rm -rf build/crossings
+	$(PYTHON) benches/crossings.py run
+	$(PYTHON) benches/crossings.py report
 
 clean:
 	rm -rf build

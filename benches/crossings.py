@@ -1,0 +1,393 @@
+"""Shortest bench of each block at the crossings of the supply, temperature and passive ranges."""
+
+import argparse
+import datetime
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+CONFIG = "benches/crossings.toml"
+RUNS = "build/crossings"
+DOCUMENT = "doc/crossings.rst"
+PARALLEL = 2
+
+
+class Crossing:
+    def __init__(self, name, corner, at, label):
+        self.name = name
+        self.corner = corner
+        self.at = at
+        self.label = label
+
+
+# CROSSINGS
+# The passive crossings keep the supply and temperature of their base corner.
+CROSSINGS = [
+    Crossing("ss_hot", "ss", "temp=125", "ss, 1.08 V, 125 C"),
+    Crossing("ff_low", "ff", "vdd=1.08", "ff, 1.08 V, 125 C"),
+    Crossing("sf_hot", "sf", "temp=125", "sf, 1.08 V, 125 C"),
+    Crossing("fs_cold", "fs", "temp=-40", "fs, 1.32 V, -40 C"),
+    Crossing("ss_rcbest", "ss_rcbest", None, "ss, 1.08 V, -40 C, res and cap bcs"),
+    Crossing("ff_rcworst", "ff_rcworst", None, "ff, 1.32 V, 125 C, res and cap wcs"),
+]
+
+# the read bench at the ordinary corners, on the same commit, for the split comparison
+CORNERS = [
+    Crossing("tt", "tt", None, "tt, 1.20 V, 27 C"),
+    Crossing("ss", "ss", None, "ss, 1.08 V, -40 C"),
+    Crossing("ff", "ff", None, "ff, 1.32 V, 125 C"),
+    Crossing("sf", "sf", None, "sf, 1.08 V, -40 C"),
+    Crossing("fs", "fs", None, "fs, 1.32 V, 125 C"),
+]
+
+SAMPLES = {"offset": 30, "timing": 10}
+BENCHES = ["read", "bitcell_write", "leakage", "timing", "offset"]
+
+# LIMITS
+# figure, statistic, bound, limit; the rows of the specification and the plan that a crossing must keep
+LIMITS = {
+    "read": [("split_mv", "least", "min", 100), ("access_ns", "greatest", "max", 4.0),
+             ("droop_pct", "greatest", "max", 40)],
+    "offset": [("offset_mv", "sigma", "max", 15)],
+    "timing": [("timing_errors", "greatest", "max", 0)],
+    "bitcell_write": [("flipped", "least", "min", 1)],
+    "leakage": [],
+}
+LEAKAGE_LIMIT_UA = 10  # binds at ff, 1.32 V, 125 C only
+
+
+class LogError(Exception):
+    pass
+
+
+# SIGNOFF OUTPUT
+FIGURE = re.compile(r"^(?P<name>\w+)=(?P<least>[-+0-9.eE]+)"
+                    r"(?:\.\.(?P<greatest>[-+0-9.eE]+)(?:\(sigma (?P<sigma>[-+0-9.eE]+)\))?)?$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.*)$")
+
+
+def number(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise LogError(f"unparsed number {text!r} in {line!r}")
+
+
+def parse_output(text, bench):
+    """Figures, rows and failure of one `signoff sim` run of one bench."""
+    result = {"figures": {}, "rows": [], "failure": None}
+    heads = 0
+    for line in text.splitlines():
+        row = ROW.match(line)
+        if row:
+            result["rows"].append({"row": row["row"], "status": row["status"], "text": row["rest"]})
+            if row["status"] == "not measured" and result["failure"] is None:
+                result["failure"] = row["rest"]
+            continue
+        if not line.startswith(bench + " ") or ": " not in line:
+            continue
+        heads += 1
+        body = line.split(": ", 1)[1]
+        items = body.split(", ")
+        matches = [FIGURE.match(item) for item in items]
+        if not any(matches):
+            result["failure"] = body
+            continue
+        if not all(matches):
+            raise LogError(f"garbled figure line {line!r}")
+        for match in matches:
+            least = number(match["least"], line)
+            greatest = number(match["greatest"], line) if match["greatest"] else least
+            sigma = number(match["sigma"], line) if match["sigma"] else None
+            if greatest < least:
+                raise LogError(f"range out of order in {line!r}")
+            result["figures"][match["name"]] = {"least": least, "greatest": greatest, "sigma": sigma}
+    if heads == 0:
+        raise LogError(f"no line of bench {bench} in the output")
+    return result
+
+
+def judge(bench, parsed, rc, crossing_name):
+    """Figures that miss a limit; a failed run is reported as failed, never measured."""
+    if rc != 0 and parsed["failure"] is None and not parsed["figures"]:
+        parsed["failure"] = f"signoff sim exited {rc}"
+    if parsed["failure"] is not None:
+        return []
+    missed = []
+    limits = list(LIMITS[bench])
+    if bench == "leakage" and crossing_name == "ff":
+        limits.append(("ileak_ua", "greatest", "max", LEAKAGE_LIMIT_UA))
+    for name, statistic, bound, limit in limits:
+        figure = parsed["figures"].get(name)
+        value = None if figure is None else figure[statistic]
+        if value is None:
+            missed.append(f"{name} not printed")
+        elif (bound == "min" and value < limit) or (bound == "max" and value > limit):
+            missed.append(f"{name} {statistic} {value:g} against {bound} {limit:g}")
+    return missed
+
+
+# RUNS
+def command(bench, crossing, folder):
+    words = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", "1", "--out", folder]
+    if crossing.at:
+        words += ["--at", crossing.at]
+    if bench in SAMPLES:
+        words += ["--samples", str(SAMPLES[bench])]
+    return words
+
+
+def run_one(bench, crossing):
+    folder = os.path.join(RUNS, bench, crossing.name)
+    os.makedirs(folder, exist_ok=True)
+    log = os.path.join(RUNS, bench, crossing.name + ".txt")
+    words = command(bench, crossing, folder)
+    start = time.time()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(words, stdout=handle, stderr=subprocess.STDOUT)
+        # wait4 gives the CPU time of signoff and every ngspice run below it
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    result = {
+        "bench": bench,
+        "crossing": crossing.name,
+        "command": " ".join(words),
+        "rc": process.returncode,
+        "cpu_s": usage.ru_utime + usage.ru_stime,
+        "wall_s": time.time() - start,
+        "runs": SAMPLES.get(bench, 1),
+        "log": log,
+        "commit": git("rev-parse", "--short", "HEAD"),
+        "dirty": bool(git("status", "--porcelain", "--untracked-files=no")),
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+    }
+    with open(os.path.join(RUNS, bench, crossing.name + ".json"), "w") as handle:
+        json.dump(result, handle, indent=1)
+    return result
+
+
+def jobs(benches):
+    planned = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
+    if "read" in benches:
+        planned += [("read", corner) for corner in CORNERS]
+    return planned
+
+
+def run_all(benches):
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        for result in pool.map(lambda job: run_one(*job), jobs(benches)):
+            print(f"{result['bench']} {result['crossing']}: exit {result['rc']}, "
+                  f"{result['cpu_s']:.0f} CPU s", flush=True)
+
+
+def git(*words):
+    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
+
+
+# REPORT
+def load_results(folder=RUNS):
+    results = []
+    for bench, crossing in jobs(BENCHES):
+        path = os.path.join(folder, bench, crossing.name + ".json")
+        if not os.path.exists(path):
+            continue
+        try:
+            with open(path) as handle:
+                results.append(json.load(handle))
+        except (OSError, ValueError) as error:
+            raise LogError(f"cannot read {path}: {error}")
+    return results
+
+
+def collect(results):
+    entries = []
+    for result in results:
+        try:
+            with open(result["log"]) as handle:
+                parsed = parse_output(handle.read(), result["bench"])
+        except (OSError, LogError) as error:
+            parsed = {"figures": {}, "rows": [], "failure": f"output unreadable: {error}"}
+        missed = judge(result["bench"], parsed, result["rc"], result["crossing"])
+        entries.append({**result, **parsed, "missed": missed})
+    return entries
+
+
+def cell(entry, name, statistic, digits=3):
+    if entry is None:
+        return "not run"
+    if entry["failure"] is not None:
+        return "failed"
+    figure = entry["figures"].get(name)
+    if figure is None or figure[statistic] is None:
+        return "not printed"
+    return f"{figure[statistic]:.{digits}g}"
+
+
+def table(header, rows):
+    widths = [max(len(str(line[column])) for line in [header] + rows) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    out = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    for line in rows:
+        out.append(" ".join(str(text).ljust(width) for text, width in zip(line, widths)).rstrip())
+    out.append(rule)
+    return out
+
+
+COLUMNS = {
+    "read": [("Split (mV)", "split_mv", "least"), ("Access (ns)", "access_ns", "greatest"),
+             ("Droop (% of VDD)", "droop_pct", "greatest")],
+    "offset": [("Offset sigma (mV)", "offset_mv", "sigma"), ("Least (mV)", "offset_mv", "least"),
+               ("Greatest (mV)", "offset_mv", "greatest")],
+    "timing": [("Errors", "timing_errors", "greatest"),
+               ("Least recovery (ns)", "recovery_margin_ns", "least")],
+    "bitcell_write": [("Written", "flipped", "least"), ("Write time (ns)", "write_ns", "greatest")],
+    "leakage": [("Leakage (uA)", "ileak_ua", "greatest")],
+}
+TITLES = {
+    "read": "Read",
+    "offset": "Sense amplifier offset, 30 samples",
+    "timing": "Self-timed control at the 5 ns clock, 10 samples",
+    "bitcell_write": "Bitcell write",
+    "leakage": "Standby leakage",
+}
+
+
+def extreme(entries, bench, name, statistic, pick):
+    found = [(entry["figures"][name][statistic], entry["crossing"]) for entry in entries
+             if entry["bench"] == bench and entry["failure"] is None and name in entry["figures"]
+             and entry["crossing"] in {crossing.name for crossing in CROSSINGS}]
+    return pick(found) if found else None
+
+
+def render(entries):
+    labels = {crossing.name: crossing.label for crossing in CROSSINGS + CORNERS}
+    by_key = {(entry["bench"], entry["crossing"]): entry for entry in entries}
+    commits = sorted({entry["commit"] + (" with uncommitted changes" if entry["dirty"] else "")
+                      for entry in entries})
+    date = max(entry["date"] for entry in entries)
+    out = ["Corner crossings", "================", ""]
+    out += [
+        "The ordinary corners pair slow with cold and fast with hot. Here the shortest bench of each block",
+        "is run once at the crossings that the specification's ranges also allow, on the schematic with",
+        "estimated wire loads. The supply and temperature crossings are the locked corners moved with",
+        "``--at``, and the passive crossings are the corners of ``benches/crossings.toml``.",
+        f"``make crossings`` made every figure below on commit {' and '.join(commits)}, finishing {date}.",
+        "A run that failed is shown as failed.",
+        "",
+    ]
+    out += table(["Crossing", "Process", "Supply and temperature", "Resistors and capacitors"], [
+        [crossing.name, crossing.corner.split("_")[0], crossing.label.split(", ", 1)[1].split(", res")[0],
+         "bcs" if "bcs" in crossing.label else "wcs" if "wcs" in crossing.label else "as the corner"]
+        for crossing in CROSSINGS])
+    out.append("")
+
+    # FINDINGS
+    split = extreme(entries, "read", "split_mv", "least", min)
+    recovery = extreme(entries, "timing", "recovery_margin_ns", "least", min)
+    corner_splits = [(by_key[("read", corner.name)]["figures"]["split_mv"]["least"], corner.name)
+                     for corner in CORNERS if ("read", corner.name) in by_key
+                     and by_key[("read", corner.name)]["failure"] is None
+                     and "split_mv" in by_key[("read", corner.name)]["figures"]]
+    out += ["Findings", "--------", ""]
+    if split:
+        out.append(f"- The smallest split at SAE is {split[0]:.1f} mV at {split[1]} ({labels[split[1]]}).")
+    else:
+        out.append("- No read run at a crossing gave a split.")
+    if split and corner_splits:
+        low = min(corner_splits)
+        if split[0] >= low[0]:
+            out.append(f"- Every crossing keeps a split at or above the least of the ordinary corners "
+                       f"({low[0]:.1f} mV at {low[1]}), so the split window still tracks the cell there.")
+        else:
+            out.append(f"- The split at {split[1]} is under the least of the ordinary corners "
+                       f"({low[0]:.1f} mV at {low[1]}), so the split window follows the cell current less "
+                       f"closely at that crossing.")
+    if recovery:
+        out.append(f"- The least timing recovery before the next clock edge is {recovery[0]:.3f} ns at "
+                   f"{recovery[1]} ({labels[recovery[1]]}).")
+    else:
+        out.append("- No timing run at a crossing gave a recovery margin.")
+    misses = [entry for entry in entries if entry["missed"]]
+    failures = [entry for entry in entries if entry["failure"] is not None]
+    for entry in misses:
+        out.append(f"- {entry['bench']} at {entry['crossing']} misses: {'; '.join(entry['missed'])}.")
+    for entry in failures:
+        out.append(f"- {entry['bench']} at {entry['crossing']} failed: {entry['failure']}")
+    if not misses and not failures:
+        out.append("- Every bench ran at every crossing and kept its rows.")
+    out.append("")
+
+    # TABLES
+    for bench in BENCHES:
+        title = TITLES[bench]
+        out += [title, "-" * len(title), ""]
+        names = [crossing.name for crossing in CROSSINGS]
+        if bench == "read":
+            names += [corner.name for corner in CORNERS]
+        rows = []
+        for name in names:
+            entry = by_key.get((bench, name))
+            rows.append([name] + [cell(entry, figure, statistic) for _, figure, statistic in COLUMNS[bench]])
+        out += table(["Crossing" if bench != "read" else "Crossing or corner"]
+                     + [heading for heading, _, _ in COLUMNS[bench]], rows)
+        out.append("")
+
+    # COST
+    out += ["Simulation cost", "---------------", ""]
+    out += [
+        "CPU time is that of ``signoff sim`` and every ngspice run under it, one thread each, on this",
+        "machine. A mismatch bench counts each sample as a run.",
+        "",
+    ]
+    rows = []
+    total = 0.0
+    for bench in BENCHES:
+        done = [entry for entry in entries if entry["bench"] == bench]
+        if not done:
+            rows.append([bench, "not run", "", ""])
+            continue
+        cpu = sum(entry["cpu_s"] for entry in done)
+        runs = sum(entry["runs"] for entry in done)
+        total += cpu
+        rows.append([bench, str(len(done)), f"{cpu / runs:.0f}", f"{cpu / 60:.1f}"])
+    out += table(["Bench", "Crossings and corners", "CPU s per run", "CPU min in all"], rows)
+    out += ["", f"The whole crossings run took {total / 60:.0f} CPU minutes.", ""]
+    return "\n".join(out)
+
+
+def report(folder=RUNS, document=DOCUMENT):
+    try:
+        results = load_results(folder)
+    except LogError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    if not results:
+        print(f"crossings: no run recorded in {folder}", file=sys.stderr)
+        return 1
+    entries = collect(results)
+    with open(document, "w") as handle:
+        handle.write(render(entries))
+    bad = [entry for entry in entries if entry["missed"] or entry["failure"] is not None]
+    for entry in bad:
+        print(f"crossings: {entry['bench']} at {entry['crossing']}: "
+              f"{entry['failure'] or '; '.join(entry['missed'])}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("step", choices=["run", "report"])
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="run only these benches")
+    args = parser.parse_args(argv)
+    if args.step == "run":
+        run_all(args.bench or BENCHES)
+        return 0
+    return report()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
