@@ -1,0 +1,240 @@
+"""Substrate-tie distance and wide-metal spacing of an IHP SG13G2 layout, measured on its GDS."""
+
+import argparse
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# LAYERS (GDS layer, datatype)
+ACTIV = (1, 0)
+PSD = (14, 0)
+NSD_BLOCK = (7, 21)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+METALS = {
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
+}
+REQUIRED = {"Activ": ACTIV, "pSD": PSD, "Metal1": METALS["Metal1"]}
+
+# RULES
+# SG13G2 Layout Rules, 7.2 Latch-up (LU.b), 5.16 Metal1 (M1.e, M1.f),
+# 5.17 Metal(n) (Mn.e, Mn.f) and 5.25 TopMetal2 (TM2.bR).
+LU_B_UM = 20.0
+
+
+class WideRule:
+    def __init__(self, name, layer, width_um, run_um, space_um):
+        self.name = name
+        self.layer = layer
+        self.width_um = width_um  # line strictly wider than this
+        self.run_um = run_um  # parallel run strictly longer than this
+        self.space_um = space_um
+
+
+WIDE_RULES = [
+    WideRule("M1.e", "Metal1", 0.3, 1.0, 0.22),
+    WideRule("M1.f", "Metal1", 10.0, 10.0, 0.6),
+]
+for number in range(2, 6):
+    WIDE_RULES.append(WideRule(f"M{number}.e", f"Metal{number}", 0.39, 1.0, 0.24))
+    WIDE_RULES.append(WideRule(f"M{number}.f", f"Metal{number}", 10.0, 10.0, 0.6))
+WIDE_RULES.append(WideRule("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
+
+# Spaces up to this many times the rule's limit are measured, so the worst figure
+# shows the margin of a passing layout too.
+SEARCH_FACTOR = 4
+
+CIRCLE_POINTS = 256
+
+
+class RuleError(Exception):
+    pass
+
+
+# LAYOUT
+def load(path, top_name=None):
+    if not os.path.isfile(path):
+        raise RuleError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise RuleError(f"{path}: unreadable GDS ({error})")
+    if top_name:
+        top = layout.cell(top_name)
+        if top is None:
+            raise RuleError(f"{path}: no cell {top_name}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(cell.name for cell in tops) or "none"
+            raise RuleError(f"{path}: {len(tops)} top cells ({names}), name one with --top")
+        top = tops[0]
+    return layout, top
+
+
+def region(layout, top, layer):
+    index = layout.find_layer(db.LayerInfo(*layer))
+    if index is None:
+        return db.Region()
+    shapes = db.Region(top.begin_shapes_rec(index))
+    shapes.merge()
+    return shapes
+
+
+# LU.b
+def disk(radius):
+    # flat sides face the axes, so an axial distance is exact and no point inside the
+    # polygon lies more than 0.02% beyond the radius
+    outer = radius / math.cos(math.pi / CIRCLE_POINTS)
+    points = []
+    for index in range(CIRCLE_POINTS):
+        angle = (index + 0.5) * 2 * math.pi / CIRCLE_POINTS
+        points.append(db.Point(round(outer * math.cos(angle)), round(outer * math.sin(angle))))
+    return db.Polygon(points)
+
+
+def grown(shapes, distance):
+    if distance <= 0:
+        return shapes.dup()
+    return shapes.minkowski_sum(disk(distance)).merged()
+
+
+def farthest(targets, sources):
+    """Largest distance in dbu from any point of targets to the nearest source."""
+    if (targets - sources).is_empty():
+        return 0
+    box = targets.bbox() + sources.bbox()
+    low, high = 0, int(math.hypot(box.width(), box.height())) + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (targets - grown(sources, middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def latchup(layout, top):
+    dbu = layout.dbu
+    activ = region(layout, top, ACTIV)
+    psd = region(layout, top, PSD)
+    substrate = db.Region(top.bbox()) - region(layout, top, NWELL) - region(layout, top, PWELL_BLOCK)
+
+    nplus = ((activ - psd - region(layout, top, NSD_BLOCK)) & substrate).merged()
+    ties = (activ & psd & substrate).merged()
+    result = {"nplus": nplus.count(), "ties": ties.count(), "worst_um": None, "violations": 0}
+    if nplus.is_empty():
+        return result
+    if ties.is_empty():
+        result["violations"] = nplus.count()
+        return result
+
+    result["worst_um"] = farthest(nplus, ties) * dbu
+    uncovered = nplus - grown(ties, round(LU_B_UM / dbu))
+    result["violations"] = nplus.interacting(uncovered).count()
+    return result
+
+
+# WIDE-METAL SPACING
+def wide_spaces(layout, top, rule):
+    """Spaces beside lines wider than the rule's width over a run longer than its run, in um."""
+    dbu = layout.dbu
+    metal = region(layout, top, METALS[rule.layer])
+    half = round(rule.width_um / 2 / dbu)
+    wide = metal.sized(-half).sized(half)
+    if wide.is_empty():
+        return None
+    pairs = metal.separation_check(
+        wide,
+        round(SEARCH_FACTOR * rule.space_um / dbu),
+        False,
+        db.Region.Euclidian,
+        None,
+        round(rule.run_um / dbu) + 1,
+        None,
+    )
+    return [pair.distance() * dbu for pair in pairs.each()]
+
+
+def wide_metal(layout, top):
+    rules = []
+    for rule in WIDE_RULES:
+        spaces = wide_spaces(layout, top, rule)
+        if spaces is None:
+            continue
+        violations = sum(space < rule.space_um - 1e-9 for space in spaces)
+        least = min(spaces) if spaces else None
+        rules.append((rule, least, violations))
+    return rules
+
+
+# REPORT
+def number(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def report(path, top_name=None):
+    layout, top = load(path, top_name)
+    for name, layer in REQUIRED.items():
+        if region(layout, top, layer).is_empty():
+            raise RuleError(f"{path}: layer {name} ({layer[0]}/{layer[1]}) missing in {top.name}")
+    lines = [f"{path}: top cell {top.name}"]
+
+    lub = latchup(layout, top)
+    if lub["nplus"] == 0:
+        lines.append("LU.b: no N+ active in the substrate, nothing to judge")
+    elif lub["ties"] == 0:
+        lines.append(f"LU.b: {lub['nplus']} N+ areas and no substrate tie")
+    else:
+        lines.append(f"LU.b: {lub['nplus']} N+ areas, {lub['ties']} substrate ties, limit {number(LU_B_UM)} um")
+        lines.append(f"lub_worst_um = {number(lub['worst_um'])}")
+    lines.append(f"lub_violations = {lub['violations']}")
+
+    wide = wide_metal(layout, top)
+    worst = None
+    for rule, least, violations in wide:
+        if least is None:
+            lines.append(f"{rule.name}: wide {rule.layer} drawn, no neighbour within "
+                         f"{number(SEARCH_FACTOR * rule.space_um)} um")
+            continue
+        lines.append(f"{rule.name}: least space {number(least)} um, limit {number(rule.space_um)} um, "
+                     f"{violations} violations")
+        if worst is None or least - rule.space_um < worst[1] - worst[0].space_um:
+            worst = (rule, least)
+    wide_violations = sum(violations for _, _, violations in wide)
+    if not wide:
+        lines.append("wide metal: no line wide enough for any wide-metal rule, nothing to judge")
+    elif worst is None:
+        lines.append("wide metal: no neighbour near any wide line")
+    else:
+        lines.append(f"wide metal: least margin at {worst[0].name}")
+        lines.append(f"widemetal_worst_um = {number(worst[1])}")
+    lines.append(f"widemetal_violations = {wide_violations}")
+    lines.append(f"violations = {lub['violations'] + wide_violations}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--top", help="top cell, needed where the GDS has several")
+    args = parser.parse_args(argv)
+    try:
+        for path in args.gds:
+            print("\n".join(report(path, args.top)))
+    except RuleError as error:
+        print(f"kit_rules: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
