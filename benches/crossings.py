@@ -141,7 +141,7 @@ def command(bench, crossing, folder):
     return words
 
 
-def run_one(bench, crossing):
+def run_one(bench, crossing, stamp):
     folder = os.path.join(RUNS, bench, crossing.name)
     os.makedirs(folder, exist_ok=True)
     log = os.path.join(RUNS, bench, crossing.name + ".txt")
@@ -161,8 +161,7 @@ def run_one(bench, crossing):
         "wall_s": time.time() - start,
         "runs": SAMPLES.get(bench, 1),
         "log": log,
-        "commit": git("rev-parse", "--short", "HEAD"),
-        "dirty": bool(git("status", "--porcelain", "--untracked-files=no")),
+        **stamp,
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
     }
     with open(os.path.join(RUNS, bench, crossing.name + ".json"), "w") as handle:
@@ -178,8 +177,11 @@ def jobs(benches):
 
 
 def run_all(benches):
+    # taken once at the start, so a commit made while the runs go on does not relabel them
+    stamp = {"commit": git("rev-parse", "--short", "HEAD"),
+             "dirty": bool(git("status", "--porcelain", "--untracked-files=no"))}
     with ThreadPoolExecutor(PARALLEL) as pool:
-        for result in pool.map(lambda job: run_one(*job), jobs(benches)):
+        for result in pool.map(lambda job: run_one(*job, stamp), jobs(benches)):
             print(f"{result['bench']} {result['crossing']}: exit {result['rc']}, "
                   f"{result['cpu_s']:.0f} CPU s", flush=True)
 
@@ -216,7 +218,7 @@ def collect(results):
     return entries
 
 
-def cell(entry, name, statistic, digits=3):
+def cell(entry, name, statistic, digits=4):
     if entry is None:
         return "not run"
     if entry["failure"] is not None:
@@ -276,7 +278,10 @@ def render(entries):
         "estimated wire loads. The supply and temperature crossings are the locked corners moved with",
         "``--at``, and the passive crossings are the corners of ``benches/crossings.toml``.",
         f"``make crossings`` made every figure below on commit {' and '.join(commits)}, finishing {date}.",
-        "A run that failed is shown as failed.",
+        "Each crossing is held to the rows of the ordinary corners: a split at SAE of at least 100 mV,",
+        "access within 4 ns, no bitline falling by more than 40% of VDD, an offset sigma of at most 15 mV,",
+        "a written cell and no timing error. Standby leakage binds only at ff, 1.32 V and 125 C, so it is",
+        "reported here and not judged. A run that failed is shown as failed, never as a figure.",
         "",
     ]
     out += table(["Crossing", "Process", "Supply and temperature", "Resistors and capacitors"], [
@@ -317,7 +322,11 @@ def render(entries):
         out.append(f"- {entry['bench']} at {entry['crossing']} misses: {'; '.join(entry['missed'])}.")
     for entry in failures:
         out.append(f"- {entry['bench']} at {entry['crossing']} failed: {entry['failure']}")
-    if not misses and not failures:
+    planned = jobs(BENCHES)
+    absent = [(bench, crossing.name) for bench, crossing in planned if (bench, crossing.name) not in by_key]
+    for bench, name in absent:
+        out.append(f"- {bench} at {name} was not run.")
+    if not misses and not failures and not absent:
         out.append("- Every bench ran at every crossing and kept its rows.")
     out.append("")
 
