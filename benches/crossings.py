@@ -79,14 +79,19 @@ def number(text, line):
 
 def parse_output(text, bench):
     """Figures, rows and failure of one `signoff sim` run of one bench."""
-    result = {"figures": {}, "rows": [], "failure": None}
+    result = {"figures": {}, "rows": [], "failure": None, "remarks": []}
     heads = 0
     for line in text.splitlines():
         row = ROW.match(line)
         if row:
             result["rows"].append({"row": row["row"], "status": row["status"], "text": row["rest"]})
-            if row["status"] == "not measured" and result["failure"] is None:
-                result["failure"] = row["rest"]
+            # a row left unmeasured by its unit check still has its figure, and only runs
+            # that gave no value make the bench fail
+            if row["status"] == "not measured":
+                if "gave no value" in row["rest"] and result["failure"] is None:
+                    result["failure"] = row["rest"]
+                elif "gave no value" not in row["rest"]:
+                    result["remarks"].append(f"{row['row']}: {row['rest']}")
             continue
         if not line.startswith(bench + " ") or ": " not in line:
             continue
@@ -212,7 +217,7 @@ def collect(results):
             with open(result["log"]) as handle:
                 parsed = parse_output(handle.read(), result["bench"])
         except (OSError, LogError) as error:
-            parsed = {"figures": {}, "rows": [], "failure": f"output unreadable: {error}"}
+            parsed = {"figures": {}, "rows": [], "failure": f"output unreadable: {error}", "remarks": []}
         missed = judge(result["bench"], parsed, result["rc"], result["crossing"])
         entries.append({**result, **parsed, "missed": missed})
     return entries
@@ -322,6 +327,9 @@ def render(entries):
         out.append(f"- {entry['bench']} at {entry['crossing']} misses: {'; '.join(entry['missed'])}.")
     for entry in failures:
         out.append(f"- {entry['bench']} at {entry['crossing']} failed: {entry['failure']}")
+    for entry in entries:
+        for remark in entry["remarks"]:
+            out.append(f"- {entry['bench']} at {entry['crossing']}, noted by ``signoff sim``: {remark}.")
     planned = jobs(BENCHES)
     absent = [(bench, crossing.name) for bench, crossing in planned if (bench, crossing.name) not in by_key]
     for bench, name in absent:

@@ -122,3 +122,21 @@ def test_report_worst_and_failed(tmp_path):
 def test_report_without_runs(tmp_path):
     assert crossings.report(str(tmp_path), str(tmp_path / "crossings.rst")) == 1
     assert not (tmp_path / "crossings.rst").exists()
+
+
+def test_unit_remark_keeps_figure():
+    text = ("leakage ss_rcbest: iavg=-1.4492e-09, ileak_ua=0.0014492, cells_mid_rail=0\n"
+            "row standby_leakage, not measured: ileak_ua is 0.0014492 against at most 10 uA, "
+            "so it seems not to be printed in uA\n")
+    parsed = crossings.parse_output(text, "leakage")
+    assert parsed["failure"] is None
+    assert parsed["figures"]["ileak_ua"]["least"] == pytest.approx(0.0014492)
+    assert parsed["remarks"] and "printed in uA" in parsed["remarks"][0]
+
+
+def test_sample_without_value_fails():
+    text = ("offset ss mismatch: offset_mv=-12..14(sigma 7.1)\n"
+            "row offset_sigma, not measured: 1 of 30 runs gave no value: at ss sample 7, offset search incomplete\n")
+    parsed = crossings.parse_output(text, "offset")
+    assert "1 of 30 runs gave no value" in parsed["failure"]
+    assert crossings.cell({**parsed, "missed": []}, "offset_mv", "sigma") == "failed"
