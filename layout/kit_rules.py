@@ -203,7 +203,7 @@ def report(path, top_name=None):
     for rule, least, violations in wide:
         if least is None:
             lines.append(f"{rule.name}: wide {rule.layer} drawn, no neighbour within "
-                         f"{number(SEARCH_FACTOR * rule.space_um)} um")
+                         f"{number(SEARCH_FACTOR * rule.space_um)} um over a run above {number(rule.run_um)} um")
             continue
         lines.append(f"{rule.name}: least space {number(least)} um, limit {number(rule.space_um)} um, "
                      f"{violations} violations")
@@ -213,7 +213,7 @@ def report(path, top_name=None):
     if not wide:
         lines.append("wide metal: no line wide enough for any wide-metal rule, nothing to judge")
     elif worst is None:
-        lines.append("wide metal: no neighbour near any wide line")
+        lines.append("wide metal: no neighbour near any wide line, nothing to judge")
     else:
         lines.append(f"wide metal: least margin at {worst[0].name}")
         lines.append(f"widemetal_worst_um = {number(worst[1])}")
