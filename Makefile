@@ -51,7 +51,7 @@ test: all unit
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# once per circuit change, outside CI: about an hour on two cores
+# once per circuit change, outside CI: about an hour of CPU, half an hour on two cores
 crossings: all
 	rm -rf build/crossings
 	$(PYTHON) benches/crossings.py run

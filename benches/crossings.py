@@ -1,5 +1,3 @@
-"""Shortest bench of each block at the crossings of the supply, temperature and passive ranges."""
-
 import argparse
 import datetime
 import json
@@ -35,7 +33,8 @@ CROSSINGS = [
     Crossing("ff_rcworst", "ff_rcworst", None, "ff, 1.32 V, 125 C, res and cap wcs"),
 ]
 
-# the read bench at the ordinary corners, on the same commit, for the split comparison
+# the read and cell current benches at the ordinary corners, on the same commit, to set the
+# crossings' split against
 CORNERS = [
     Crossing("tt", "tt", None, "tt, 1.20 V, 27 C"),
     Crossing("ss", "ss", None, "ss, 1.08 V, -40 C"),
@@ -45,19 +44,23 @@ CORNERS = [
 ]
 
 SAMPLES = {"offset": 30, "timing": 10}
-BENCHES = ["read", "bitcell_write", "leakage", "timing", "offset"]
+BENCHES = ["read", "bitcell_read", "bitcell_write", "leakage", "timing", "offset"]
+WITH_CORNERS = ("read", "bitcell_read")
 
 # LIMITS
-# figure, statistic, bound, limit; the rows of the specification and the plan that a crossing must keep
+SPLIT_LIMIT_MV = 100
+# figure, statistic, bound, limit
 LIMITS = {
-    "read": [("split_mv", "least", "min", 100), ("access_ns", "greatest", "max", 4.0),
+    "read": [("split_mv", "least", "min", SPLIT_LIMIT_MV), ("access_ns", "greatest", "max", 4.0),
              ("droop_pct", "greatest", "max", 40)],
     "offset": [("offset_mv", "sigma", "max", 15)],
     "timing": [("timing_errors", "greatest", "max", 0)],
+    "bitcell_read": [],
     "bitcell_write": [("flipped", "least", "min", 1)],
     "leakage": [],
 }
-LEAKAGE_LIMIT_UA = 10  # binds at ff, 1.32 V, 125 C only
+LEAKAGE_LIMIT_UA = 10
+LEAKAGE_BINDS = ("ff", "ff_rcworst")  # ff, 1.32 V, 125 C
 
 
 class LogError(Exception):
@@ -124,7 +127,7 @@ def judge(bench, parsed, rc, crossing_name):
         return []
     missed = []
     limits = list(LIMITS[bench])
-    if bench == "leakage" and crossing_name == "ff":
+    if bench == "leakage" and crossing_name in LEAKAGE_BINDS:
         limits.append(("ileak_ua", "greatest", "max", LEAKAGE_LIMIT_UA))
     for name, statistic, bound, limit in limits:
         figure = parsed["figures"].get(name)
@@ -176,8 +179,7 @@ def run_one(bench, crossing, stamp):
 
 def jobs(benches):
     planned = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
-    if "read" in benches:
-        planned += [("read", corner) for corner in CORNERS]
+    planned += [(bench, corner) for bench in benches if bench in WITH_CORNERS for corner in CORNERS]
     return planned
 
 
@@ -247,6 +249,7 @@ def table(header, rows):
 COLUMNS = {
     "read": [("Split (mV)", "split_mv", "least"), ("Access (ns)", "access_ns", "greatest"),
              ("Droop (% of VDD)", "droop_pct", "greatest")],
+    "bitcell_read": [("Cell current (uA)", "iread_ua", "least")],
     "offset": [("Offset sigma (mV)", "offset_mv", "sigma"), ("Least (mV)", "offset_mv", "least"),
                ("Greatest (mV)", "offset_mv", "greatest")],
     "timing": [("Errors", "timing_errors", "greatest"),
@@ -256,6 +259,7 @@ COLUMNS = {
 }
 TITLES = {
     "read": "Read",
+    "bitcell_read": "Cell read current",
     "offset": "Sense amplifier offset, 30 samples",
     "timing": "Self-timed control at the 5 ns clock, 10 samples",
     "bitcell_write": "Bitcell write",
@@ -268,6 +272,13 @@ def extreme(entries, bench, name, statistic, pick):
              if entry["bench"] == bench and entry["failure"] is None and name in entry["figures"]
              and entry["crossing"] in {crossing.name for crossing in CROSSINGS}]
     return pick(found) if found else None
+
+
+def figure_of(by_key, bench, name, figure, statistic):
+    entry = by_key.get((bench, name))
+    if entry is None or entry["failure"] is not None or figure not in entry["figures"]:
+        return None
+    return entry["figures"][figure][statistic]
 
 
 def render(entries):
@@ -286,7 +297,7 @@ def render(entries):
         "Each crossing is held to the rows of the ordinary corners: a split at SAE of at least 100 mV,",
         "access within 4 ns, no bitline falling by more than 40% of VDD, an offset sigma of at most 15 mV,",
         "a written cell and no timing error. Standby leakage binds only at ff, 1.32 V and 125 C, so it is",
-        "reported here and not judged. A run that failed is shown as failed, never as a figure.",
+        "judged at ff_rcworst alone. A run that failed is shown as failed, never as a figure.",
         "",
     ]
     out += table(["Crossing", "Process", "Supply and temperature", "Resistors and capacitors"], [
@@ -309,13 +320,34 @@ def render(entries):
         out.append("- No read run at a crossing gave a split.")
     if split and corner_splits:
         low = min(corner_splits)
-        if split[0] >= low[0]:
+        under = [(entry["figures"]["split_mv"]["least"], entry["crossing"]) for entry in entries
+                 if entry["bench"] == "read" and entry["crossing"] in labels and entry["failure"] is None
+                 and entry["crossing"] not in {corner.name for corner in CORNERS}
+                 and "split_mv" in entry["figures"] and entry["figures"]["split_mv"]["least"] < low[0]]
+        if not under:
             out.append(f"- Every crossing keeps a split at or above the least of the ordinary corners "
                        f"({low[0]:.1f} mV at {low[1]}), so the split window still tracks the cell there.")
-        else:
-            out.append(f"- The split at {split[1]} is under the least of the ordinary corners "
-                       f"({low[0]:.1f} mV at {low[1]}), so the split window follows the cell current less "
-                       f"closely at that crossing.")
+        for value, name in sorted(under):
+            current = figure_of(by_key, "bitcell_read", name, "iread_ua", "least")
+            said = f" with a cell current of {current:.1f} uA" if current is not None else ""
+            out.append(f"- The split at {name} ({value:.1f} mV{said}) is under the least of the ordinary "
+                       f"corners ({low[0]:.1f} mV at {low[1]}), so the split window does not track the "
+                       f"cell there as closely as across the corners.")
+        currents = [figure_of(by_key, "bitcell_read", corner.name, "iread_ua", "least") for corner in CORNERS]
+        currents = [value for value in currents if value is not None]
+        if currents:
+            out.append(f"- The cell read current spans {min(currents):.1f} to {max(currents):.1f} uA over "
+                       f"the ordinary corners.")
+    margins = []
+    for crossing in CROSSINGS:
+        value = figure_of(by_key, "read", crossing.name, "split_mv", "least")
+        sigma = figure_of(by_key, "offset", crossing.name, "offset_mv", "sigma")
+        if value is not None and sigma is not None:
+            margins.append((value - SPLIT_LIMIT_MV - 3 * sigma, crossing.name, sigma))
+    if margins:
+        margin, name, sigma = min(margins)
+        out.append(f"- The least margin of the split over {SPLIT_LIMIT_MV} mV plus three offset sigmas of the "
+                   f"same crossing is {margin:.1f} mV at {name} (sigma {sigma:.2f} mV).")
     if recovery:
         out.append(f"- The least timing recovery before the next clock edge is {recovery[0]:.3f} ns at "
                    f"{recovery[1]} ({labels[recovery[1]]}).")
@@ -343,13 +375,13 @@ def render(entries):
         title = TITLES[bench]
         out += [title, "-" * len(title), ""]
         names = [crossing.name for crossing in CROSSINGS]
-        if bench == "read":
+        if bench in WITH_CORNERS:
             names += [corner.name for corner in CORNERS]
         rows = []
         for name in names:
             entry = by_key.get((bench, name))
             rows.append([name] + [cell(entry, figure, statistic) for _, figure, statistic in COLUMNS[bench]])
-        out += table(["Crossing" if bench != "read" else "Crossing or corner"]
+        out += table(["Crossing" if bench not in WITH_CORNERS else "Crossing or corner"]
                      + [heading for heading, _, _ in COLUMNS[bench]], rows)
         out.append("")
 
@@ -357,7 +389,8 @@ def render(entries):
     out += ["Simulation cost", "---------------", ""]
     out += [
         "CPU time is that of ``signoff sim`` and every ngspice run under it, one thread each, on this",
-        "machine. A mismatch bench counts each sample as a run.",
+        "machine, from the wait4 call that reaps it. A mismatch bench counts each sample as a run, and",
+        "an offset sample is a search of ten transients.",
         "",
     ]
     rows = []

@@ -1,5 +1,3 @@
-"""Substrate-tie distance and wide-metal spacing of an IHP SG13G2 layout, measured on its GDS."""
-
 import argparse
 import math
 import os

@@ -56,8 +56,8 @@ def test_split_under_limit():
 
 def test_leakage_binds_at_ff_only():
     parsed = crossings.parse_output("leakage ff: ileak_ua=12.5\n", "leakage")
-    assert crossings.judge("leakage", parsed, 0, "ff_rcworst") == []
-    assert crossings.judge("leakage", parsed, 0, "ff") == ["ileak_ua greatest 12.5 against max 10"]
+    assert crossings.judge("leakage", parsed, 0, "ff_low") == []
+    assert crossings.judge("leakage", parsed, 0, "ff_rcworst") == ["ileak_ua greatest 12.5 against max 10"]
 
 
 def test_failed_run():
@@ -140,3 +140,14 @@ def test_sample_without_value_fails():
     parsed = crossings.parse_output(text, "offset")
     assert "1 of 30 runs gave no value" in parsed["failure"]
     assert crossings.cell({**parsed, "missed": []}, "offset_mv", "sigma") == "failed"
+
+
+def test_split_margin_over_offset(tmp_path):
+    record(tmp_path, "read", "ff_low", READ.replace("split_mv=143", "split_mv=123.3"))
+    record(tmp_path, "read", "ss_hot", READ.replace("split_mv=143", "split_mv=171.8"))
+    record(tmp_path, "offset", "ff_low", OFFSET.replace("sigma 16.2", "sigma 7.72").replace("missed", "met"))
+    record(tmp_path, "offset", "ss_hot", OFFSET.replace("sigma 16.2", "sigma 7.2").replace("missed", "met"))
+    document = tmp_path / "crossings.rst"
+    crossings.report(str(tmp_path), str(document))
+    # 123.3 - 100 - 3 x 7.72 against 171.8 - 100 - 3 x 7.2
+    assert "plus three offset sigmas of the same crossing is 0.1 mV at ff_low" in document.read_text()
