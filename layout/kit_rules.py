@@ -174,13 +174,30 @@ def wide_metal(layout, top):
     return rules
 
 
+# NETLIST
+def check_netlist(path, cell):
+    # the figures stand for the cell that the configuration simulates, so its netlist must define the top cell
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RuleError(f"cannot read netlist {path}: {error}")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return
+    raise RuleError(f"netlist {path} defines no subcircuit {cell}")
+
+
 # REPORT
 def number(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
-def report(path, top_name=None):
+def report(path, top_name=None, netlist=None):
     layout, top = load(path, top_name)
+    if netlist:
+        check_netlist(netlist, top.name)
     for name, layer in REQUIRED.items():
         if region(layout, top, layer).is_empty():
             raise RuleError(f"{path}: layer {name} ({layer[0]}/{layer[1]}) missing in {top.name}")
@@ -224,10 +241,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--top", help="top cell, needed where the GDS has several")
+    parser.add_argument("--netlist", help="netlist that must define the top cell")
     args = parser.parse_args(argv)
     try:
         for path in args.gds:
-            print("\n".join(report(path, args.top)))
+            print("\n".join(report(path, args.top, args.netlist)))
     except RuleError as error:
         print(f"kit_rules: {error}", file=sys.stderr)
         return 1

@@ -211,3 +211,15 @@ def test_top_cell(tmp_path):
     assert run(path).returncode != 0
     assert run(path, top="B").returncode == 0
     assert run(path, top="C").returncode != 0
+
+
+# NETLIST
+def test_netlist_names_top_cell(tmp_path):
+    path = write_gds(tmp_path / "top.gds", tie(0, 0, 1, 1) + [(METAL1, (0, 0, 1, 1))])
+    good = tmp_path / "good.spice"
+    good.write_text("* extracted\n.SUBCKT top A B\nM1 A B 0 0 sg13_lv_nmos\n.ends\n")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt topper A B\n.ends\n")
+    assert run("--netlist", good, path).returncode == 0
+    assert run("--netlist", other, path).returncode != 0
+    assert run("--netlist", tmp_path / "absent.spice", path).returncode != 0
