@@ -40,9 +40,9 @@ WIDE_RULES = [
     WideRule("M1.e", "Metal1", 0.3, 1.0, 0.22),
     WideRule("M1.f", "Metal1", 10.0, 10.0, 0.6),
 ]
-for number in range(2, 6):
-    WIDE_RULES.append(WideRule(f"M{number}.e", f"Metal{number}", 0.39, 1.0, 0.24))
-    WIDE_RULES.append(WideRule(f"M{number}.f", f"Metal{number}", 10.0, 10.0, 0.6))
+for level in range(2, 6):
+    WIDE_RULES.append(WideRule(f"M{level}.e", f"Metal{level}", 0.39, 1.0, 0.24))
+    WIDE_RULES.append(WideRule(f"M{level}.f", f"Metal{level}", 10.0, 10.0, 0.6))
 WIDE_RULES.append(WideRule("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
 
 # Spaces up to this many times the rule's limit are measured, so the worst figure
@@ -135,6 +135,8 @@ def latchup(layout, top):
         result["violations"] = nplus.count()
         return result
 
+    # Every part of an N+ area counts, so an area that straddles the limit is a violation.
+    # The kit's deck flags only areas that lie wholly beyond it.
     result["worst_um"] = farthest(nplus, ties) * dbu
     uncovered = nplus - grown(ties, round(LU_B_UM / dbu))
     result["violations"] = nplus.interacting(uncovered).count()
