@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists generated layout plot regenerate unit sim test clean
+.PHONY: all netlists generated layout plot regenerate unit sim test crossings clean
 
 all: netlists generated layout
 
@@ -69,6 +69,12 @@ test: all unit
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# once per circuit change, outside CI: about an hour of CPU, half an hour on two cores
+crossings: all
+	rm -rf build/crossings
+	$(PYTHON) benches/crossings.py run
+	$(PYTHON) benches/crossings.py report
 
 clean:
 	rm -rf build
