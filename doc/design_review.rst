@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. Each
 finding below was worked as a concrete failing case, and the plan was changed before the first schematic.
 A second review of the plan added the cases C1 to C3, and the review of the per-column precharge enables
-added P1 to P3. Where a case is covered by a bench, the bench is named as it stands in
+added P1 to P3. Reading the netlists and a read and a write at tt and sf, as at a design review, gave V1 to
+V6 once the first cut worked. The replica-bitline window that V6 brought in was reviewed again by a reviewer
+who saw only the requirements and the changed plan, which gave Q1 to Q5. Where a case is covered by a bench, the bench is named as it stands in
 ``signoff/ticsa.toml``.
 
 .. list-table::
@@ -157,3 +159,82 @@ added P1 to P3. Where a case is covered by a bench, the bench is named as it sta
        ACC through an AND gate, so WDE is already falling when the precharge turns on. A crowbar of a few
        tens of ps remains and is accepted.
      - pattern bench (every read after a write in the same column)
+   * - V1
+     - SAE's 2/6 um driver was sized for 65 fF against about 200 fF of tails and output latches, so ISO fell
+       150 to 180 ps before SAE at every corner and the resolved latch node met a tail that still sank current.
+     - serious
+     - SAE driver 6/12 um. ISO's reset waits for an inverter on SAE that switches near 0.3 V.
+     - timing bench with eight real output latches on SAE and a 10 ps step (sae_off_before_iso_ps, counted in
+       ``timing_mismatch``); read bench (``read_orders``, every corner)
+   * - V2
+     - s1 came from s0 through a second inverter and settled 0.17 ns after ACC. On an even to odd change at sf
+       the new column's precharge turned off 112 ps after the wordline rose and 121 ps after WDE.
+     - serious
+     - The A0 register is a sg13g2_dfrbp_1 and s0 and s1 are driven side by side from Q and Q_N by inv_8.
+     - read bench, even to odd change in a write and in a read (precharge_before_wordline_ps,
+       precharge_before_wde_ps in ``read_orders``, every corner); planted fault ``write_enable_on_set_tap``
+   * - V3
+     - Every bench started from .ic, so no run showed that the one-shot, chain, output latches and registers
+       come up in a state that lets the first access work.
+     - serious
+     - None needed in the circuit. The macro comes up and works from a VDD ramp with no .ic.
+     - power-up bench (row ``powerup``, every corner)
+   * - V4
+     - Access and split were never run with a weak cell and the sense amplifier's offset together.
+     - serious
+     - None needed in the circuit once V6 is fixed.
+     - read bench in 10 fixed-seed mismatch samples at sf and at the crossing with the least split
+       (``read_split_mismatch``, ``read_access_mismatch`` and their ``_crossing`` rows)
+   * - V5
+     - ISO's rising edge kicks the sense nodes and data lines above VDD.
+     - minor
+     - None. The highest level is compared with the 1.5 V drain-source maximum of the kit's lv MOS parameters.
+     - read bench (vmax_v and overshoot_mv at every corner), figure in the README
+   * - V6
+     - With the slice extracted, the data line and sense node carry 6.6 and 6.4 fF against 5 and 1 fF
+       estimated, and the split fell to 128.5 mV at sf and 97.1 mV at ff, 1.08 V, 125 C, under the 100 mV row.
+       The single bitcell-stack window stage scaled with VDD and not with the bitline.
+     - serious
+     - The split window is set by a replica bitline in the timing block, loaded like the selected column and
+       discharged by five read stacks.
+     - read bench (``bitline_split`` at every corner, ``read_split_mismatch_crossing``); ``make crossings``
+   * - V7
+     - When ISO reopens after a read, the latch node at 0 V shares charge with the data line, which dips about
+       230 to 340 mV.
+     - minor
+     - None. Precharge is on by then and restores the line within about 0.5 ns, well before the next SET.
+     - read bench (release_dip_mv printed, ``bitline_droop`` over the whole cycle)
+   * - Q1
+     - (review of the replica window) A floating half-selected bitline droops by the split times the ratio of
+       the two line capacitances, 45 to 58% of VDD in the reviewer's simulation.
+     - serious
+     - Already in the design. The half-selected column keeps its precharge on for the whole access (enables
+       ACC and its column select, P1 to P3), with 2 x 1.2 um pull-ups.
+     - read bench (``bitline_droop`` over every bitline of every slice, every corner)
+   * - Q2
+     - (review of the replica window) A pattern run at ss could pass the run limit once the chain's reset wave
+       and idle time are counted.
+     - serious
+     - None needed. Every long deck gives its largest step (50 ps), and the pattern run's CPU time at every
+       corner is measured and recorded in the README.
+     - CI run time, pattern bench run limit
+   * - Q3
+     - (review of the replica window) sg13g2_dfrbpq_1 has no inverted output for driving s0 and s1 in
+       parallel.
+     - minor
+     - The A0 register is a sg13g2_dfrbp_1 (V2).
+     - netlist, read bench (``read_orders``)
+   * - Q4
+     - (review of the replica window) If the replica stacks stay on until the chain resets, they pull the
+       replica line to 0 V and fight its precharge, and at the 5 ns clock at ss the line starts the next
+       access low.
+     - minor
+     - The replica pull-downs are cut two stages after the trip, so the line stops near the trip level.
+     - timing bench at the 5 ns clock (``timing_mismatch``, 10 samples at every corner)
+   * - Q5
+     - (review of the replica window) The plan's 0.3 ns split window and 1.6 ns access budget are short of the
+       simulated 0.46 to 0.78 ns window.
+     - minor
+     - None. Access still meets 4.0 ns with a wide margin.
+     - read bench (``access_time``)
+
