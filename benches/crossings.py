@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 CONFIG = "benches/crossings.toml"
 RUNS = "build/crossings"
 DOCUMENT = "doc/crossings.rst"
-PARALLEL = 2
+PARALLEL = int(os.environ.get("CROSSINGS_JOBS", "2"))
 
 
 class Crossing:
@@ -290,9 +290,9 @@ def render(entries):
     out = ["Corner crossings", "================", ""]
     out += [
         "The ordinary corners pair slow with cold and fast with hot. Here the shortest bench of each block",
-        "is run once at the crossings that the specification's ranges also allow, on the schematic with",
-        "estimated wire loads. The supply and temperature crossings are the locked corners moved with",
-        "``--at``, and the passive crossings are the corners of ``benches/crossings.toml``.",
+        "is run once at the crossings that the specification's ranges also allow, on the netlists that",
+        "``signoff/ticsa.toml`` names at that commit. The supply and temperature crossings are the locked",
+        "corners moved with ``--at``, and the passive crossings are the corners of ``benches/crossings.toml``.",
         f"``make crossings`` made every figure below on commit {' and '.join(commits)}, finishing {date}.",
         "Each crossing is held to the rows of the ordinary corners: a split at SAE of at least 100 mV,",
         "access within 4 ns, no bitline falling by more than 40% of VDD, an offset sigma of at most 15 mV,",
@@ -432,11 +432,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("step", choices=["run", "report"])
     parser.add_argument("--bench", action="append", choices=BENCHES, help="run only these benches")
+    parser.add_argument("--document", default=DOCUMENT)
     args = parser.parse_args(argv)
     if args.step == "run":
         run_all(args.bench or BENCHES)
         return 0
-    return report()
+    return report(document=args.document)
 
 
 if __name__ == "__main__":
