@@ -1,6 +1,5 @@
 * Ticsa power-up: supplies ramp from 0 V with the clock low, then two words are written and read back
 .include $ROOT/spice/ticsa_array.spice
-.include $ROOT/spice/ticsa_slice.spice
 .include $ROOT/spice/ticsa.spice
 .include $ROOT/benches/powerup_stimulus.spice
 
