@@ -63,14 +63,31 @@ def chain_stage(name, a, y, slow, l, note, wfast=None):
     return inv(name, a, y, wfast or 0.3, 0.15, note, lp=l)
 
 
-def cell_stage(name, a, y, load, note):
-    """access 0.20/0.13 over pull-down 0.30/0.13, as in the bitcell"""
-    stage = Stage(name, note)
-    stage.n(y, a, f"{name}_q", 0.20).n(f"{name}_q", "VDD", "VSS", 0.30)
-    stage.p(y, a, "VDD", 0.5)
-    if load:
-        stage.c(y, load)
-    return stage
+def replica_column(line, wordline, stop, precharge, stacks, rows=16):
+    """bitline copy, discharged by `stacks` read stacks and loaded like the selected column"""
+    data, sense = f"{line}_dl", f"{line}_sa"
+    cells = Stage("repcells", f"{stacks} read stacks, access 0.20/0.13 over pull-down 0.30/0.13 as in the bitcell, "
+                              f"so the line falls {stacks} times as fast as the selected bitline and the split at "
+                              f"the trip is the replica swing over {stacks} at every corner. The pull-downs "
+                              f"take {stop}, so the discharge stops two stages after the trip")
+    for k in range(stacks):
+        cells.n(line, wordline, f"{line}_q{k}", 0.20).n(f"{line}_q{k}", stop, "VSS", 0.30)
+    idle = Stage("repidle", f"{rows - stacks} access devices held off, the drains of the other rows")
+    for k in range(rows - stacks):
+        idle.n(line, "VSS", "VSS", 0.20)
+    column = Stage("repcolumn", f"pull-up 1.2 um as in the precharge, on {precharge}, so it is off from SET "
+                                "in every cycle and restores the line once the one-shot resets. Equalizer 0.6 um "
+                                "off, selected mux pair on, 14.4 fF of bitline wire")
+    column.p(line, precharge, "VDD", 1.2).p(line, "VDD", "VDD", 0.6)
+    column.n(line, "VDD", data, 1.0).p(line, "VSS", data, 2.0)
+    column.c(line, 14.4e-15)
+    periphery = Stage("repslice", "half-selected mux pair and write pass gate off, isolation PMOS on, data line "
+                                  "and sense node wire as extracted. With these the replica is 48.8 fF against "
+                                  "49.2 fF for the selected bitline at tt")
+    periphery.n("VDD", "VSS", data, 1.0).p("VDD", "VDD", data, 2.0)
+    periphery.n(data, "VSS", "VSS", 2.0).p(sense, "VSS", data, 2.0)
+    periphery.c(data, 6.6e-15).c(sense, 6.4e-15)
+    return [cells, idle, column, periphery]
 
 
 def aoi21(name, a, b, c, y, wn, wp, note):
@@ -90,7 +107,7 @@ def nor2(name, a, b, y, wn, wp, note):
 
 # STAGE TABLE
 
-def stages(cell_load=4.0e-15, lumped_gates=2):
+def stages(replica_stacks=5, lumped_gates=2):
     s = []
 
     # one-shot
@@ -108,8 +125,8 @@ def stages(cell_load=4.0e-15, lumped_gates=2):
     s.append(inv("ch2", "ch1", "ch2", 0.5, 1.0, "tap SET, sharp edge for the ACC gate"))
     s.append(chain_stage("ch3", "ch2", "ch3", "n", 0.3, "slow fall L 0.3, predecode settling", wfast=0.8))
     s.append(inv("ch4", "ch3", "ch4", 0.5, 1.0, "tap WL, sharp edge for the WLEN gate"))
-    s.append(cell_stage("ch5", "ch4", "ch5", cell_load, "bitcell stack discharges the load, tracks cell current"))
-    s.append(inv("ch6", "ch5", "ch6", 0.3, 0.6, "balanced, senses the bitcell stage at half supply"))
+    s.extend(replica_column("rbl", "ch4", "ch7", "ch2", replica_stacks))
+    s.append(inv("ch6", "rbl", "ch6", 0.3, 0.6, "balanced, trips about 0.5 V below VDD at 1.08 V on the replica bitline"))
     s.append(inv("ch7", "ch6", "ch7", 0.6, 1.2, "tap SAE, closes WLEN in a read"))
     s.append(chain_stage("ch8", "ch7", "ch8", "p", 0.3, "slow rise L 0.3, write pulse length", wfast=0.5))
     s.append(inv("ch9", "ch8", "ch9", 0.5, 1.0, "tap WEND, closes WLEN in a write"))
