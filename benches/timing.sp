@@ -109,7 +109,7 @@ xwq7 q7 0 cparasitic c=10f
 .control
 set num_threads=1
 set filetype=ascii
-save v(clk) v(vdd) v(acc) v(wlen) v(iso) v(sae) v(wde) v(pcb0)
+save v(clk) v(vdd) v(acc) v(wlen) v(iso) v(sae) v(wde) v(pcb0) v(xdut.rbl)
 run
 write timing.raw
 .endc
