@@ -82,8 +82,8 @@ def replica_column(line, wordline, stop, precharge, stacks, rows=16):
     column.n(line, "VDD", data, 1.0).p(line, "VSS", data, 2.0)
     column.c(line, 14.4e-15)
     periphery = Stage("repslice", "half-selected mux pair and write pass gate off, isolation PMOS on, data line "
-                                  "and sense node wire as extracted. With these the replica is 48.8 fF against "
-                                  "49.2 fF for the selected bitline at tt")
+                                  "and sense node wire as extracted. With these and the sense gate the replica is "
+                                  "49.7 fF against 49.2 fF for the selected bitline at tt")
     periphery.n("VDD", "VSS", data, 1.0).p("VDD", "VDD", data, 2.0)
     periphery.n(data, "VSS", "VSS", 2.0).p(sense, "VSS", data, 2.0)
     periphery.c(data, 6.6e-15).c(sense, 6.4e-15)
@@ -107,7 +107,7 @@ def nor2(name, a, b, y, wn, wp, note):
 
 # STAGE TABLE
 
-def stages(replica_stacks=5, lumped_gates=2):
+def stages(replica_stacks=4, lumped_gates=2):
     s = []
 
     # one-shot
@@ -126,7 +126,10 @@ def stages(replica_stacks=5, lumped_gates=2):
     s.append(chain_stage("ch3", "ch2", "ch3", "n", 0.3, "slow fall L 0.3, predecode settling", wfast=0.8))
     s.append(inv("ch4", "ch3", "ch4", 0.5, 1.0, "tap WL, sharp edge for the WLEN gate"))
     s.extend(replica_column("rbl", "ch4", "ch7", "ch2", replica_stacks))
-    s.append(inv("ch6", "rbl", "ch6", 0.3, 0.6, "balanced, trips about 0.5 V below VDD at 1.08 V on the replica bitline"))
+    s.append(inv("ch6", "rbl", "ch6", 0.3, 1.5,
+                 "senses the replica bitline. PMOS five times the NMOS, so the trip sits high and the replica "
+                 "swing grows less with VDD. Against a balanced gate the split at fs, 1.32 V, -40 C fell from "
+                 "1.53 to 1.45 times that at sf"))
     s.append(inv("ch7", "ch6", "ch7", 0.6, 1.2, "tap SAE, closes WLEN in a read"))
     s.append(chain_stage("ch8", "ch7", "ch8", "p", 0.3, "slow rise L 0.3, write pulse length", wfast=0.5))
     s.append(inv("ch9", "ch8", "ch9", 0.5, 1.0, "tap WEND, closes WLEN in a write"))
