@@ -12,6 +12,9 @@ xrce cer clk ce vdd vdd 0 sg13g2_dfrbpq_1
 xrwe wer clk we vdd vdd 0 sg13g2_dfrbpq_1
 
 xdut clk cer wer acc wlen iso sae wde vdd 0 ticsa_timing
+* Start with the one-shot reset. Left free, the operating point can settle on the latch's balance point,
+* which then sets several ns later and clears only at the first clock edge, so that edge is lost.
+.ic v(xdut.go)=0
 
 * PRECHARGE ENABLES, column 0 selected
 xpc0 pcb0 acc vdd vdd 0 sg13g2_and2_2
