@@ -168,6 +168,9 @@ def initial_conditions(contents, dout):
         high, low = ("{vdd}", "0") if (dout >> bit) & 1 else ("0", "{vdd}")
         lines.append(f".ic v(xdut.xout{bit}.q)={high} v(xdut.xout{bit}.qb)={low}")
         lines.append(f".ic v(xdut.sa{bit})={{vdd}} v(xdut.sab{bit})={{vdd}}")
+
+    # one-shot reset, else a balanced operating point can set it on its own and swallow the first edge
+    lines.append(".ic v(xdut.xtiming.go)=0")
     return lines
 
 
