@@ -62,10 +62,17 @@ sense-enable edge has already closed the wordline, so the bitlines stop near VDD
 Every access is timed from the rising clock edge by a one-shot and an inverter chain in `ticsa_timing`, so
 the falling edge starts nothing. ACC rises after the registers have settled, and only the selected column
 of each pair stops precharging. The half-selected column stays clamped to VDD while the wordline is open.
-In a read, WLEN closes the wordline after a split window made of stages that copy the cell's access and
-pull-down stack, and the same edge, passed through a dummy wordline, raises ISO and then SAE. The output
-latch is open only while SAE is high. In a write, ISO rises with ACC and WDE one stage later, and the
-wordline closes at a later tap. Precharge returns at END, and SAE and then ISO fall at RELEASE.
+The column selects s0 and s1 are driven side by side from the two outputs of the A[0] register, so both
+have settled before ACC.
+
+In a read, WLEN closes the wordline when a replica bitline inside the timing block has fallen to the trip
+of its sense gate. The replica is loaded like a selected column (12 access devices held off, the precharge,
+mux, write and isolation devices, and the bitline, data-line and sense-node wire as extracted) and is
+discharged by four copies of the cell's read stack, so the split at the real bitline is about a quarter of
+the replica's swing over process, supply, temperature and the capacitance corner. The same WLEN edge,
+passed through a dummy wordline, raises ISO and then SAE. The output latch is open only while SAE is high.
+In a write, ISO rises with ACC and WDE one stage later, and the wordline closes at a later tap. Precharge
+returns at END, SAE falls at RELEASE, and ISO falls only once SAE is below the tail's threshold.
 
 The following orders must hold at every corner and mismatch sample:
 
@@ -77,6 +84,37 @@ The following orders must hold at every corner and mismatch sample:
 - the output latch has captured before SAE falls, and the data lines are near VDD before ISO falls
 - the sense nodes are back near VDD and the chain has recovered before the next rising edge, also with the
   5 ns clock of the self-test
+
+## Column slice
+
+The column slice is drawn in Magic by `layout/ticsa_slice.tcl` from the PDK's device generators and is
+simulated extracted (capacitance only) in every macro bench. It is 5.8 um wide and 28.1 um tall
+(163.2 um2). The N-wells run 0.3 um past each edge and merge with the neighbour's, so eight slices abut on
+a 5.2 um pitch (146.3 um2 each). The bitlines enter at the top on the column pitch, and the controls and
+supplies run across the slice on metal so that neighbours connect by abutment. `ticsa_slice_pair` places
+two slices side by side and passes DRC and LVS in `signoff/ticsa_slice.toml`.
+
+![Drawn column slice](doc/ticsa_slice.png)
+
+The latch NMOS pair (MN1 and MN2, 4 um over 4 fingers each) is laid out in two rows of interleaved fingers,
+ABBA over BAAB, with shorted dummies at the ends, so the pair is common-centroid and crossed. The PMOS latch
+pair and the isolation pair are mirror images, and DL and DLB are routed as mirror images. The crossed rows
+make SA and SAB point-symmetric rather than mirrored, so ground shields above and below the latch and a
+ground twin of the DIN strap balance their wiring. With no mismatch the extracted slice has 0.06 mV of offset, the same as
+the schematic. The extracted wire capacitance of the internal nets, from `signoff extract
+signoff/ticsa_slice.toml ticsa_slice`, replaces the schematic's estimates:
+
+| Net | Extracted | Estimate before the layout |
+|---|---|---|
+| DL | 6.61 fF | 5 fF |
+| DLB | 6.70 fF | 5 fF |
+| SA | 6.40 fF | 1 fF |
+| SAB | 6.43 fF | 1 fF |
+
+DL and DLB differ by 1.4% and SA and SAB by 0.34%. Our own script `layout/kit_rules.py` measures two of the
+PDK's rules on the slice and on the abutted pair (rows `kit_rules_slice` and `kit_rules_slice_pair`). The
+farthest N+ area lies 3.58 um from a substrate tie (LU.b allows 20 um), and no line is wide enough for the
+wide-metal spacing rules to apply, which the script reports as such.
 
 ## Results
 
@@ -150,13 +188,18 @@ side by side and set that time. The pattern bench's run limit is 90 minutes.
 
 ## Using it
 
-The macro netlist is `spice/ticsa.spice` (subcircuit `ticsa`), with `spice/ticsa_array.spice` and
-`spice/ticsa_slice.spice`. Leaf cells are xschem schematics in `xschem/`, netlisted by `make`.
+The macro netlist is `spice/ticsa.spice` (subcircuit `ticsa`), with `spice/ticsa_array.spice`. The column
+slice `ticsa_slice` comes from its layout, extracted by `signoff`, and `spice/ticsa_slice.spice` is its
+schematic for LVS. Leaf cells are xschem schematics in `xschem/`, netlisted by `make`. The slice's layout
+needs Magic, and the kit-rule script the `klayout` Python module.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the netlists and runs the pattern bench on the whole macro at typical |
-| `make test` | What CI runs: netlists, unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make` | Builds the netlists, the generated stimulus and the slice layout (into `build/`) |
+| `make sim` | Builds everything and runs the pattern bench on the whole macro at typical |
+| `make test` | What CI runs: the build, unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.rst` (about an hour of CPU, outside CI) |
+| `make plot` | Redraws `doc/ticsa_slice.png` from the slice's GDS |
 
 `signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Everything that is not met or not built yet is listed with its reason in
@@ -167,8 +210,9 @@ SIGNOFF PASS is signed off. Everything that is not met or not built yet is liste
 | Path | Content |
 |---|---|
 | `xschem/` | Leaf cells. `gen_column_cells.py` and `gen_timing.py` write the column cells and the timing block from their size tables, and the bitcell, predecoder and wordline driver schematics are written by hand |
-| `spice/` | Array (written by `gen_array.py`), column slice and macro netlists |
-| `benches/` | ngspice decks, the access sequences and stimulus they use (`sequence.py`, which writes the `*_stimulus.spice` files), and the measurements (`measure.py`) |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design failures |
-| `tests/` | Unit tests of the measurements and the generators |
+| `spice/` | Array (written by `gen_array.py`), column slice and macro netlists, and the two-slice schematic for the abutment check |
+| `layout/` | Magic scripts of the slice and of two abutted slices, the kit-rule measurement and the plot script |
+| `benches/` | ngspice decks, the access sequences and stimulus they use (`sequence.py`, which writes the `*_stimulus.spice` files), the measurements (`measure.py`), and the crossings runner (`crossings.py` with its corners in `crossings.toml`) |
+| `signoff/` | Sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the locked limits and the pending list |
+| `doc/` | Design review table, design failures, the crossings record and the slice picture |
+| `tests/` | Unit tests of the measurements, the kit-rule script, the crossings report and the generators, and the planted faults (`tests/faults/`) |
