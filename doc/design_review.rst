@@ -196,7 +196,7 @@ who saw only the requirements and the changed plan, which gave Q1 to Q5. Where a
        The single bitcell-stack window stage scaled with VDD and not with the bitline.
      - serious
      - The split window is set by a replica bitline in the timing block, loaded like the selected column and
-       discharged by five read stacks.
+       discharged by four read stacks, with a high-trip sense gate so that the split grows little with VDD.
      - read bench (``bitline_split`` at every corner, ``read_split_mismatch_crossing``); ``make crossings``
    * - V7
      - When ISO reopens after a read, the latch node at 0 V shares charge with the data line, which dips about
@@ -229,7 +229,9 @@ who saw only the requirements and the changed plan, which gave Q1 to Q5. Where a
        replica line to 0 V and fight its precharge, and at the 5 ns clock at ss the line starts the next
        access low.
      - minor
-     - The replica pull-downs are cut two stages after the trip, so the line stops near the trip level.
+     - The replica's pull-downs are cut two stages after the trip, and its 1.2 um precharge turns on when the
+       one-shot resets. The line still swings 0.86 to 0.94 V at ss, because it falls fast near the trip, but
+       it is back at VDD at every clock edge in 10 mismatch samples at ss and at ff.
      - timing bench at the 5 ns clock (``timing_mismatch``, 10 samples at every corner)
    * - Q5
      - (review of the replica window) The plan's 0.3 ns split window and 1.6 ns access budget are short of the

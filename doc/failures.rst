@@ -109,3 +109,22 @@ Planted circuit faults that crashed instead of missing a row
    catch. A third, the ISO reset input tied off, still met the order row at sf because the larger SAE driver
    keeps the order on its own. The fault kept takes WDE from the SET tap instead of ISO, which misses
    ``read_orders`` at sf with WDE 236 ps ahead of the precharge enable while the reads still work.
+
+Split under the row at a crossing once the slice was extracted
+   With the slice extracted, the read bench gave 128.5 mV of split at sf and 97.1 mV at ff, 1.08 V, 125 C,
+   under the 100 mV row (``signoff sim`` on commit 8efa8d9). The data line and sense node carry 6.6 and
+   6.4 fF against 5 and 1 fF estimated, and the window was one bitcell stack discharging 4 fF followed by
+   plain gates, which run fast at ff while the cell is weak at 1.08 V and 125 C. The window is now a replica
+   bitline loaded like the selected column and discharged by four read stacks (split 169.9 mV at sf and
+   157.2 mV at the crossing, commit a8d879a).
+
+Replica split growing with VDD
+   The first replica, five stacks and a balanced sense gate, gave 254.6 mV at fs, 1.32 V, -40 C against
+   166.8 mV at sf, because a balanced gate trips at a fixed share of VDD. A high-trip gate (0.3/1.5 um) and
+   four stacks give 246.5 mV at that crossing and 169.9 mV at sf.
+
+One-shot set by its own operating point
+   In one of ten mismatch samples of the timing bench at ss, the operating point left the one-shot latch
+   balanced at 0.5 V. It set on its own at 7.4 ns and cleared at the 10 ns edge, which was lost. The timing
+   bench and every whole-macro deck now start the one-shot reset by .ic, as they start the cells. Start-up
+   from 0 V with no .ic is the power-up bench's job.
