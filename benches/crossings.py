@@ -144,8 +144,8 @@ def command(bench, crossing, folder):
     words = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", "1", "--out", folder]
     if crossing.at:
         words += ["--at", crossing.at]
-    if bench in SAMPLES:
-        words += ["--samples", str(SAMPLES[bench])]
+    # every other bench runs once, even where a row of its own takes mismatch samples
+    words += ["--samples", str(SAMPLES.get(bench, 0))]
     return words
 
 

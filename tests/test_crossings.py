@@ -151,3 +151,12 @@ def test_split_margin_over_offset(tmp_path):
     crossings.report(str(tmp_path), str(document))
     # 123.3 - 100 - 3 x 7.72 against 171.8 - 100 - 3 x 7.2
     assert "plus three offset sigmas of the same crossing is 0.1 mV at ff_low" in document.read_text()
+
+
+def test_command_runs_mismatch_only_where_asked():
+    crossing = crossings.CROSSINGS[1]
+    read = crossings.command("read", crossing, "out")
+    offset = crossings.command("offset", crossing, "out")
+    assert read[read.index("--samples") + 1] == "0"
+    assert offset[offset.index("--samples") + 1] == "30"
+    assert read[read.index("--at") + 1] == "vdd=1.08"
