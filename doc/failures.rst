@@ -128,3 +128,11 @@ One-shot set by its own operating point
    balanced at 0.5 V. It set on its own at 7.4 ns and cleared at the 10 ns edge, which was lost. The timing
    bench and every whole-macro deck now start the one-shot reset by .ic, as they start the cells. Start-up
    from 0 V with no .ic is the power-up bench's job.
+
+Pattern runs under mismatch stop on the time step
+   In the .ci/run of commit d869fd0, both fixed-seed mismatch samples of the pattern bench at tt stopped with
+   "timestep too small" at the internal node of the bench's clock buffer, sample 1 at 1.33 us and sample 2 at
+   0.34 us, while the five nominal corners ran to the end with no error. The previous run, with the schematic
+   slice and the old window, finished both samples. The cause is not found yet. Runs of both samples with
+   itl4=100 and with rshunt=1e12 were started and had not finished when this note was written, so the row
+   ``pattern_mismatch`` is listed in ``signoff/pending``.
