@@ -118,73 +118,127 @@ wide-metal spacing rules to apply, which the script reports as such.
 
 ## Results
 
-Every figure below is from the schematic, with every block as transistors and estimated wire loads. The
-slice is not drawn yet, so no figure comes from an extracted layout, although the specification sets several
-rows on extracted transistors. The table is `spec/table.md` of the `signoff run signoff/ticsa.toml` that
-`.ci/run` made on a clean clone of commit 12f4f1f (verdict SIGNOFF OPEN, every open item listed in
-`signoff/pending`). Worst is the worst corner or mismatch sample of the row. The supply current row was made
-with an averaging window that ran 1 ns into the idle time after the last cycle. The window now ends with the
-last cycle, and `signoff sim signoff/ticsa.toml current --corner tt` on commit 416216f gives 198.6 uA. The
-pattern rows also count the bit-order words (0x0F, 0x33 and 0x55) and the March fragment at 5 ns, 584 bits
-in all at every corner, with no wordline error and no DOUT bit moved in a write.
+The figures below come from the `.ci/run` made on a clean clone of commit d869fd0 with an empty HOME
+(verdict SIGNOFF FAIL on `pattern_mismatch`, which is now listed in `signoff/pending`). The table is the
+run's `spec/table.md` for `signoff/ticsa.toml`. In that configuration the column slice is extracted from its
+layout (capacitance only) and every other leaf cell is simulated from its schematic with estimated wire loads,
+which is why signoff marks the rows "on the schematic". So access, split, droop and the pattern rows are on
+the extracted slice, the offset rows are wholly extracted, and supply current and leakage, which the
+specification sets on the schematic, also include the extracted slice. The pattern rows count 584 bits at
+every corner, with no wordline error and no DOUT bit moved in a write. Both mismatch samples of the pattern
+bench stopped on the time step before they finished (see the design failures), so that row has no figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse over all 32 words at 100 MHz, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Checkerboard and inverse over all 32 words at 100 MHz, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Checkerboard and inverse over all 32 words at 100 MHz, fixed-seed mismatch | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| Read access, clock edge to valid data | at most 4 | 2.8365 | ns | ss | 1.2648 | 2.8365 | met on the schematic |
-| Read access at typical, stretch | at most 2.5 | 1.7562 | ns | tt | 1.7562 | 1.7562 | met on the schematic (stretch) |
-| Bitline differential at sense enable | at least 100 | 149.55 | mV | sf | 149.55 | 206.82 | met on the schematic |
-| Largest bitline fall during a read, selected or half-selected | at most 40 | 16.773 | % of VDD | ss | 12.348 | 16.773 | met on the schematic |
-| Sense amplifier input offset, sigma, no trim | at most 15 | 8.1532 | mV | ff, sigma of 30 samples | 7.0721 | 8.1532 | met on the schematic |
-| Sense amplifier input offset, sigma, stretch | at most 8 | 7.4849 | mV | tt, sigma of 30 samples | 7.4849 | 7.4849 | met on the schematic (stretch) |
-| Average supply current, 100 MHz read-write pattern, self-test logic excluded | at most 250 | 196.18 | uA | tt | 196.18 | 196.18 | met on the schematic |
-| Standby leakage, clock stopped, wordlines low, precharge on | at most 10 | 5.5195 | uA | ff | 5.5195 | 5.5195 | met on the schematic |
+| Checkerboard and inverse over all 32 words at 100 MHz, fixed-seed mismatch | at most 0 |  | bits |  |  |  | not measured |
+| Read access, clock edge to valid data | at most 4 | 2.8573 | ns | ss | 1.295 | 2.8573 | met on the schematic |
+| Read access at typical, stretch | at most 2.5 | 1.7694 | ns | tt | 1.7694 | 1.7694 | met on the schematic (stretch) |
+| Bitline differential at sense enable | at least 100 | 169.9 | mV | sf | 169.9 | 229.87 | met on the schematic |
+| Largest bitline fall during a read, selected or half-selected | at most 40 | 20.865 | % of VDD | fs | 16.875 | 20.865 | met on the schematic |
+| Sense amplifier input offset, sigma, no trim | at most 15 | 6.2934 | mV | ff, sigma of 30 samples | 5.8732 | 6.2934 | met |
+| Sense amplifier input offset, sigma, stretch | at most 8 | 5.9975 | mV | tt, sigma of 30 samples | 5.9975 | 5.9975 | met (stretch) |
+| Average supply current, 100 MHz read-write pattern, self-test logic excluded | at most 250 | 218.84 | uA | tt | 218.84 | 218.84 | met on the schematic |
+| Standby leakage, clock stopped, wordlines low, precharge on | at most 10 | 5.8016 | uA | ff | 5.8016 | 5.8016 | met on the schematic |
 | Timed model against transistor access time | at most 10 |  | % |  |  |  | not measured |
 | March C- controller, self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Outputs left unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routed self-test controller, router violations | at most 0 |  |  |  |  |  | not measured |
 | Setup slack at 200 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Drawn column slice, reported and not bound | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Drawn column slice, reported and not bound | no limit | 163.21 | um2 | the bounding box of ticsa_slice | 163.21 | 163.21 | measured (stretch) |
 | Bitcell alone with its bitline load writes both values | at least 1 | 1 |  | sf | 1 | 1 | met on the schematic |
 | Control pulses of reads, writes and idle cycles at the 5 ns clock, each recovered before the next edge | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Supplies ramped from 0 V with no initial condition, two words written and read back | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Precharge off before the wordline and before WDE after a change of column, ISO up before SAE, SAE off before ISO falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Bitline differential at sense enable, fixed-seed mismatch | at least 100 | 127.72 | mV | sf sample 4 | 127.72 | 162.25 | met on the schematic |
+| Read access, clock edge to valid data, fixed-seed mismatch | at most 4 | 2.2527 | ns | sf sample 4 | 2.2117 | 2.2527 | met on the schematic |
+| Bitline differential at sense enable, fast process at 1.08 V and 125 C, fixed-seed mismatch | at least 100 | 128.39 | mV | ff vdd=1.08 sample 4 | 128.39 | 155.4 | met on the schematic |
+| Read access, fast process at 1.08 V and 125 C, fixed-seed mismatch | at most 4 | 1.7952 | ns | ff vdd=1.08 sample 3 | 1.7721 | 1.7952 | met on the schematic |
 
-The table below sets simulated figures against the plan's budgets. Each names its run.
+The slice's own configuration, `signoff/ticsa_slice.toml`, passed in the same run (SIGNOFF PASS): DRC and
+LVS of the slice and of two abutted slices, offset sigma 6.00 mV at tt, 5.95 mV at ss and 6.29 mV at ff
+(30 samples each), no kit-rule violation, and the planted layout fault caught by LVS.
+
+The table below sets the extracted figures of that run against the schematic figures of the run of commit
+12f4f1f, before the slice was drawn, the review repairs and the replica window.
+
+| Figure | Schematic, 12f4f1f | Extracted slice, d869fd0 |
+|---|---|---|
+| Access, worst corner | 2.84 ns (ss) | 2.86 ns (ss) |
+| Access at tt | 1.76 ns | 1.77 ns |
+| Split at SAE, least corner | 149.5 mV (sf) | 169.9 mV (sf) |
+| Split at SAE, greatest corner | 206.8 mV (fs) | 229.9 mV (fs) |
+| Split, 10 mismatch samples at sf | not run | 127.7 mV least |
+| Split, 10 mismatch samples at ff, 1.08 V, 125 C | not run | 128.4 mV least |
+| Droop, worst | 16.8% (ss) | 20.9% (fs) |
+| Offset sigma, worst corner | 8.2 mV (ff) | 6.3 mV (ff) |
+| Pattern errors, five corners | 0 | 0 |
+| Supply current at tt | 198.6 uA | 218.8 uA |
+| Standby leakage at ff | 5.52 uA | 5.80 uA |
+
+The replica window raised the split at every corner, and the spread over the five corners is now 169.9 to
+229.9 mV (1.35 times) against 149.5 to 206.8 mV before. Under mismatch the least split is 127.7 mV at sf and
+128.4 mV at the crossing, both within 30 mV of the 100 mV row, with the window spread and the sense
+amplifier's offset together. The replica line's swing of about 0.9 V per access adds about 20 uA of supply
+current, still inside the 250 uA row.
+
+The sense nodes and data lines of the read slice rise above VDD when ISO rises. The highest level in the
+read bench is 1.419 V at ff (99 mV above its 1.32 V supply) and 1.415 V at fs, extracted. The kit's lv MOS
+model parameters give a maximum drain-source voltage of 1.5 V (SG13G2 device library, lv MOS parameter
+header), and the SG13G2 process specification rates the lv devices for VGS up to 1.65 V at 125 C
+(sections 2.1 and 2.2), so the peak stays 81 mV under the lower of the two.
+
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+
+The table below sets simulated figures against the plan's budgets.
 
 | Quantity | Plan's budget | Simulated | Run |
 |---|---|---|---|
-| Bitline capacitance, half-selected | 20 to 30 fF | 21.0 fF | `bitline_cap` at tt (a) |
-| Bitline capacitance, selected | 35 to 50 fF | 48.8 fF | `bitline_cap` at tt (a) |
-| Cell read current | 25 uA at sf, 60 to 90 uA at fs | 53.7 uA at tt, 33.3 uA at sf, 68.2 uA at fs | `bitcell_read` (a) |
-| Split at SAE | 150 mV or more at sf | 200.2 mV at tt, 149.5 mV at sf | `read` (b) |
-| Droop | 30% of VDD or less | 16.6% at tt, 16.2% at fs, 16.8% at ss | `read` (b) |
-| Access, CLK to DOUT 50% | 1.0 ns at tt, 1.6 ns at ss and sf | 1.76 ns at tt, 2.84 ns at ss, 2.20 ns at sf | `read` (b) |
-| Supply current at 100 MHz | 150 uA | 198.6 uA | `current` at tt, commit 416216f |
-| Standby leakage | 5 uA at ff | 5.52 uA | `leakage` at ff (b) |
-| Offset sigma, 30 samples | 11 mV | 7.5 mV at tt, 8.2 mV at ff | `offset` (b) |
-
-(a) `signoff sim signoff/ticsa.toml BENCH --corner CORNER` on commit 12f4f1f, because no row uses these
-benches. (b) The CI run named above.
+| Bitline capacitance, half-selected | 20 to 30 fF | 21.0 fF | `bitline_cap` at tt, commit 12f4f1f (schematic) |
+| Bitline capacitance, selected | 35 to 50 fF | 48.8 fF schematic, 49.2 fF extracted | `bitline_cap` at tt, commits 12f4f1f and a8d879a |
+| Cell read current | 25 uA at sf, 60 to 90 uA at fs | 53.7 uA at tt, 33.3 uA at sf, 68.2 uA at fs | `bitcell_read`, commit 12f4f1f |
+| Split at SAE | 150 mV or more at sf | 169.9 mV at sf | `read`, CI run of d869fd0 |
+| Droop | 30% of VDD or less | 20.9% at fs | `read`, CI run of d869fd0 |
+| Access, CLK to DOUT 50% | 1.0 ns at tt, 1.6 ns at ss and sf | 1.77 ns at tt, 2.86 ns at ss, 2.23 ns at sf | `read`, CI run of d869fd0 |
+| Supply current at 100 MHz | 150 uA | 218.8 uA | `current`, CI run of d869fd0 |
+| Standby leakage | 5 uA at ff | 5.80 uA | `leakage`, CI run of d869fd0 |
+| Offset sigma, 30 samples | 11 mV | 6.0 mV at tt, 6.3 mV at ff | `offset`, CI run of d869fd0 |
 
 Access is slower than the plan's budget because the control chain from CLK to SAE (register, SET and
 wordline settling, split window, dummy wordline, then ISO and SAE) is longer than the plan allowed. It
 still meets the 4.0 ns row at every corner and the 2.5 ns stretch row at tt. Supply current is over the
-budget but inside the 250 uA row, and the split at sf is 0.5 mV under the plan's 150 mV target and well
-over the 100 mV row.
+budget but inside the 250 uA row.
 
 ## Simulation cost
 
-The pattern deck holds 2,807 MOS devices (2,727 in the macro, the rest in the bench's buffers and DOUT
-loads), counted through the netlist hierarchy. In the CI run named above, the pattern run at tt (147 cycles,
-1.43 us) took 109,764 transient iterations, about 747 per cycle, and 1,975 s of analysis time, about 33 CPU
-minutes (ngspice's rusage in its log). The plan estimated 40 minutes. The cost is set mostly by the 50 ps
-largest step rather than by switching, so the other corners cost about the same (1,926 to 2,080 s).
+In the CI run of commit d869fd0 the pattern run at tt with the extracted slice took 112,894 transient
+iterations and 2,413 s of analysis time, about 40 CPU minutes (ngspice's rusage in its log), against
+1,975 s with the schematic slice. The other corners took 2,369 to 2,490 s. The whole `.ci/run` took
+3,318 s (55 minutes) on 8 cores, over the 30 minutes that CI aims at. The seven pattern runs set the floor,
+and the timing bench (now with the real SAE load and a 10 ps step, 50 samples), the read bench under
+mismatch (20 samples) and the power-up bench add to it. The pattern bench's run limit is 90 minutes.
 
-The whole `.ci/run` took 2,101 s (35 minutes) on 8 cores, against the plan's estimate of 75 minutes and
-over the 30 minutes that CI aims at. The seven pattern runs (five corners and two mismatch samples) run
-side by side and set that time. The pattern bench's run limit is 90 minutes.
+We tried two other transient settings on the read bench at every corner, on the netlists of commit 5fadd8f
+(schematic slice), against the present gear method with a 50 ps largest step. A run with a 10 ps largest
+step at sf and fs serves as the reference. Figures are access (ns), split (mV) and CPU seconds of one
+`signoff sim signoff/ticsa.toml read --corner C` run.
+
+| Setting | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| gear, 50 ps (present) | 1.756, 200.2, 140 s | 2.837, 184.2, 103 s | 1.265, 151.6, 125 s | 2.199, 149.6, 131 s | 1.573, 206.8, 108 s |
+| trap, 50 ps | 1.750, 198.7, 127 s | 2.794, 186.7, 102 s | 1.299, 179.1, 114 s | 2.172, 158.7, 127 s | 1.577, 235.3, 98 s |
+| gear, 200 ps | 1.746, 193.7, 131 s | 2.856, 184.5, 108 s | 1.269, 154.3, 86 s | 2.207, 158.1, 99 s | 1.559, 209.9, 84 s |
+| gear, 10 ps (reference) | | | | 2.148, 155.4, 312 s | 1.531, 213.5, 285 s |
+
+The trapezoidal method moved access by up to 2.7% (ff) and the split by up to 18% (ff), so it fails the
+test of access within 1%. A 200 ps largest step kept access within 1% at every corner (0.9% at fs) and saved
+6 to 31% of the read's CPU time except at ss, where it cost 4% more, but it moved the split by up to 5.7%
+(sf), and a 200 ps step once stepped over the one-shot's set pulse (see the design failures). Neither was
+tried on the pattern bench, and the benches keep gear with a 50 ps largest step. Against the 10 ps
+reference, that setting reads access 2 to 3% long and the split 4 to 6 mV short, so its figures err on the
+safe side. The 5 ns March fragment and the bit-order words were not moved into a bench of their own.
 
 ## Using it
 
