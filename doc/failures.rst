@@ -133,6 +133,9 @@ Pattern runs under mismatch stop on the time step
    In the .ci/run of commit d869fd0, both fixed-seed mismatch samples of the pattern bench at tt stopped with
    "timestep too small" at the internal node of the bench's clock buffer, sample 1 at 1.33 us and sample 2 at
    0.34 us, while the five nominal corners ran to the end with no error. The previous run, with the schematic
-   slice and the old window, finished both samples. The cause is not found yet. Runs of both samples with
-   itl4=100 and with rshunt=1e12 were started and had not finished when this note was written, so the row
-   ``pattern_mismatch`` is listed in ``signoff/pending``.
+   slice and the old window, finished both samples. Both stops fall 1.78 ns after a clock edge, inside an
+   access, so the clock buffer is only where the step control gave up. Sample 2 rerun alone from the CI
+   run's deck with itl4=100, with rshunt=1e12 and with maxord=2 stopped at exactly the same time and node,
+   so none of these settings mends it. A rerun with reltol=1e-4 had not reached that time when this note
+   was written. The cause is not found yet, and the row ``pattern_mismatch`` is listed in
+   ``signoff/pending``.
