@@ -136,6 +136,8 @@ Pattern runs under mismatch stop on the time step
    slice and the old window, finished both samples. Both stops fall 1.78 ns after a clock edge, inside an
    access, so the clock buffer is only where the step control gave up. Sample 2 rerun alone from the CI
    run's deck with itl4=100, with rshunt=1e12 and with maxord=2 stopped at exactly the same time and node,
-   so none of these settings mends it. A rerun with reltol=1e-4 had not reached that time when this note
-   was written. The cause is not found yet, and the row ``pattern_mismatch`` is listed in
+   so none of these settings mends it. A rerun of sample 2 with reltol=1e-4 ran past that time to 420 ns with no
+   stop (1,562 s of analysis to 420 ns), so the tighter tolerance that the PDK notes advise is the first
+   candidate. It is not yet in the deck, because neither sample nor any corner has been run to the end
+   with it. The cause is not found yet, and the row ``pattern_mismatch`` is listed in
    ``signoff/pending``.
