@@ -8,13 +8,16 @@ It showed the split at ff, 1.08 V, 125 C falling to 123.3 mV, and with the slice
 slice extracted, the review repairs and the replica window. Both sets below were written by
 ``benches/crossings.py report`` from their runs and are placed here one after the other.
 
-The second set repeats the read, cell-current, write, leakage and offset benches at every crossing. The
-timing bench was not repeated there, because with the real SAE load and a 10 ps step its 60 runs cost about
-two CPU hours, so the timing figures at the crossings are those of the first set, on the old timing block.
+The second set repeats every bench of the first at every crossing. Its timing runs (10 samples at each
+crossing) were made later, by ``benches/crossings.py run --bench timing`` in a checkout of the same
+commit, and cost 72 CPU minutes.
 Three reads of the second set (ss_hot, ff_low and sf_hot) ran out of time while CI held the machine and
 were run again alone. In the second set every crossing meets every row it was held to. The least split is
 157.2 mV at ff, 1.08 V, 125 C, 12.7 mV under the least corner (169.9 mV at sf), against 26.3 mV under
-before, so the replica window tracks the cell and the bitline far more closely there.
+before, so the replica window tracks the cell and the bitline far more closely there. The least timing
+recovery before the next 5 ns edge is 0.811 ns at ss, 1.08 V, 125 C, against 1.283 ns on the old timing
+block. The timing block changed between the sets (the replica window, SAE sized for its real load, ISO's
+fall held until SAE is low); which of these takes the 0.47 ns was not measured.
 
 Extracted slice, replica window, commit d869fd0
 -----------------------------------------------
@@ -23,7 +26,7 @@ The ordinary corners pair slow with cold and fast with hot. Here the shortest be
 is run once at the crossings that the specification's ranges also allow, on the netlists that
 ``signoff/ticsa.toml`` names at that commit. The supply and temperature crossings are the locked
 corners moved with ``--at``, and the passive crossings are the corners of ``benches/crossings.toml``.
-``make crossings`` made every figure below on commit d869fd0, finishing 2026-12-24 19:05 UTC.
+``make crossings`` made every figure below on commit d869fd0, finishing 2026-12-24 21:22 UTC.
 Each crossing is held to the rows of the ordinary corners: a split at SAE of at least 100 mV,
 access within 4 ns, no bitline falling by more than 40% of VDD, an offset sigma of at most 15 mV,
 a written cell and no timing error. Standby leakage binds only at ff, 1.32 V and 125 C, so it is
@@ -48,14 +51,9 @@ Findings
 - The split at sf_hot (159.8 mV with a cell current of 31.7 uA) is under the least of the ordinary corners (169.9 mV at sf), so the split window does not track the cell there as closely as across the corners.
 - The cell read current spans 29.0 to 74.0 uA over the ordinary corners.
 - The least margin of the split over 100 mV plus three offset sigmas of the same crossing is 38.9 mV at ff_low (sigma 6.11 mV).
-- No timing run at a crossing gave a recovery margin.
+- The least timing recovery before the next clock edge is 0.811 ns at ss_hot (ss, 1.08 V, 125 C).
 - leakage at ss_rcbest, noted by ``signoff sim``: standby_leakage: ileak_ua is 0.0014846 against at most 10 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["ileak_ua"].
-- timing at ss_hot was not run.
-- timing at ff_low was not run.
-- timing at sf_hot was not run.
-- timing at fs_cold was not run.
-- timing at ss_rcbest was not run.
-- timing at ff_rcworst was not run.
+- Every bench ran at every crossing and kept its rows.
 
 Read
 ~~~~
@@ -126,16 +124,16 @@ ff_rcworst 5.801
 Self-timed control at the 5 ns clock, 10 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-========== ======= ===================
-Crossing   Errors  Least recovery (ns)
-========== ======= ===================
-ss_hot     not run not run
-ff_low     not run not run
-sf_hot     not run not run
-fs_cold    not run not run
-ss_rcbest  not run not run
-ff_rcworst not run not run
-========== ======= ===================
+========== ====== ===================
+Crossing   Errors Least recovery (ns)
+========== ====== ===================
+ss_hot     0      0.8105
+ff_low     0      2.248
+sf_hot     0      1.671
+fs_cold    0      3.121
+ss_rcbest  0      1.407
+ff_rcworst 0      2.939
+========== ====== ===================
 
 Sense amplifier offset, 30 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -165,11 +163,11 @@ read          11                    153           28.1
 bitcell_read  11                    1             0.3
 bitcell_write 6                     1             0.1
 leakage       6                     71            7.1
-timing        not run
+timing        6                     72            72.2
 offset        6                     4             11.7
 ============= ===================== ============= ==============
 
-The whole crossings run took 47 CPU minutes.
+The whole crossings run took 119 CPU minutes.
 
 Schematic, first window, commit 2175a53
 ---------------------------------------
