@@ -4,7 +4,9 @@
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/pattern_stimulus.spice
 
-.option method=gear klu
+* reltol 5e-4, not the default 1e-3: with the default, both tt mismatch samples stop with
+* 'timestep too small' as SAE rises; with 5e-4 both run to the end
+.option method=gear klu reltol=5e-4
 .tran 10p {tstop} 0 50p
 
 .control

@@ -133,11 +133,14 @@ Pattern runs under mismatch stop on the time step
    In the .ci/run of commit d869fd0, both fixed-seed mismatch samples of the pattern bench at tt stopped with
    "timestep too small" at the internal node of the bench's clock buffer, sample 1 at 1.33 us and sample 2 at
    0.34 us, while the five nominal corners ran to the end with no error. The previous run, with the schematic
-   slice and the old window, finished both samples. Both stops fall 1.78 ns after a clock edge, inside an
-   access, so the clock buffer is only where the step control gave up. Sample 2 rerun alone from the CI
-   run's deck with itl4=100, with rshunt=1e12 and with maxord=2 stopped at exactly the same time and node,
-   so none of these settings mends it. A rerun of sample 2 with reltol=1e-4 ran past that time to 420 ns with no
-   stop (1,562 s of analysis to 420 ns), so the tighter tolerance that the PDK notes advise is the first
-   candidate. It is not yet in the deck, because neither sample nor any corner has been run to the end
-   with it. The cause is not found yet, and the row ``pattern_mismatch`` is listed in
-   ``signoff/pending``.
+   slice and the old window, finished both samples. Sample 2 rerun alone from the CI run's deck with
+   itl4=100, with rshunt=1e12 and with maxord=2 stopped at exactly the same time and node. Saving every node
+   over the last 1.3 ns of that run showed the stop on the step on which SAE rises from 0.29 to 0.59 V and
+   the eight sense amplifiers and output latches fire, with a split of about 180 mV on every column. Newton then failed at that time point 1,414 times while the
+   step was cut to 6e-23 s. The clock buffer's internal node, which ngspice names, sits within 2 uV of 0 V, where
+   the convergence test allows only about 1 uV, so it is only where the test gave up; why Newton fails on that
+   step with gear at the default reltol was not found. From the same decks, both samples ran to the end with 0
+   errors in 584 bits with reltol=5e-4 (2,810 and 2,824 s of analysis) and with method=trap (2,104 and 2,097 s); a run of
+   sample 2 with reltol=1e-4 passed the stop but took 1,562 s to reach 420 ns. The trapezoidal method moved
+   the pattern's worst access against gear by up to 1.5% at the five corners (ff), and on the read bench it
+   reads the split high, so the pattern bench keeps gear and takes reltol=5e-4.
