@@ -19,6 +19,13 @@ recovery before the next 5 ns edge is 0.811 ns at ss, 1.08 V, 125 C, against 1.2
 block. The timing block changed between the sets (the replica window, SAE sized for its real load, ISO's
 fall held until SAE is low); which of these takes the 0.47 ns was not measured.
 
+The pattern bench, which ``make crossings`` does not run, was run once on the extracted slice at the two
+worst crossings by ``signoff sim signoff/ticsa.toml pattern --corner ss --at temp=125 --samples 0`` and
+``--corner ff --at vdd=1.08``, on a checkout of commit c9fa77c on 2026-12-25, with its time-outs doubled
+(``patience = 2`` added to that checkout only) after a first try at low priority beside CI ran past the
+90-minute time-out. Both read back every one of 584 bits with no wordline error and no DOUT bit moved in a
+write; the worst access over 36 reads was 2.875 ns at ss_hot and 1.763 ns at ff_low.
+
 Extracted slice, replica window, commit d869fd0
 -----------------------------------------------
 

@@ -100,9 +100,9 @@ The latch NMOS pair (MN1 and MN2, 4 um over 4 fingers each) is laid out in two r
 ABBA over BAAB, with shorted dummies at the ends, so the pair is common-centroid and crossed. The PMOS latch
 pair and the isolation pair are mirror images, and DL and DLB are routed as mirror images. The crossed rows
 make SA and SAB point-symmetric rather than mirrored, so ground shields above and below the latch and a
-ground twin of the DIN strap balance their wiring. With no mismatch the extracted slice has 0.06 mV of offset, the same as
-the schematic. The extracted wire capacitance of the internal nets, from `signoff extract
-signoff/ticsa_slice.toml ticsa_slice`, replaces the schematic's estimates:
+ground twin of the DIN strap balance their wiring. With no mismatch the extracted slice has 0.06 mV of
+offset, the same as the schematic. The extracted wire capacitance of the internal nets, from `signoff
+extract signoff/ticsa_slice.toml ticsa_slice`, replaces the schematic's estimates:
 
 | Net | Extracted | Estimate before the layout |
 |---|---|---|
@@ -118,21 +118,25 @@ wide-metal spacing rules to apply, which the script reports as such.
 
 ## Results
 
-The figures below come from the `.ci/run` made on a clean clone of commit d869fd0 with an empty HOME
-(verdict SIGNOFF FAIL on `pattern_mismatch`, which is now listed in `signoff/pending`). The table is the
-run's `spec/table.md` for `signoff/ticsa.toml`. In that configuration the column slice is extracted from its
-layout (capacitance only) and every other leaf cell is simulated from its schematic with estimated wire loads,
-which is why signoff marks the rows "on the schematic". So access, split, droop and the pattern rows are on
-the extracted slice, the offset rows are wholly extracted, and supply current and leakage, which the
-specification sets on the schematic, also include the extracted slice. The pattern rows count 584 bits at
-every corner, with no wordline error and no DOUT bit moved in a write. Both mismatch samples of the pattern
-bench stopped on the time step before they finished (see the design failures), so that row has no figure.
+The figures below come from the `.ci/run` made on a clean clone of commit c9fa77c with `../shared` beside
+it and an empty HOME, started 2026-12-24 23:10 UTC (exit status 0). Later commits change only documents.
+`signoff/ticsa.toml` ended SIGNOFF OPEN: 17 of its 23 rows are met, and the six not measured are the rows
+of the timed model, the self-test controller and its flow, which are not built yet and are listed in
+`signoff/pending`. The table is the run's `spec/table.md` for that configuration. In that configuration the
+column slice is extracted from its layout (capacitance only) and every other leaf cell is simulated from
+its schematic with estimated wire loads, which is why signoff marks the rows "on the schematic". So access,
+split, droop and the pattern rows are on the extracted slice, the offset rows are wholly extracted, and
+supply current and leakage, which the specification sets on the schematic, also include the extracted
+slice. The pattern rows count 584 bits in each run, at every corner and in both mismatch samples, with no
+wordline error and no DOUT bit moved in a write. In that run's pattern deck at tt, `cells.spice` defines
+`ticsa_slice` as "extracted by Magic", with its 243 wire capacitors, and the deck includes no other
+definition of it, so the extracted slice is what was simulated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse over all 32 words at 100 MHz, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Checkerboard and inverse over all 32 words at 100 MHz, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Checkerboard and inverse over all 32 words at 100 MHz, fixed-seed mismatch | at most 0 |  | bits |  |  |  | not measured |
+| Checkerboard and inverse over all 32 words at 100 MHz, fixed-seed mismatch | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
 | Read access, clock edge to valid data | at most 4 | 2.8573 | ns | ss | 1.295 | 2.8573 | met on the schematic |
 | Read access at typical, stretch | at most 2.5 | 1.7694 | ns | tt | 1.7694 | 1.7694 | met on the schematic (stretch) |
 | Bitline differential at sense enable | at least 100 | 169.9 | mV | sf | 169.9 | 229.87 | met on the schematic |
@@ -159,30 +163,64 @@ bench stopped on the time step before they finished (see the design failures), s
 
 The slice's own configuration, `signoff/ticsa_slice.toml`, passed in the same run (SIGNOFF PASS): DRC and
 LVS of the slice and of two abutted slices, offset sigma 6.00 mV at tt, 5.95 mV at ss and 6.29 mV at ff
-(30 samples each), no kit-rule violation, and the planted layout fault caught by LVS.
+(30 samples each), no kit-rule violation, and the planted layout fault caught by LVS. The planted circuit
+fault of `signoff/ticsa.toml` was caught in the same run.
 
-The table below sets the extracted figures of that run against the schematic figures of the run of commit
-12f4f1f, before the slice was drawn, the review repairs and the replica window.
+The table below gives each figure at every corner and at the two worst crossings, extracted and on the
+schematic. Access, split and droop come from the read bench, offset sigma from 30 samples of the offset
+bench, and pattern errors from the pattern bench (584 bits a run). The extracted corner figures are from the
+CI run of c9fa77c. The schematic corner figures are of commit 5fadd8f, before the slice was drawn, the
+review repairs and the replica window: access, split, droop and offset from `signoff sim signoff/ticsa.toml
+read offset` run on a checkout of 5fadd8f on 2026-12-25, and pattern errors from the CI run of commit
+12f4f1f, whose circuit and pattern bench are those of 5fadd8f (5fadd8f changed documents and the current
+bench's averaging window). The crossing figures of the read and offset benches come from
+`doc/crossings.rst`: extracted from its second set (commit d869fd0, whose circuit and read and offset decks
+are those of c9fa77c, which changed only the pattern bench's solver options), and on the schematic from its
+first set (commit 2175a53, after the SAE and column-select repairs but before the replica window). The
+crossing pattern runs were made by `signoff sim signoff/ticsa.toml pattern --corner C --at ... --samples 0`
+on a checkout of c9fa77c on 2026-12-25, with its time-outs doubled (0 errors in 584 bits at both; worst
+access 2.875 ns at ss_hot and 1.763 ns at ff_low, 3,589 and 3,783 s of analysis).
 
-| Figure | Schematic, 12f4f1f | Extracted slice, d869fd0 |
+| Corner or crossing | Netlist | Access (ns) | Split at SAE (mV) | Droop (% of VDD) | Offset sigma (mV) | Pattern errors (bits) |
+|---|---|---|---|---|---|---|
+| tt | extracted | 1.769 | 208.7 | 20.18 | 6.00 | 0 |
+| tt | schematic | 1.756 | 200.2 | 16.64 | 7.48 | 0 |
+| ss | extracted | 2.857 | 192.3 | 20.40 | 5.95 | 0 |
+| ss | schematic | 2.837 | 184.2 | 16.77 | 7.07 | 0 |
+| ff | extracted | 1.295 | 193.0 | 16.87 | 6.29 | 0 |
+| ff | schematic | 1.265 | 151.6 | 12.35 | 8.15 | 0 |
+| sf | extracted | 2.229 | 169.9 | 17.60 | 5.87 | 0 |
+| sf | schematic | 2.199 | 149.6 | 13.22 | 7.31 | 0 |
+| fs | extracted | 1.586 | 229.9 | 20.86 | 6.23 | 0 |
+| fs | schematic | 1.573 | 206.8 | 16.21 | 7.73 | 0 |
+| tt, two mismatch samples | extracted | 1.755 and 1.761 (pattern) | | | | 0 and 0 |
+| ss_hot: ss, 1.08 V, 125 C (slowest access, least recovery) | extracted | 2.885 | 186.0 | 19.61 | 6.07 | 0 |
+| ss_hot | schematic | 2.844 | 171.8 | 15.61 | 7.20 | not run |
+| ff_low: ff, 1.08 V, 125 C (least split) | extracted | 1.778 | 157.2 | 16.50 | 6.11 | 0 |
+| ff_low | schematic | 1.750 | 123.3 | 11.26 | 7.72 | not run |
+
+Against the schematic of 5fadd8f, access is 0.7 to 2.4% longer and the droop 3.5 to 5.2 points of VDD
+deeper. Besides the extracted data lines and sense nodes (6.4 to 6.7 fF each against the estimates of 5 and
+1 fF), the review repairs changed the control timing in between, and these runs do not part the two. The
+replica window, which came in after 5fadd8f, raised the split at every corner and crossing. The drawn slice
+keeps the latch sizes of 5fadd8f (MN1 and MN2 4 um by 0.25 um in 4 fingers each), yet its offset sigma is
+1.1 to 1.9 mV lower at every corner and crossing. Which part of the extraction lowers it (the sense nodes'
+6.4 fF against 1 fF, or the drawn diffusion areas) was not measured.
+
+Other figures:
+
+| Figure | Schematic | Extracted slice, c9fa77c |
 |---|---|---|
-| Access, worst corner | 2.84 ns (ss) | 2.86 ns (ss) |
-| Access at tt | 1.76 ns | 1.77 ns |
-| Split at SAE, least corner | 149.5 mV (sf) | 169.9 mV (sf) |
-| Split at SAE, greatest corner | 206.8 mV (fs) | 229.9 mV (fs) |
 | Split, 10 mismatch samples at sf | not run | 127.7 mV least |
 | Split, 10 mismatch samples at ff, 1.08 V, 125 C | not run | 128.4 mV least |
-| Droop, worst | 16.8% (ss) | 20.9% (fs) |
-| Offset sigma, worst corner | 8.2 mV (ff) | 6.3 mV (ff) |
-| Pattern errors, five corners | 0 | 0 |
-| Supply current at tt | 198.6 uA | 218.8 uA |
-| Standby leakage at ff | 5.52 uA | 5.80 uA |
+| Supply current at tt | 198.6 uA (CI run of 12f4f1f) | 218.8 uA |
+| Standby leakage at ff | 5.52 uA (CI run of 12f4f1f) | 5.80 uA |
 
-The replica window raised the split at every corner, and the spread over the five corners is now 169.9 to
-229.9 mV (1.35 times) against 149.5 to 206.8 mV before. Under mismatch the least split is 127.7 mV at sf and
-128.4 mV at the crossing, both within 30 mV of the 100 mV row, with the window spread and the sense
-amplifier's offset together. The replica line's swing of about 0.9 V per access adds about 20 uA of supply
-current, still inside the 250 uA row.
+The spread of the split over the five corners is now 169.9 to 229.9 mV (1.35 times) against 149.5 to
+206.8 mV before, and over the corners and crossings 157.2 to 246.5 mV (fs_cold). Under mismatch the least
+split is 127.7 mV at sf and 128.4 mV at the crossing, both within 30 mV of the 100 mV row, with the window
+spread and the sense amplifier's offset together. The replica line's swing of about 0.9 V per access adds
+about 20 uA of supply current, still inside the 250 uA row.
 
 The sense nodes and data lines of the read slice rise above VDD when ISO rises. The highest level in the
 read bench is 1.419 V at ff (99 mV above its 1.32 V supply) and 1.415 V at fs, extracted. The kit's lv MOS
@@ -199,12 +237,12 @@ The table below sets simulated figures against the plan's budgets.
 | Bitline capacitance, half-selected | 20 to 30 fF | 21.0 fF | `bitline_cap` at tt, commit 12f4f1f (schematic) |
 | Bitline capacitance, selected | 35 to 50 fF | 48.8 fF schematic, 49.2 fF extracted | `bitline_cap` at tt, commits 12f4f1f and a8d879a |
 | Cell read current | 25 uA at sf, 60 to 90 uA at fs | 53.7 uA at tt, 33.3 uA at sf, 68.2 uA at fs | `bitcell_read`, commit 12f4f1f |
-| Split at SAE | 150 mV or more at sf | 169.9 mV at sf | `read`, CI run of d869fd0 |
-| Droop | 30% of VDD or less | 20.9% at fs | `read`, CI run of d869fd0 |
-| Access, CLK to DOUT 50% | 1.0 ns at tt, 1.6 ns at ss and sf | 1.77 ns at tt, 2.86 ns at ss, 2.23 ns at sf | `read`, CI run of d869fd0 |
-| Supply current at 100 MHz | 150 uA | 218.8 uA | `current`, CI run of d869fd0 |
-| Standby leakage | 5 uA at ff | 5.80 uA | `leakage`, CI run of d869fd0 |
-| Offset sigma, 30 samples | 11 mV | 6.0 mV at tt, 6.3 mV at ff | `offset`, CI run of d869fd0 |
+| Split at SAE | 150 mV or more at sf | 169.9 mV at sf | `read`, CI run of c9fa77c |
+| Droop | 30% of VDD or less | 20.9% at fs | `read`, CI run of c9fa77c |
+| Access, CLK to DOUT 50% | 1.0 ns at tt, 1.6 ns at ss and sf | 1.77 ns at tt, 2.86 ns at ss, 2.23 ns at sf | `read`, CI run of c9fa77c |
+| Supply current at 100 MHz | 150 uA | 218.8 uA | `current`, CI run of c9fa77c |
+| Standby leakage | 5 uA at ff | 5.80 uA | `leakage`, CI run of c9fa77c |
+| Offset sigma, 30 samples | 11 mV | 6.0 mV at tt, 6.3 mV at ff | `offset`, CI run of c9fa77c |
 
 Access is slower than the plan's budget because the control chain from CLK to SAE (register, SET and
 wordline settling, split window, dummy wordline, then ISO and SAE) is longer than the plan allowed. It
@@ -213,17 +251,41 @@ budget but inside the 250 uA row.
 
 ## Simulation cost
 
-In the CI run of commit d869fd0 the pattern run at tt with the extracted slice took 112,894 transient
-iterations and 2,413 s of analysis time, about 40 CPU minutes (ngspice's rusage in its log), against
-1,975 s with the schematic slice. The other corners took 2,369 to 2,490 s. The whole `.ci/run` took
-3,318 s (55 minutes) on 8 cores, over the 30 minutes that CI aims at. The seven pattern runs set the floor,
-and the timing bench (now with the real SAE load and a 10 ps step, 50 samples), the read bench under
-mismatch (20 samples) and the power-up bench add to it. The pattern bench's run limit is 90 minutes.
+In the CI run of commit c9fa77c the pattern run at tt with the extracted slice took 143,881 transient
+iterations and 4,646 s of analysis time, 77 CPU minutes (ngspice's figures at the end of its log), and the
+other six pattern runs 4,401 to 4,825 s. The whole `.ci/run` took 108.6 minutes of wall time (828 CPU
+minutes) on 8 cores, far over the 30 minutes that CI aims at. This machine ran the same decks about 1.7
+times slower than the one of the CI run of d869fd0, which took 55 minutes: mismatch sample 1 of the pattern
+bench at reltol=5e-4 took 2,824 s of analysis there and 4,825 s here. The seven pattern runs, each on one
+core for 73 to 80 minutes, set the floor, and the timing bench (the real SAE load and a 10 ps step, 50
+samples), the read bench under mismatch (20 samples) and the power-up bench follow them. The pattern bench's
+time-out is 90 minutes of wall time, so on this machine its runs finish with about a tenth of it to spare.
 
-We tried two other transient settings on the read bench at every corner, on the netlists of commit 5fadd8f
-(schematic slice), against the present gear method with a 50 ps largest step. A run with a 10 ps largest
-step at sf and fs serves as the reference. Figures are access (ns), split (mV) and CPU seconds of one
-`signoff sim signoff/ticsa.toml read --corner C` run.
+On the pattern bench we tried three transient settings at every corner, all with a 50 ps largest step.
+Each cell gives the errors, the worst access over 36 reads (ns) and the analysis time of one run. The
+figures of the first two rows were made on the faster machine and those of the third on this one, so
+times compare only within a row.
+
+| Setting | tt | ss | ff | sf | fs | tt, two mismatch samples |
+|---|---|---|---|---|---|---|
+| gear, default reltol (CI run of d869fd0) | 0, 1.777, 2,413 s | 0, 2.873, 2,409 s | 0, 1.299, 2,490 s | 0, 2.243, 2,369 s | 0, 1.590, 2,417 s | both stopped on the time step |
+| trap, default reltol (runs of 25f94a1) | 0, 1.773, 2,150 s | 0, 2.835, 2,217 s | 0, 1.319, 2,102 s | 0, 2.216, 2,221 s | 0, 1.599, 2,125 s | 0 and 0, 1.777 and 1.770, 2,104 and 2,097 s |
+| gear, reltol=5e-4 (CI run of c9fa77c, present) | 0, 1.760, 4,646 s | 0, 2.855, 4,401 s | 0, 1.282, 4,804 s | 0, 2.220, 4,649 s | 0, 1.576, 4,777 s | 0 and 0, 1.755 and 1.761, 4,825 and 4,757 s |
+
+Every setting gave the same data, 0 errors in 584 bits, wherever it finished. The trapezoidal method saved 6
+to 16% of the analysis time against gear at the default tolerance but moved the worst access by up to 1.5%
+(ff), 1.3% (ss) and 1.2% (sf), so it fails the test of access within 1%. Gear at reltol=5e-4 moved the
+access by 0.6 to 1.3% against the default tolerance, each time shorter, the way the 10 ps reference of the
+read bench below moves it. Its cost against the default tolerance was not measured on one deck: on the
+faster machine the mismatch samples took 2,810 and 2,824 s at 5e-4, and the nominal tt run 2,413 s at the
+default tolerance, so 5e-4 costs roughly 17% more. The pattern bench took it because at the default
+tolerance both mismatch samples stopped on the time step (see the design failures), not to save time. A 200
+ps largest step was not tried on the pattern bench.
+
+On the read bench we tried two settings at every corner, on the netlists of commit 5fadd8f (schematic
+slice), against gear with a 50 ps largest step. A run with a 10 ps largest step at sf and fs serves as the
+reference. Figures are access (ns), split (mV) and CPU seconds of one `signoff sim signoff/ticsa.toml read
+--corner C` run, on the faster machine.
 
 | Setting | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -235,10 +297,10 @@ step at sf and fs serves as the reference. Figures are access (ns), split (mV) a
 The trapezoidal method moved access by up to 2.7% (ff) and the split by up to 18% (ff), so it fails the
 test of access within 1%. A 200 ps largest step kept access within 1% at every corner (0.9% at fs) and saved
 6 to 31% of the read's CPU time except at ss, where it cost 4% more, but it moved the split by up to 5.7%
-(sf), and a 200 ps step once stepped over the one-shot's set pulse (see the design failures). Neither was
-tried on the pattern bench, and the benches keep gear with a 50 ps largest step. Against the 10 ps
-reference, that setting reads access 2 to 3% long and the split 4 to 6 mV short, so its figures err on the
-safe side. The 5 ns March fragment and the bit-order words were not moved into a bench of their own.
+(sf), and a 200 ps step once stepped over the one-shot's set pulse (see the design failures). The benches
+keep gear with a 50 ps largest step. Against the 10 ps reference, that setting reads access 2 to 3% long
+and the split 4 to 6 mV short, so its figures err on the safe side. The 5 ns March fragment and the
+bit-order words were not moved into a bench of their own, so CI stays over its 30-minute aim.
 
 ## Using it
 
