@@ -88,7 +88,8 @@ Systematic offset of the extracted slice
    schematic. The latch moves about 20 mV for each fF of imbalance between SA and SAB, and their wiring
    differed. Removing the sense-node wiring capacitors from a run's netlist gave -0.06 mV, which pinned the
    cause. One ground shield under the latch gave 4.98 mV. A second shield above it and a ground twin of the
-   DIN strap on Metal4 bring it to 0.06 mV (SA and SAB now differ by 0.34%).
+   DIN strap on Metal4 bring it to 0.06 mV (SA and SAB now differ by 0.34%; the 0.06 mV rerun on commit
+   c9fa77c with ``signoff sim signoff/ticsa_slice.toml offset --corner tt --samples 0``).
 
 ISO reopened while the tails still conducted
    SAE's 2/6 um driver was sized for about 65 fF, but SAE carries eight 4 um tails and the output latches,
@@ -121,7 +122,8 @@ Split under the row at a crossing once the slice was extracted
 Replica split growing with VDD
    The first replica, five stacks and a balanced sense gate, gave 254.6 mV at fs, 1.32 V, -40 C against
    166.8 mV at sf, because a balanced gate trips at a fixed share of VDD. A high-trip gate (0.3/1.5 um) and
-   four stacks give 246.5 mV at that crossing and 169.9 mV at sf.
+   four stacks give 246.5 mV at that crossing and 169.9 mV at sf (read bench; the crossings' second set and
+   the CI run, both of commit d869fd0).
 
 One-shot set by its own operating point
    In one of ten mismatch samples of the timing bench at ss, the operating point left the one-shot latch

@@ -88,11 +88,12 @@ The following orders must hold at every corner and mismatch sample:
 ## Column slice
 
 The column slice is drawn in Magic by `layout/ticsa_slice.tcl` from the PDK's device generators and is
-simulated extracted (capacitance only) in every macro bench. It is 5.8 um wide and 28.1 um tall
-(163.2 um2). The N-wells run 0.3 um past each edge and merge with the neighbour's, so eight slices abut on
-a 5.2 um pitch (146.3 um2 each). The bitlines enter at the top on the column pitch, and the controls and
-supplies run across the slice on metal so that neighbours connect by abutment. `ticsa_slice_pair` places
-two slices side by side and passes DRC and LVS in `signoff/ticsa_slice.toml`.
+simulated extracted (capacitance only) in every macro bench. It is 5.8 um wide and 28.1 um tall (163.2 um2,
+the slice area row of the CI run of c9fa77c). The N-wells run 0.3 um past each edge and merge with the
+neighbour's, so eight slices abut on a 5.2 um pitch (146.3 um2 each). The bitlines enter at the top on the
+column pitch, and the controls and supplies run across the slice on metal so that neighbours connect by
+abutment. `ticsa_slice_pair` places two slices side by side and passes DRC and LVS in
+`signoff/ticsa_slice.toml`.
 
 ![Drawn column slice](doc/ticsa_slice.png)
 
@@ -101,8 +102,11 @@ ABBA over BAAB, with shorted dummies at the ends, so the pair is common-centroid
 pair and the isolation pair are mirror images, and DL and DLB are routed as mirror images. The crossed rows
 make SA and SAB point-symmetric rather than mirrored, so ground shields above and below the latch and a
 ground twin of the DIN strap balance their wiring. With no mismatch the extracted slice has 0.06 mV of
-offset, the same as the schematic. The extracted wire capacitance of the internal nets, from `signoff
-extract signoff/ticsa_slice.toml ticsa_slice`, replaces the schematic's estimates:
+offset at tt, the same as the schematic (`signoff sim signoff/ticsa_slice.toml offset --corner tt --samples
+0`, with and without `--schematic`, on commit c9fa77c, 2026-12-25). The extracted wire capacitance of the
+internal nets replaces the schematic's estimates; the figures below are the sums of the capacitors on each
+net in the output of `signoff extract signoff/ticsa_slice.toml ticsa_slice`, run on commit c9fa77c on
+2026-12-25 (the slice's layout last changed in commit 7bbed83):
 
 | Net | Extracted | Estimate before the layout |
 |---|---|---|
@@ -112,9 +116,11 @@ extract signoff/ticsa_slice.toml ticsa_slice`, replaces the schematic's estimate
 | SAB | 6.43 fF | 1 fF |
 
 DL and DLB differ by 1.4% and SA and SAB by 0.34%. Our own script `layout/kit_rules.py` measures two of the
-PDK's rules on the slice and on the abutted pair (rows `kit_rules_slice` and `kit_rules_slice_pair`). The
-farthest N+ area lies 3.58 um from a substrate tie (LU.b allows 20 um), and no line is wide enough for the
-wide-metal spacing rules to apply, which the script reports as such.
+PDK's rules on the slice and on the abutted pair (rows `kit_rules_slice` and `kit_rules_slice_pair`). In the
+CI run of c9fa77c the farthest N+ area lies 3.58 um from a substrate tie (LU.b allows 20 um) on the slice
+and on the pair. Wide Metal1 is drawn, but no neighbour lies within 0.88 um of it over a run above 1 um, and
+no line on Metal2 or above is wide enough for its rule, so the wide-metal rules find nothing to judge; the
+script prints that and counts 0 violations.
 
 ## Results
 
@@ -172,8 +178,8 @@ bench, and pattern errors from the pattern bench (584 bits a run). The extracted
 CI run of c9fa77c. The schematic corner figures are of commit 5fadd8f, before the slice was drawn, the
 review repairs and the replica window: access, split, droop and offset from `signoff sim signoff/ticsa.toml
 read offset` run on a checkout of 5fadd8f on 2026-12-25, and pattern errors from the CI run of commit
-12f4f1f, whose circuit and pattern bench are those of 5fadd8f (5fadd8f changed documents and the current
-bench's averaging window). The crossing figures of the read and offset benches come from
+12f4f1f, whose circuit and pattern bench are those of 5fadd8f (5fadd8f changed documents, test inputs and
+the current bench's averaging window). The crossing figures of the read and offset benches come from
 `doc/crossings.rst`: extracted from its second set (commit d869fd0, whose circuit and read and offset decks
 are those of c9fa77c, which changed only the pattern bench's solver options), and on the schematic from its
 first set (commit 2175a53, after the SAE and column-select repairs but before the replica window). The
@@ -213,7 +219,7 @@ Other figures:
 |---|---|---|
 | Split, 10 mismatch samples at sf | not run | 127.7 mV least |
 | Split, 10 mismatch samples at ff, 1.08 V, 125 C | not run | 128.4 mV least |
-| Supply current at tt | 198.6 uA (CI run of 12f4f1f) | 218.8 uA |
+| Supply current at tt | 198.6 uA (`signoff sim` at tt on commit 416216f, whose circuit and current bench are those of 5fadd8f) | 218.8 uA |
 | Standby leakage at ff | 5.52 uA (CI run of 12f4f1f) | 5.80 uA |
 
 The spread of the split over the five corners is now 169.9 to 229.9 mV (1.35 times) against 149.5 to
@@ -223,10 +229,11 @@ spread and the sense amplifier's offset together. The replica line's swing of ab
 about 20 uA of supply current, still inside the 250 uA row.
 
 The sense nodes and data lines of the read slice rise above VDD when ISO rises. The highest level in the
-read bench is 1.419 V at ff (99 mV above its 1.32 V supply) and 1.415 V at fs, extracted. The kit's lv MOS
-model parameters give a maximum drain-source voltage of 1.5 V (SG13G2 device library, lv MOS parameter
-header), and the SG13G2 process specification rates the lv devices for VGS up to 1.65 V at 125 C
-(sections 2.1 and 2.2), so the peak stays 81 mV under the lower of the two.
+read bench is 1.419 V at ff (99 mV above its 1.32 V supply) and 1.415 V at fs, extracted (vmax_v of the read
+bench in the CI run of c9fa77c). The kit's lv MOS model parameters give a maximum drain-source voltage of
+1.5 V (SG13G2 device library, lv MOS parameter header), and the SG13G2 process specification rates the lv
+devices for VGS up to 1.65 V at 125 C (sections 2.1 and 2.2), so the peak stays 81 mV under the lower of the
+two.
 
 The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
