@@ -1,13 +1,13 @@
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := pattern read current leakage timing powerup
+STIMULI := pattern read current leakage timing powerup pins
 GENERATED := build/generated/ticsa_array.spice build/generated/cell_nodes.spice \
 	$(STIMULI:%=build/generated/%_stimulus.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists generated layout plot regenerate unit sim test crossings clean
+.PHONY: all netlists generated layout plot plots leakage-sweep regenerate unit sim test crossings clean
 
 all: netlists generated layout
 
@@ -37,6 +37,19 @@ build/layout/ticsa_slice_pair.gds: layout/ticsa_slice_pair.tcl build/layout/tics
 # the picture is committed, so this target is run by hand after a layout change
 plot: build/layout/ticsa_slice.gds
 	$(PYTHON_EXE) layout/plot_slice.py build/layout/ticsa_slice.gds doc/ticsa_slice.png
+
+# the datasheet's plots are committed; RUNS is the signoff run folder of a whole CI run
+RUNS ?= build/signoff
+plots:
+	$(PYTHON) doc/plots.py read $(RUNS)/ticsa/spec/read/tt/read.raw doc/read_tt.png
+	$(PYTHON) doc/plots.py corners $(RUNS)/ticsa/spec/values.csv doc/crossings.rst doc/access_split.png
+	$(PYTHON) doc/plots.py offset $(RUNS)/ticsa_slice/spec/offset doc/offset.png
+	$(PYTHON) doc/plots.py leakage doc/leakage.png build/leakage_tt/spec/values.csv build/leakage_ff/spec/values.csv
+
+# standby leakage against temperature for the datasheet, outside CI
+leakage-sweep: all
+	signoff sim signoff/ticsa.toml leakage --corner tt --at temp=-40,0,27,85,125 --out build/leakage_tt
+	signoff sim signoff/ticsa.toml leakage --corner ff --at temp=-40,0,27,85,125 --out build/leakage_ff
 
 generated: $(GENERATED)
 

@@ -96,6 +96,17 @@ def crossings(time, values, threshold, start, stop, rising=None):
     return found
 
 
+def rise_time(time, values, vdd, start, stop):
+    # 10% to 90% of the first rising edge after start
+    low = crossings(time, values, 0.1 * vdd, start, stop, rising=True)
+    if not low:
+        raise MeasureError("no rising edge in the window")
+    high = crossings(time, values, 0.9 * vdd, low[0], stop, rising=True)
+    if not high:
+        raise MeasureError("the edge never reaches 90%")
+    return high[0] - low[0]
+
+
 def window_values(time, values, start, stop):
     # samples inside [start, stop) and the interpolated levels at both ends
     inside = list(values[(time >= start) & (time < stop)])
@@ -220,8 +231,9 @@ def read_figures(waves, cycles, memory, dout_start):
     sense = signal(waves, "sae")
     memory = dict(memory)
 
+    clock = signal(waves, "clk")
     held = dout_start
-    access, splits, droops = [], [], []
+    access, splits, droops, clock_slews, sense_slews = [], [], [], [], []
     for cycle, start, stop in zip(cycles, edges, stops):
         if not cycle.enable:
             continue
@@ -245,6 +257,8 @@ def read_figures(waves, cycles, memory, dout_start):
         fire = crossings(time, sense, half, start, stop, rising=True)
         if len(fire) != 1:
             raise MeasureError(f"{len(fire)} SAE edges in the read of word {cycle.address}")
+        clock_slews.append(rise_time(time, clock, vdd, start - 0.5e-9, stop))
+        sense_slews.append(rise_time(time, sense, vdd, start, stop))
         for bit, column in enumerate(macro_columns(cycle.address)):
             true_line = level_at(time, lines[2 * column], fire[0])
             complement = level_at(time, lines[2 * column + 1], fire[0])
@@ -259,6 +273,8 @@ def read_figures(waves, cycles, memory, dout_start):
         "access_ns": max(access) * 1e9,
         "split_mv": min(splits) * 1e3,
         "droop_pct": max(droops) * 100,
+        "clk_slew_ps": max(clock_slews) * 1e12,
+        "sae_slew_ps": max(sense_slews) * 1e12,
     }
 
 

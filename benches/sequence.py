@@ -129,6 +129,7 @@ SEQUENCES = {
     "read": (read_cycles, read_start, 0xFF),
     "current": (current_cycles, lambda: checker_start(False), 0x00),
     "leakage": (lambda: [Cycle(10.0, 0, 0, 0, 0)], lambda: checker_start(False), 0x00),
+    "pins": (lambda: [Cycle(10.0, 0, 0, 0, 0), Cycle(10.0, 0, 0, 0, 0)], lambda: checker_start(False), 0x00),
     "timing": (timing_cycles, None, None),
     "powerup": (powerup_cycles, None, None),
 }

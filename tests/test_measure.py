@@ -20,7 +20,7 @@ def ramp(time, start, level_from, level_to, width=50e-12):
     return level_from + (level_to - level_from) * share
 
 
-def build_waves(cycles, contents, dout_start, access_ns, wordline_rows=None, moves=None, splits=None):
+def build_waves(cycles, contents, dout_start, access_ns, wordline_rows=None, moves=None, splits=None, sense_widths=None):
     """Ideal macro waveforms: DOUT of a read settles access_ns[k] after the k-th read's clock edge."""
     times, stop = sequence.edge_times(cycles)
     time = numpy.arange(0.0, stop * 1e-9 + 1e-9, STEP)
@@ -52,7 +52,8 @@ def build_waves(cycles, contents, dout_start, access_ns, wordline_rows=None, mov
             continue
         expected = memory[cycle.address]
         fire = start + 0.8e-9
-        sense = numpy.maximum(sense, ramp(time, fire, 0, VDD) - ramp(time, start + 2e-9, 0, VDD))
+        width = (sense_widths or {}).get(index, 50e-12)
+        sense = numpy.maximum(sense, ramp(time, fire, 0, VDD, width) - ramp(time, start + 2e-9, 0, VDD))
         split = (splits or {}).get(index, 0.15)
         for bit in range(8):
             column = 2 * bit + (cycle.address & 1)
@@ -179,6 +180,23 @@ def test_read_figures_known_answer():
     # SAE fires 0.8 ns after the edge, when the ramp has reached 0.3 ns of its 0.3 ns
     assert figures["split_mv"] == pytest.approx(150, abs=2)
     assert figures["droop_pct"] == pytest.approx(150 / 1.2 / 10, abs=0.2)
+    # 10% to 90% of a 50 ps linear ramp
+    assert figures["clk_slew_ps"] == pytest.approx(40, abs=1)
+    assert figures["sae_slew_ps"] == pytest.approx(40, abs=1)
+
+
+@pytest.mark.parametrize("first, second", [(100e-12, 200e-12), (200e-12, 100e-12)])
+def test_read_takes_the_slowest_sense_enable_edge(first, second):
+    cycles, contents = read_sequence()
+    waves = build_waves(cycles, contents, 0xFF, [1.3, 1.3], sense_widths={1: first, 3: second})
+    figures = measure.read_figures(waves, cycles, contents, 0xFF)
+    assert figures["sae_slew_ps"] == pytest.approx(160, abs=1)
+
+
+def test_edge_that_stops_short_of_90_percent_fails():
+    time = numpy.arange(0.0, 2e-9, STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(time, ramp(time, 0.5e-9, 0, 0.8 * VDD), VDD, 0.0, 2e-9)
 
 
 @pytest.mark.parametrize("first, second", [(0.120, 0.200), (0.200, 0.120)])

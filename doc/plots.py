@@ -1,0 +1,183 @@
+"""Draws the datasheet's plots from signoff run folders and the crossings record."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+SUPPLY = {"tt": 1.20, "ss": 1.08, "ff": 1.32, "sf": 1.08, "fs": 1.32}
+SIZE = (6.4, 3.6)
+
+
+def save(figure, png):
+    figure.tight_layout()
+    figure.savefig(png, dpi=100)
+    plt.close(figure)
+
+
+# READ AT TT
+def read_plot(raw, png, start_ns=44.8, stop_ns=48.5):
+    # the read of word 30 (row 15, even columns), right after a write of the opposite value to word 28
+    waves = measure.read_raw(raw)
+    time = measure.signal(waves, "time") * 1e9
+    inside = (time >= start_ns) & (time <= stop_ns)
+    figure, (controls, analog) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.6))
+
+    for name, label in (("clk", "CLK"), ("wl15", "WL15"), ("iso", "ISO"), ("sae", "SAE"), ("dout0", "DOUT0")):
+        controls.plot(time[inside], measure.signal(waves, name)[inside], label=label)
+    controls.set_ylabel("V")
+    controls.legend(loc="center right", fontsize=8, ncol=5)
+
+    for name, label in (("bl0", "BL0"), ("blb0", "BLB0"), ("dl", "DL"), ("dlb", "DLB"), ("sa", "SA"), ("sab", "SAB")):
+        analog.plot(time[inside], measure.signal(waves, name)[inside], label=label)
+    analog.set_ylabel("V")
+    analog.set_xlabel("time (ns)")
+    analog.legend(loc="lower left", fontsize=8, ncol=3)
+    save(figure, png)
+
+
+# ACCESS AND SPLIT
+def corner_values(values_csv):
+    access, split = {}, {}
+    with open(values_csv, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["where"] not in CORNERS:
+                continue
+            if row["row"] == "access_time":
+                access[row["where"]] = float(row["value"])
+            elif row["row"] == "bitline_split":
+                split[row["where"]] = float(row["value"])
+    missing = [corner for corner in CORNERS if corner not in access or corner not in split]
+    if missing:
+        raise SystemExit(f"{values_csv}: no access or split at {', '.join(missing)}")
+    return access, split
+
+
+def crossing_values(record):
+    # the first Read table of the record is the extracted set
+    text = open(record).read()
+    found = re.search(r"\nRead\n~+\n\n=+[ =]+\n[^\n]*\n=+[ =]+\n(.*?)\n=+[ =]+\n", text, re.S)
+    if not found:
+        raise SystemExit(f"{record}: no Read table")
+    access, split = {}, {}
+    for line in found.group(1).splitlines():
+        name, split_mv, access_ns, _ = line.split()
+        if name not in CORNERS:
+            split[name] = float(split_mv)
+            access[name] = float(access_ns)
+    return access, split
+
+
+def corners_plot(values_csv, record, png):
+    access, split = corner_values(values_csv)
+    cross_access, cross_split = crossing_values(record)
+    names = list(CORNERS) + sorted(cross_access)
+    access.update(cross_access)
+    split.update(cross_split)
+    colours = ["tab:blue"] * len(CORNERS) + ["tab:orange"] * len(cross_access)
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
+    left.bar(names, [access[name] for name in names], color=colours)
+    left.axhline(4.0, color="red", linestyle="--", linewidth=1)
+    left.set_ylabel("access (ns)")
+    right.bar(names, [split[name] for name in names], color=colours)
+    right.axhline(100, color="red", linestyle="--", linewidth=1)
+    right.set_ylabel("split at SAE (mV)")
+    for axis in (left, right):
+        axis.tick_params(axis="x", rotation=60, labelsize=8)
+    save(figure, png)
+
+
+# OFFSET
+def offset_samples(folder):
+    samples = {}
+    for name in sorted(os.listdir(folder)):
+        corner, _, index = name.partition("_sample_")
+        if not index:
+            continue
+        log = open(os.path.join(folder, name, "run.log")).read()
+        found = re.findall(r"^offset_mv = (\S+)", log, re.M)
+        if not found:
+            raise SystemExit(f"{name}: no offset printed")
+        samples.setdefault(corner, []).append(float(found[-1]))
+    if not samples:
+        raise SystemExit(f"{folder}: no samples")
+    return samples
+
+
+def offset_plot(folder, png):
+    samples = offset_samples(folder)
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.hist([samples[corner] for corner in sorted(samples)], bins=12, label=sorted(samples))
+    axis.set_xlabel("input offset (mV)")
+    axis.set_ylabel("samples")
+    axis.legend(fontsize=8)
+    save(figure, png)
+
+
+# LEAKAGE
+def leakage_values(values_csv):
+    points = {}
+    with open(values_csv, newline="") as handle:
+        for row in csv.DictReader(handle):
+            found = re.match(r"(\w+) temp=(\S+)", row["where"])
+            if row["row"] == "standby_leakage" and found:
+                points.setdefault(found.group(1), []).append((float(found.group(2)), float(row["value"])))
+    if not points:
+        raise SystemExit(f"{values_csv}: no leakage against temperature")
+    return points
+
+
+def leakage_plot(values_files, png):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for values_csv in values_files:
+        for corner, points in sorted(leakage_values(values_csv).items()):
+            points.sort()
+            axis.semilogy([point[0] for point in points], [point[1] for point in points], "o-", label=f"{corner}, {SUPPLY[corner]:.2f} V")
+    axis.axhline(10, color="red", linestyle="--", linewidth=1)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("standby leakage (uA)")
+    axis.legend(fontsize=8)
+    save(figure, png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="plot", required=True)
+    read = commands.add_parser("read")
+    read.add_argument("raw")
+    read.add_argument("png")
+    corners = commands.add_parser("corners")
+    corners.add_argument("values_csv")
+    corners.add_argument("record")
+    corners.add_argument("png")
+    offset = commands.add_parser("offset")
+    offset.add_argument("folder")
+    offset.add_argument("png")
+    leakage = commands.add_parser("leakage")
+    leakage.add_argument("png")
+    leakage.add_argument("values_csv", nargs="+")
+    args = parser.parse_args(argv)
+
+    if args.plot == "read":
+        read_plot(args.raw, args.png)
+    elif args.plot == "corners":
+        corners_plot(args.values_csv, args.record, args.png)
+    elif args.plot == "offset":
+        offset_plot(args.folder, args.png)
+    else:
+        leakage_plot(args.values_csv, args.png)
+
+
+if __name__ == "__main__":
+    main()
