@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists generated layout plot regenerate unit sim test crossings clean
+.PHONY: all netlists generated layout plot regenerate unit sim test crossings selftest flow flow-plot clean
 
 all: netlists generated layout
 
@@ -75,6 +75,17 @@ crossings: all
 	rm -rf build/crossings
 	$(PYTHON) benches/crossings.py run
 	$(PYTHON) benches/crossings.py report
+
+selftest:
+	$(PYTHON) benches/selftest.py
+
+# about four minutes on one core; the results stay under build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# the picture is committed, so this target is run by hand after a flow run
+flow-plot:
+	$(PYTHON_EXE) doc/plot_bist.py build/flow/results/ihp-sg13g2/ticsa_bist/base/6_final.gds doc/ticsa_bist.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,198 @@
+`timescale 1ns/1ps
+
+module ticsa_bist_tb;
+
+  localparam int OPERATIONS = 320;  // March C- over 32 words, ten operations each
+  localparam int TIMEOUT_CYCLES = 1000;
+
+  typedef enum {NO_FAULT, STUCK_AT, TRANSITION, COUPLING} fault_kind_t;
+
+  // CLOCK AND CONTROLLER PORTS
+  logic clk = 1'b0;
+  always #2.5 clk = !clk;
+
+  logic rst_n = 1'b0;
+  logic start = 1'b0;
+  logic done, fail;
+  logic [4:0] fail_addr;
+  logic [7:0] fail_data, fail_expected;
+  logic ce, we;
+  logic [4:0] addr;
+  logic [7:0] din, dout;
+
+  ticsa_bist bist (
+      .clk(clk), .rst_n(rst_n), .start(start), .done(done), .fail(fail),
+      .fail_addr(fail_addr), .fail_data(fail_data), .fail_expected(fail_expected),
+      .ce(ce), .we(we), .addr(addr), .din(din), .dout(dout));
+
+  ticsa dut (.CLK(clk), .CE(ce), .WE(we), .A(addr), .DIN(din), .DOUT(dout));
+
+  // FAULT STATE
+  fault_kind_t kind = NO_FAULT;
+  int   victim_addr = 0;
+  int   victim_bit = 0;
+  int   aggressor_addr = 0;
+  logic level = 1'b0;           // stuck value, unreachable value, or value forced by coupling
+  logic aggressor_rises = 1'b0;
+  logic victim_last = 1'bx;
+  logic aggressor_last = 1'bx;
+
+  // Faults act at the falling edge, after the macro's writes and before its next access.
+  always @(negedge clk) begin
+    logic now;
+    case (kind)
+      STUCK_AT: dut.mem[victim_addr][victim_bit] = level;
+      TRANSITION: begin
+        now = dut.mem[victim_addr][victim_bit];
+        if (victim_last === !level && now === level) dut.mem[victim_addr][victim_bit] = !level;
+        victim_last = dut.mem[victim_addr][victim_bit];
+      end
+      COUPLING: begin
+        now = dut.mem[aggressor_addr][victim_bit];
+        if (aggressor_last === !aggressor_rises && now === aggressor_rises)
+          dut.mem[victim_addr][victim_bit] = level;
+        aggressor_last = now;
+      end
+      default: ;
+    endcase
+  end
+
+  // LAUNCH LOG
+  int launches = 0;
+  int launch_now = -1;     // operation sampled by the macro at the latest rising edge
+  int launch_before = -1;  // and at the edge before
+  int fail_launch = -1;
+  bit fail_seen = 1'b0;
+
+  always @(posedge clk) begin
+    launch_before <= launch_now;
+    launch_now <= ce ? launches : -1;
+    if (ce) launches <= launches + 1;
+  end
+
+  // A failure raised on an edge comes from the read the macro sampled one edge earlier.
+  always @(negedge clk) begin
+    if (fail && !fail_seen) begin
+      fail_seen = 1'b1;
+      fail_launch = launch_before;
+    end
+  end
+
+  // Position of an element's read of one address in the whole sequence.
+  function automatic int read_index(int element, int address);
+    int base [0:5] = '{0, 32, 96, 160, 224, 288};
+    int position;
+    position = (element == 3 || element == 4) ? 31 - address : address;
+    return (element >= 1 && element <= 4) ? base[element] + 2 * position : base[element] + position;
+  endfunction
+
+  // CASES
+  int cases = 0;
+  int failures = 0;
+
+  task automatic miss(string name, string why);
+    failures++;
+    $display("MISS %s: %s", name, why);
+  endtask
+
+  task automatic run_case(string name, fault_kind_t fault, int cell_addr, int cell_bit, logic value,
+                          int other_addr, logic rises, int element);
+    int cycles;
+    logic [7:0] expected_word;
+    logic [7:0] expected_data;
+    int expected_addr;
+
+    @(negedge clk);
+    rst_n = 1'b0;
+    start = 1'b0;
+    kind = fault;
+    victim_addr = cell_addr;
+    victim_bit = cell_bit;
+    level = value;
+    aggressor_addr = other_addr;
+    aggressor_rises = rises;
+    victim_last = 1'bx;
+    aggressor_last = 1'bx;
+    for (int word = 0; word < 32; word++) dut.mem[word] = 8'hxx;
+    if (fault == STUCK_AT) dut.mem[cell_addr][cell_bit] = value;
+
+    // The last case's failure is cleared only once the reset has reached the controller.
+    @(negedge clk);
+    fail_seen = 1'b0;
+    fail_launch = -1;
+    rst_n = 1'b1;
+    launches = 0;
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+
+    cycles = 0;
+    while (!done && cycles < TIMEOUT_CYCLES) begin
+      @(negedge clk);
+      cycles++;
+    end
+    cases++;
+
+    if (!done) begin
+      miss(name, $sformatf("done not raised within %0d cycles", TIMEOUT_CYCLES));
+      return;
+    end
+    if (launches != OPERATIONS) begin
+      miss(name, $sformatf("%0d accesses, %0d expected", launches, OPERATIONS));
+      return;
+    end
+
+    if (fault == NO_FAULT) begin
+      if (fail !== 1'b0) miss(name, $sformatf("fail raised at address %0d", fail_addr));
+      else $display("PASS %s", name);
+      return;
+    end
+
+    expected_addr = cell_addr;
+    expected_word = (element == 2 || element == 4) ? 8'hff : 8'h00;
+    expected_data = expected_word ^ (8'h01 << cell_bit);
+    if (fail !== 1'b1)
+      miss(name, "fail not raised");
+    else if (fail_addr !== expected_addr[4:0])
+      miss(name, $sformatf("fail address %0d, %0d expected", fail_addr, expected_addr));
+    else if (fail_data !== expected_data || fail_expected !== expected_word)
+      miss(name, $sformatf("read %h against %h, %h against %h expected",
+                           fail_data, fail_expected, expected_data, expected_word));
+    else if (fail_launch != read_index(element, expected_addr))
+      miss(name, $sformatf("caught by access %0d, %0d expected (element %0d)",
+                           fail_launch, read_index(element, expected_addr), element));
+    else
+      $display("PASS %s: address %0d, element %0d", name, fail_addr, element);
+  endtask
+
+  initial begin
+    // name, fault, cell address, bit, value, aggressor address, aggressor rises, first element to catch
+    run_case("clean", NO_FAULT, 0, 0, 1'b0, 0, 1'b0, 0);
+
+    run_case("stuck_at_1", STUCK_AT, 5, 2, 1'b1, 0, 1'b0, 1);
+    run_case("stuck_at_1_top", STUCK_AT, 31, 1, 1'b1, 0, 1'b0, 1);
+    run_case("stuck_at_0", STUCK_AT, 12, 7, 1'b0, 0, 1'b0, 2);
+    run_case("stuck_at_0_bottom", STUCK_AT, 0, 0, 1'b0, 0, 1'b0, 2);
+    run_case("rising_transition", TRANSITION, 20, 0, 1'b1, 0, 1'b0, 2);
+    run_case("falling_transition", TRANSITION, 9, 5, 1'b0, 0, 1'b0, 3);
+    run_case("falling_transition_top", TRANSITION, 31, 3, 1'b0, 0, 1'b0, 3);
+
+    // coupling between the same bit of neighbouring words, victim above and below
+    run_case("rise_sets_upper", COUPLING, 15, 3, 1'b1, 14, 1'b1, 1);
+    run_case("rise_clears_upper", COUPLING, 17, 1, 1'b0, 16, 1'b1, 4);
+    run_case("rise_clears_lower", COUPLING, 22, 4, 1'b0, 23, 1'b1, 2);
+    run_case("rise_sets_lower", COUPLING, 2, 6, 1'b1, 3, 1'b1, 3);
+    run_case("fall_sets_upper", COUPLING, 27, 0, 1'b1, 26, 1'b0, 5);
+    run_case("fall_clears_upper", COUPLING, 8, 2, 1'b0, 7, 1'b0, 2);
+    run_case("fall_sets_lower", COUPLING, 10, 7, 1'b1, 11, 1'b0, 3);
+    run_case("fall_clears_lower", COUPLING, 29, 5, 1'b0, 30, 1'b0, 4);
+
+    // a faulty run must not leave its failure behind
+    run_case("clean_again", NO_FAULT, 0, 0, 1'b0, 0, 1'b0, 0);
+
+    $display("selftest summary: cases=%0d failures=%0d", cases, failures);
+    $finish;
+  end
+
+endmodule
