@@ -61,8 +61,8 @@ def route_violations(metrics_path):
 
 def main():
     flow_home = os.environ.get("FLOW_HOME", "")
-    if not os.path.isfile(os.path.join(flow_home, "Makefile")):
-        fail("FLOW_HOME does not hold the flow's Makefile")
+    if not os.path.isabs(flow_home) or not os.path.isfile(os.path.join(flow_home, "Makefile")):
+        fail("FLOW_HOME is not set to the folder of the flow's Makefile")
     for tool in ("make", "openroad", "yosys"):
         if shutil.which(tool) is None:
             fail(tool + " is not installed")

@@ -80,10 +80,13 @@ module ticsa_bist_tb;
 
   // Position of an element's read of one address in the whole sequence.
   function automatic int read_index(int element, int address);
-    int base [0:5] = '{0, 32, 96, 160, 224, 288};
     int position;
     position = (element == 3 || element == 4) ? 31 - address : address;
-    return (element >= 1 && element <= 4) ? base[element] + 2 * position : base[element] + position;
+    case (element)
+      1, 2, 3, 4: read_index = 32 + 64 * (element - 1) + 2 * position;
+      5: read_index = 288 + position;
+      default: read_index = position;
+    endcase
   endfunction
 
   // CASES
@@ -134,25 +137,19 @@ module ticsa_bist_tb;
     end
     cases++;
 
-    if (!done) begin
-      miss(name, $sformatf("done not raised within %0d cycles", TIMEOUT_CYCLES));
-      return;
-    end
-    if (launches != OPERATIONS) begin
-      miss(name, $sformatf("%0d accesses, %0d expected", launches, OPERATIONS));
-      return;
-    end
-
-    if (fault == NO_FAULT) begin
-      if (fail !== 1'b0) miss(name, $sformatf("fail raised at address %0d", fail_addr));
-      else $display("PASS %s", name);
-      return;
-    end
-
     expected_addr = cell_addr;
     expected_word = (element == 2 || element == 4) ? 8'hff : 8'h00;
     expected_data = expected_word ^ (8'h01 << cell_bit);
-    if (fail !== 1'b1)
+
+    if (!done)
+      miss(name, $sformatf("done not raised within %0d cycles", TIMEOUT_CYCLES));
+    else if (launches != OPERATIONS)
+      miss(name, $sformatf("%0d accesses, %0d expected", launches, OPERATIONS));
+    else if (fault == NO_FAULT && fail !== 1'b0)
+      miss(name, $sformatf("fail raised at address %0d", fail_addr));
+    else if (fault == NO_FAULT)
+      $display("PASS %s", name);
+    else if (fail !== 1'b1)
       miss(name, "fail not raised");
     else if (fail_addr !== expected_addr[4:0])
       miss(name, $sformatf("fail address %0d, %0d expected", fail_addr, expected_addr));

@@ -14,7 +14,7 @@ the chip to read.
 | 4 | down | r1, w0 | FF, 00 |
 | 5 | up | r0 | 00 |
 
-A test is 320 accesses with no idle cycle between them, and `done` rises two cycles after the last one.
+A test is 320 accesses with no idle cycle between them, and `done` rises on the edge that compares the last read.
 
 ## Ports
 
