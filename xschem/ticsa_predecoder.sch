@@ -1,159 +1,217 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -900 -400 0 0 {name=p1 lab=A0}
-C {ipin.sym} -900 -360 0 0 {name=p2 lab=A1}
-C {opin.sym} -900 -320 0 0 {name=p3 lab=P0}
-C {opin.sym} -900 -280 0 0 {name=p4 lab=P1}
-C {opin.sym} -900 -240 0 0 {name=p5 lab=P2}
-C {opin.sym} -900 -200 0 0 {name=p6 lab=P3}
-C {iopin.sym} -900 -160 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -900 -120 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -150 0 0 {name=MPI0 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -480 -180 0 1 {name=p9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -520 -150 0 0 {name=p10 sig_type=std_logic lab=A0}
-C {lab_pin.sym} -480 -120 0 1 {name=p11 sig_type=std_logic lab=A0B}
-C {lab_pin.sym} -480 -150 0 1 {name=p12 sig_type=std_logic lab=VDD}
-T {input inverter, two NAND2 loads, light on the register} -410 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 0 0 0 {name=MNI0 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -480 -30 0 1 {name=p13 sig_type=std_logic lab=A0B}
-C {lab_pin.sym} -520 0 0 0 {name=p14 sig_type=std_logic lab=A0}
-C {lab_pin.sym} -480 30 0 1 {name=p15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -480 0 0 1 {name=p16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 0 {name=MPI1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -480 170 0 1 {name=p17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -520 200 0 0 {name=p18 sig_type=std_logic lab=A1}
-C {lab_pin.sym} -480 230 0 1 {name=p19 sig_type=std_logic lab=A1B}
-C {lab_pin.sym} -480 200 0 1 {name=p20 sig_type=std_logic lab=VDD}
-T {as MPI0} -410 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 350 0 0 {name=MNI1 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -480 320 0 1 {name=p21 sig_type=std_logic lab=A1B}
-C {lab_pin.sym} -520 350 0 0 {name=p22 sig_type=std_logic lab=A1}
-C {lab_pin.sym} -480 380 0 1 {name=p23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -480 350 0 1 {name=p24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -150 0 0 {name=MPA0 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -180 0 1 {name=p25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 -150 0 0 {name=p26 sig_type=std_logic lab=A1B}
-C {lab_pin.sym} 220 -120 0 1 {name=p27 sig_type=std_logic lab=N0}
-C {lab_pin.sym} 220 -150 0 1 {name=p28 sig_type=std_logic lab=VDD}
-T {NAND2 pull-up, rise only loads the output inverter} 290 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -150 0 0 {name=MPB0 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 -180 0 1 {name=p29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 430 -150 0 0 {name=p30 sig_type=std_logic lab=A0B}
-C {lab_pin.sym} 470 -120 0 1 {name=p31 sig_type=std_logic lab=N0}
-C {lab_pin.sym} 470 -150 0 1 {name=p32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MNA0 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 20 0 1 {name=p33 sig_type=std_logic lab=N0}
-C {lab_pin.sym} 180 50 0 0 {name=p34 sig_type=std_logic lab=A1B}
-C {lab_pin.sym} 220 80 0 1 {name=p35 sig_type=std_logic lab=S0}
-C {lab_pin.sym} 220 50 0 1 {name=p36 sig_type=std_logic lab=VSS}
-T {two-high stack, 2x the input inverter NMOS} 290 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNB0 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=p37 sig_type=std_logic lab=S0}
-C {lab_pin.sym} 180 200 0 0 {name=p38 sig_type=std_logic lab=A0B}
-C {lab_pin.sym} 220 230 0 1 {name=p39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 200 0 1 {name=p40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 350 0 0 {name=MPO0 l=0.13u w=2.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 320 0 1 {name=p41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 430 350 0 0 {name=p42 sig_type=std_logic lab=N0}
-C {lab_pin.sym} 470 380 0 1 {name=p43 sig_type=std_logic lab=P0}
-C {lab_pin.sym} 470 350 0 1 {name=p44 sig_type=std_logic lab=VDD}
-T {drives 4 NAND3 inputs and 58 um of wire, about 25 fF} 540 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 500 0 0 {name=MNO0 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 470 0 1 {name=p45 sig_type=std_logic lab=P0}
-C {lab_pin.sym} 430 500 0 0 {name=p46 sig_type=std_logic lab=N0}
-C {lab_pin.sym} 470 530 0 1 {name=p47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 470 500 0 1 {name=p48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MPA1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -180 0 1 {name=p49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 -150 0 0 {name=p50 sig_type=std_logic lab=A1B}
-C {lab_pin.sym} 920 -120 0 1 {name=p51 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 920 -150 0 1 {name=p52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -150 0 0 {name=MPB1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1170 -180 0 1 {name=p53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1130 -150 0 0 {name=p54 sig_type=std_logic lab=A0}
-C {lab_pin.sym} 1170 -120 0 1 {name=p55 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1170 -150 0 1 {name=p56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MNA1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 20 0 1 {name=p57 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 880 50 0 0 {name=p58 sig_type=std_logic lab=A1B}
-C {lab_pin.sym} 920 80 0 1 {name=p59 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 920 50 0 1 {name=p60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MNB1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=p61 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 880 200 0 0 {name=p62 sig_type=std_logic lab=A0}
-C {lab_pin.sym} 920 230 0 1 {name=p63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 200 0 1 {name=p64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 350 0 0 {name=MPO1 l=0.13u w=2.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1170 320 0 1 {name=p65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1130 350 0 0 {name=p66 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1170 380 0 1 {name=p67 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1170 350 0 1 {name=p68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 500 0 0 {name=MNO1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 470 0 1 {name=p69 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1130 500 0 0 {name=p70 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1170 530 0 1 {name=p71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1170 500 0 1 {name=p72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MPA2 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -180 0 1 {name=p73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 -150 0 0 {name=p74 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1620 -120 0 1 {name=p75 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 1620 -150 0 1 {name=p76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -150 0 0 {name=MPB2 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1870 -180 0 1 {name=p77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1830 -150 0 0 {name=p78 sig_type=std_logic lab=A0B}
-C {lab_pin.sym} 1870 -120 0 1 {name=p79 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 1870 -150 0 1 {name=p80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 50 0 0 {name=MNA2 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 20 0 1 {name=p81 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 1580 50 0 0 {name=p82 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1620 80 0 1 {name=p83 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1620 50 0 1 {name=p84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MNB2 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 1 {name=p85 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1580 200 0 0 {name=p86 sig_type=std_logic lab=A0B}
-C {lab_pin.sym} 1620 230 0 1 {name=p87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 200 0 1 {name=p88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1850 350 0 0 {name=MPO2 l=0.13u w=2.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1870 320 0 1 {name=p89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1830 350 0 0 {name=p90 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 1870 380 0 1 {name=p91 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1870 350 0 1 {name=p92 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 500 0 0 {name=MNO2 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1870 470 0 1 {name=p93 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1830 500 0 0 {name=p94 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 1870 530 0 1 {name=p95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1870 500 0 1 {name=p96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -150 0 0 {name=MPA3 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -180 0 1 {name=p97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2280 -150 0 0 {name=p98 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 2320 -120 0 1 {name=p99 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 2320 -150 0 1 {name=p100 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -150 0 0 {name=MPB3 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2570 -180 0 1 {name=p101 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2530 -150 0 0 {name=p102 sig_type=std_logic lab=A0}
-C {lab_pin.sym} 2570 -120 0 1 {name=p103 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 2570 -150 0 1 {name=p104 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 50 0 0 {name=MNA3 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 20 0 1 {name=p105 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 2280 50 0 0 {name=p106 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 2320 80 0 1 {name=p107 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 2320 50 0 1 {name=p108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=MNB3 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 170 0 1 {name=p109 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 2280 200 0 0 {name=p110 sig_type=std_logic lab=A0}
-C {lab_pin.sym} 2320 230 0 1 {name=p111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 200 0 1 {name=p112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 350 0 0 {name=MPO3 l=0.13u w=2.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2570 320 0 1 {name=p113 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2530 350 0 0 {name=p114 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 2570 380 0 1 {name=p115 sig_type=std_logic lab=P3}
-C {lab_pin.sym} 2570 350 0 1 {name=p116 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 500 0 0 {name=MNO3 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2570 470 0 1 {name=p117 sig_type=std_logic lab=P3}
-C {lab_pin.sym} 2530 500 0 0 {name=p118 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 2570 530 0 1 {name=p119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2570 500 0 1 {name=p120 sig_type=std_logic lab=VSS}
+C {ipin.sym} -900 0 0 0 {name=p1 lab=A0}
+N -900 0 -820 0 {}
+C {lab_pin.sym} -820 0 0 1 {name=l1 sig_type=std_logic lab=A0}
+C {ipin.sym} -900 900 0 0 {name=p2 lab=A1}
+N -900 900 -820 900 {}
+C {lab_pin.sym} -820 900 0 1 {name=l2 sig_type=std_logic lab=A1}
+C {iopin.sym} -900 -340 0 0 {name=p3 lab=VDD}
+N -900 -340 -820 -340 {}
+C {lab_pin.sym} -820 -340 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {iopin.sym} -900 340 0 0 {name=p4 lab=VSS}
+N -900 340 -820 340 {}
+C {lab_pin.sym} -820 340 0 1 {name=l4 sig_type=std_logic lab=VSS}
+N -820 -340 700 -340 {}
+N -820 340 700 340 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPA0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -100 0 1 {name=l5 sig_type=std_logic lab=VDD}
+N 20 -130 20 -340 {}
+N 20 -70 20 0 {}
+C {lab_pin.sym} -20 -100 0 0 {name=l6 sig_type=std_logic lab=A1B}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -100 0 0 {name=MPB0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -100 0 1 {name=l7 sig_type=std_logic lab=VDD}
+N 180 -130 180 -340 {}
+N 180 -70 180 0 {}
+C {lab_pin.sym} 140 -100 0 0 {name=l8 sig_type=std_logic lab=A0B}
+N 20 0 220 0 {}
+C {lab_pin.sym} 220 0 0 1 {name=l9 sig_type=std_logic lab=N0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 100 0 1 {name=l10 sig_type=std_logic lab=VSS}
+N 20 0 20 70 {}
+C {lab_pin.sym} -20 100 0 0 {name=l11 sig_type=std_logic lab=A1B}
+N 20 130 20 150 {}
+C {lab_pin.sym} 20 140 0 0 {name=l12 sig_type=std_logic lab=S0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 180 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 180 0 0 {name=l14 sig_type=std_logic lab=A0B}
+N 20 210 20 340 {}
+N 220 0 420 0 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -100 0 0 {name=MPO0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -100 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 0 {name=MNO0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+N 500 -130 500 -340 {}
+N 500 130 500 340 {}
+N 500 -70 500 70 {}
+N 460 -100 460 100 {}
+N 420 0 460 0 {}
+N 500 0 540 0 {}
+C {lab_pin.sym} 420 0 0 0 {name=l17 sig_type=std_logic lab=N0}
+C {lab_pin.sym} 540 0 0 1 {name=l18 sig_type=std_logic lab=P0}
+N 540 0 620 0 {}
+C {opin.sym} 620 0 0 0 {name=p5 lab=P0}
+N -820 0 -560 0 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -100 0 0 {name=MPI0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 -100 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 0 {name=MNI0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
+N -480 -130 -480 -340 {}
+N -480 130 -480 340 {}
+N -480 -70 -480 70 {}
+N -520 -100 -520 100 {}
+N -560 0 -520 0 {}
+N -480 0 -440 0 {}
+C {lab_pin.sym} -560 0 0 0 {name=l21 sig_type=std_logic lab=A0}
+C {lab_pin.sym} -440 0 0 1 {name=l22 sig_type=std_logic lab=A0B}
+N -820 560 700 560 {}
+C {lab_pin.sym} -820 560 0 0 {name=l23 sig_type=std_logic lab=VDD}
+N -820 1240 700 1240 {}
+C {lab_pin.sym} -820 1240 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 800 0 1 {name=l25 sig_type=std_logic lab=VDD}
+N 20 770 20 560 {}
+N 20 830 20 900 {}
+C {lab_pin.sym} -20 800 0 0 {name=l26 sig_type=std_logic lab=A1B}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 800 0 0 {name=MPB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 800 0 1 {name=l27 sig_type=std_logic lab=VDD}
+N 180 770 180 560 {}
+N 180 830 180 900 {}
+C {lab_pin.sym} 140 800 0 0 {name=l28 sig_type=std_logic lab=A0}
+N 20 900 220 900 {}
+C {lab_pin.sym} 220 900 0 1 {name=l29 sig_type=std_logic lab=N1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1000 0 1 {name=l30 sig_type=std_logic lab=VSS}
+N 20 900 20 970 {}
+C {lab_pin.sym} -20 1000 0 0 {name=l31 sig_type=std_logic lab=A1B}
+N 20 1030 20 1050 {}
+C {lab_pin.sym} 20 1040 0 0 {name=l32 sig_type=std_logic lab=S1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MNB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1080 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1080 0 0 {name=l34 sig_type=std_logic lab=A0}
+N 20 1110 20 1240 {}
+N 220 900 420 900 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 800 0 0 {name=MPO1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 800 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1000 0 0 {name=MNO1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1000 0 1 {name=l36 sig_type=std_logic lab=VSS}
+N 500 770 500 560 {}
+N 500 1030 500 1240 {}
+N 500 830 500 970 {}
+N 460 800 460 1000 {}
+N 420 900 460 900 {}
+N 500 900 540 900 {}
+C {lab_pin.sym} 420 900 0 0 {name=l37 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 540 900 0 1 {name=l38 sig_type=std_logic lab=P1}
+N 540 900 620 900 {}
+C {opin.sym} 620 900 0 0 {name=p6 lab=P1}
+N -820 900 -560 900 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 800 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 800 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1000 0 0 {name=MNI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 1000 0 1 {name=l40 sig_type=std_logic lab=VSS}
+N -480 770 -480 560 {}
+N -480 1030 -480 1240 {}
+N -480 830 -480 970 {}
+N -520 800 -520 1000 {}
+N -560 900 -520 900 {}
+N -480 900 -440 900 {}
+C {lab_pin.sym} -560 900 0 0 {name=l41 sig_type=std_logic lab=A1}
+C {lab_pin.sym} -440 900 0 1 {name=l42 sig_type=std_logic lab=A1B}
+N -820 1460 700 1460 {}
+C {lab_pin.sym} -820 1460 0 0 {name=l43 sig_type=std_logic lab=VDD}
+N -820 2140 700 2140 {}
+C {lab_pin.sym} -820 2140 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MPA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1700 0 1 {name=l45 sig_type=std_logic lab=VDD}
+N 20 1670 20 1460 {}
+N 20 1730 20 1800 {}
+C {lab_pin.sym} -20 1700 0 0 {name=l46 sig_type=std_logic lab=A1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1700 0 0 {name=MPB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1700 0 1 {name=l47 sig_type=std_logic lab=VDD}
+N 180 1670 180 1460 {}
+N 180 1730 180 1800 {}
+C {lab_pin.sym} 140 1700 0 0 {name=l48 sig_type=std_logic lab=A0B}
+N 20 1800 220 1800 {}
+C {lab_pin.sym} 220 1800 0 1 {name=l49 sig_type=std_logic lab=N2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MNA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1900 0 1 {name=l50 sig_type=std_logic lab=VSS}
+N 20 1800 20 1870 {}
+C {lab_pin.sym} -20 1900 0 0 {name=l51 sig_type=std_logic lab=A1}
+N 20 1930 20 1950 {}
+C {lab_pin.sym} 20 1940 0 0 {name=l52 sig_type=std_logic lab=S2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MNB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1980 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1980 0 0 {name=l54 sig_type=std_logic lab=A0B}
+N 20 2010 20 2140 {}
+N 220 1800 420 1800 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1700 0 0 {name=MPO2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1700 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1900 0 0 {name=MNO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1900 0 1 {name=l56 sig_type=std_logic lab=VSS}
+N 500 1670 500 1460 {}
+N 500 1930 500 2140 {}
+N 500 1730 500 1870 {}
+N 460 1700 460 1900 {}
+N 420 1800 460 1800 {}
+N 500 1800 540 1800 {}
+C {lab_pin.sym} 420 1800 0 0 {name=l57 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 540 1800 0 1 {name=l58 sig_type=std_logic lab=P2}
+N 540 1800 620 1800 {}
+C {opin.sym} 620 1800 0 0 {name=p7 lab=P2}
+N -820 2360 700 2360 {}
+C {lab_pin.sym} -820 2360 0 0 {name=l59 sig_type=std_logic lab=VDD}
+N -820 3040 700 3040 {}
+C {lab_pin.sym} -820 3040 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MPA3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2600 0 1 {name=l61 sig_type=std_logic lab=VDD}
+N 20 2570 20 2360 {}
+N 20 2630 20 2700 {}
+C {lab_pin.sym} -20 2600 0 0 {name=l62 sig_type=std_logic lab=A1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 2600 0 0 {name=MPB3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 2600 0 1 {name=l63 sig_type=std_logic lab=VDD}
+N 180 2570 180 2360 {}
+N 180 2630 180 2700 {}
+C {lab_pin.sym} 140 2600 0 0 {name=l64 sig_type=std_logic lab=A0}
+N 20 2700 220 2700 {}
+C {lab_pin.sym} 220 2700 0 1 {name=l65 sig_type=std_logic lab=N3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2800 0 1 {name=l66 sig_type=std_logic lab=VSS}
+N 20 2700 20 2770 {}
+C {lab_pin.sym} -20 2800 0 0 {name=l67 sig_type=std_logic lab=A1}
+N 20 2830 20 2850 {}
+C {lab_pin.sym} 20 2840 0 0 {name=l68 sig_type=std_logic lab=S3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MNB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2880 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2880 0 0 {name=l70 sig_type=std_logic lab=A0}
+N 20 2910 20 3040 {}
+N 220 2700 420 2700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2600 0 0 {name=MPO3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 2600 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2800 0 0 {name=MNO3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2800 0 1 {name=l72 sig_type=std_logic lab=VSS}
+N 500 2570 500 2360 {}
+N 500 2830 500 3040 {}
+N 500 2630 500 2770 {}
+N 460 2600 460 2800 {}
+N 420 2700 460 2700 {}
+N 500 2700 540 2700 {}
+C {lab_pin.sym} 420 2700 0 0 {name=l73 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 540 2700 0 1 {name=l74 sig_type=std_logic lab=P3}
+N 540 2700 620 2700 {}
+C {opin.sym} 620 2700 0 0 {name=p8 lab=P3}
+T {input inverter, two
+NAND2 loads, light
+on the register} -560 360 0 0 0.15 0.15 {}
+T {as MPI0} -560 1260 0 0 0.15 0.15 {}
+T {NAND2 pull-up, rise only
+loads the output inverter.
+Two-high stack, 2x the input
+inverter NMOS} -60 360 0 0 0.15 0.15 {}
+T {drives 4 NAND3
+inputs and 58 um of
+wire, about 25 fF} 420 360 0 0 0.15 0.15 {}

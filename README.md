@@ -332,10 +332,10 @@ SIGNOFF PASS is signed off. Everything that is not met or not built yet is liste
 
 | Path | Content |
 |---|---|
-| `xschem/` | Leaf cells. `gen_column_cells.py` and `gen_timing.py` write the column cells and the timing block from their size tables, and the bitcell, predecoder and wordline driver schematics are written by hand |
+| `xschem/` | Leaf cells, wired schematics with the reason for each size beside its device. The timing block `ticsa_timing` is a top over seven child cells (`ticsa_timing_*`: one-shot, chain front, split window, chain back, dummy wordline, access and wordline enables, isolation, sense and write enables) |
 | `spice/` | Array (written by `gen_array.py`), column slice and macro netlists, and the two-slice schematic for the abutment check |
 | `layout/` | Magic scripts of the slice and of two abutted slices, the kit-rule measurement and the plot script |
 | `benches/` | ngspice decks, the access sequences and stimulus they use (`sequence.py`, which writes the `*_stimulus.spice` files), the measurements (`measure.py`), and the crossings runner (`crossings.py` with its corners in `crossings.toml`) |
 | `signoff/` | Sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the locked limits and the pending list |
 | `doc/` | Design review table, design failures, the crossings record and the slice picture |
-| `tests/` | Unit tests of the measurements, the kit-rule script, the crossings report and the generators, and the planted faults (`tests/faults/`) |
+| `tests/` | Unit tests of the measurements, the kit-rule script and the crossings report, and the planted faults (`tests/faults/`) |
