@@ -146,3 +146,75 @@ Pattern runs under mismatch stop on the time step
    sample 2 with reltol=1e-4 passed the stop but took 1,562 s to reach 420 ns. The trapezoidal method moved
    the pattern's worst access against gear by up to 1.5% at the five corners (ff), and on the read bench it
    reads the split high, so the pattern bench keeps gear and takes reltol=5e-4.
+
+Netlists of the redrawn schematics
+   The leaf cells had been typed out by two Python writers as devices joined only by net labels. They are now
+   wired schematics, and the timing block is a top over seven child cells (``ticsa_timing_*``). On 2026-12-25
+   each cell's netlist from ``make`` was compared with the one built from commit b087dd6 in a second clone:
+
+   .. code-block:: sh
+
+      netgen -batch lvs "before/ticsa_X.spice ticsa_X" "build/xschem/ticsa_X.spice ticsa_X" \
+          $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl ticsa_X.out
+
+   Netgen reported "Circuits match uniquely" with no property errors for all nine cells, the timing block
+   flattened over its children. The kit's setup merges parallel devices and ignores ng, so the flattened
+   device lines were also compared as sorted lists of model, w, l, ng and m, which are equal in every cell
+   (152 MOS and 4 cparasitic capacitors in the timing block). The other eight cells keep their instance and
+   net names, so their sorted device lines are equal as text too.
+
+   The benches give the same nominal figures before and after (the nominal run of ``signoff sim`` at each
+   corner):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before (b087dd6)
+        - After
+      * - timing: errors, recovery margin, ISO before SAE, SAE off before ISO, precharge before WDE
+        - 0, 2.5549 ns, 122.3 ps, 228.61 ps, 63.483 ps
+        - 0, 2.5549 ns, 122.3 ps, 228.61 ps, 63.483 ps
+      * - read at tt: access, split, droop, order errors
+        - 1.7694 ns, 208.72 mV, 20.18%, 0
+        - 1.7694 ns, 208.72 mV, 20.18%, 0
+      * - read at sf: access, split, droop, order errors
+        - 2.229 ns, 169.9 mV (CI run of c9fa77c, same circuits, droop and orders not quoted)
+        - 2.2287 ns, 169.90 mV, 17.60%, 0
+
+   The fixed-seed mismatch samples did move. The timing bench's ten samples at tt gave a recovery margin of
+   2.510 to 2.579 ns before and 2.537 to 2.601 ns after, with no timing error in either set. With equal
+   netlists and equal nominal figures, we take this to come from the order in which the draws fall on the
+   devices, which the hierarchy changed. That was not checked further.
+
+   The planted write-enable fault now patches ``ticsa_timing_isosae``. On a patched copy the read bench at tt
+   gave order_errors = 2, with WDE 225 ps ahead of the precharge enable.
+
+Split-window slips that stop the read instead of missing the split row
+   A planted fault in ``ticsa_timing_split`` was sought that takes the read bench's split at sf under the
+   100 mV row while the reads still work. Each slip below was run with ``signoff sim signoff/ticsa.toml read
+   --corner sf --samples 0`` on a patched copy on 2026-12-25 (169.9 mV without a slip).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Slip
+        - Split at sf
+      * - one replica access device drawn 2 um in place of 0.20 um
+        - 151.8 mV
+      * - one held-off access device gated by the replica wordline ch4
+        - 124.5 mV
+      * - the selected mux pair of the replica drawn off, as the half-selected pair
+        - 102.5 mV
+      * - two held-off access devices gated by ch4
+        - no figure, SAE never rose in the first read
+      * - eight read stacks in place of four
+        - no figure, SAE never rose in the first read
+      * - the read stacks gated by the SET tap ch2 in place of ch4
+        - no figure, SAE never rose in the first read
+
+   In the runs without a figure, bit 0 of word 31 read wrong and the waveform holds no SAE edge in that
+   read. A window short enough to take the split under about 100 mV at sf also shortens the WLEN pulse, and
+   ISO and SAE are armed through the dummy wordline that WLEN drives. We take the arm latch to have stayed
+   clear on the shorter pulse, but the dummy wordline and the latch were not probed. Such a fault stops the
+   bench, which is no catch, so no split-window fault is planted yet.
