@@ -1,0 +1,670 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+import sequence  # noqa: E402
+from measure import MeasureError, crossings, level_at, signal  # noqa: E402
+
+NGSPICE_MINUTES = 20
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
+                        r"unable to open|is not a valid .* line|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+# Wire loads as in the array generator and the macro netlist
+BITLINE_WIRE_FF = 14.4
+WORDLINE_WIRE_FF = 9.15
+
+# CONTROL DECK
+# The read of word 31 after a write of word 29 is the first read of the read bench.
+CONTROL_CYCLES = sequence.read_cycles()[:3]
+READ_ROW = 15
+REPLAY_LEAD_NS = 1.0
+REPLAY_SPAN_NS = 5.0
+REPLAYED = ("pcb0", "pcb1", "s0", "s1", f"wl{READ_ROW}", "iso", "sae")
+
+# SENSE DECK
+PROBE_CURRENT_A = 10e-6
+PROBE_NS = 1.0
+
+# REGISTERS
+REGISTERS = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
+REGISTER_CASES = [(cell, kind, value) for cell in REGISTERS for kind in ("setup", "hold") for value in (1, 0)]
+REGISTER_EDGES_NS = (1.0, 4.0)
+REGISTER_STOP_NS = 7.0
+SEARCH_RANGE_NS = (-0.5, 1.5)
+SEARCH_STEPS = 6
+LATE_SHARE = 0.10
+
+
+class BenchError(Exception):
+    pass
+
+
+# MEASUREMENTS
+def rise_time(time, values, threshold, start, stop, name):
+    found = crossings(time, values, threshold, start, stop, rising=True)
+    if not found:
+        raise MeasureError(f"{name} does not rise between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return found[0]
+
+
+def control_segments(waves, cycles, row=READ_ROW):
+    """Times of CLK, WLEN, the wordline's rise and fall, and SAE in the read with the latest SAE."""
+    time = signal(waves, "time")
+    vdd, edges, stops = measure.cycle_windows(time, waves, cycles)
+    half = vdd / 2
+    worst = None
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not cycle.enable or cycle.write:
+            continue
+        clock = measure.clock_mid(time, waves, half, start)
+        enable = rise_time(time, signal(waves, "wlen"), half, clock, stop, "WLEN")
+        wordline = rise_time(time, signal(waves, f"wl{row}"), half, enable, stop, f"WL{row}")
+        closed = crossings(time, signal(waves, f"wl{row}"), half, wordline, stop, rising=False)
+        if not closed:
+            raise MeasureError(f"WL{row} does not fall within its read")
+        fire = rise_time(time, signal(waves, "sae"), half, wordline, stop, "SAE")
+        if worst is None or fire - clock > worst["fire"] - worst["clock"]:
+            worst = {"clock": clock, "enable": enable, "wordline": wordline, "closed": closed[0], "fire": fire}
+    if worst is None:
+        raise MeasureError("no read cycle")
+    return worst
+
+
+def sense_segments(time, sense_enable, true_node, complement_node, dout, vdd, start):
+    """SAE to the falling sense node, and that node to DOUT, all at VDD/2."""
+    half = vdd / 2
+    fire = rise_time(time, sense_enable, half, start, time[-1], "SAE")
+    falls = [crossings(time, node, half, fire, time[-1], rising=False) for node in (true_node, complement_node)]
+    falls = [found[0] for found in falls if found]
+    if not falls:
+        raise MeasureError("neither sense node falls after SAE")
+    resolved = min(falls)
+    moved = crossings(time, dout, half, resolved, time[-1])
+    if not moved:
+        raise MeasureError("DOUT does not cross after the sense node resolves")
+    return fire, resolved - fire, moved[0] - resolved
+
+
+def open_time(time, pulse_current, full_current, stop):
+    """Charge that a cell draws over one wordline pulse, over its current with the wordline held high."""
+    if full_current <= 0:
+        raise MeasureError(f"cell current {full_current:g} A")
+    inside = time <= stop
+    charge = float(numpy.sum((pulse_current[inside][1:] + pulse_current[inside][:-1]) / 2 * numpy.diff(time[inside])))
+    if charge <= 0:
+        raise MeasureError("the cell drew no charge over the wordline pulse")
+    return charge / full_current
+
+
+def probe_capacitance(charge, level_before, level_after):
+    drop = level_before - level_after
+    if drop <= 0:
+        raise MeasureError(f"the probed line did not fall ({level_before:.4g} V to {level_after:.4g} V)")
+    return charge / drop
+
+
+def narrow(low, high, passes_lower, passes_upper, lower, upper):
+    """One step of a three-way search for the least passing value in (low, high]."""
+    if passes_lower:
+        return low, lower
+    if passes_upper:
+        return lower, upper
+    return upper, high
+
+
+def probe_points(low, high):
+    third = (high - low) / 3
+    return low + third, low + 2 * third
+
+
+def capture(time, clock, output, vdd, edge, expected, reference=None):
+    """Clock-to-output delay of a capture, or None where the output ends wrong or more than LATE_SHARE late."""
+    half = vdd / 2
+    if (level_at(time, output, time[-1]) > half) != bool(expected):
+        return None
+    clock_mid = crossings(time, clock, half, edge - 0.5e-9, edge + 0.5e-9, rising=True)
+    if not clock_mid:
+        raise MeasureError(f"no clock edge near {edge * 1e9:.3f} ns")
+    moved = crossings(time, output, half, clock_mid[0], time[-1])
+    if not moved:
+        return None
+    delay = moved[0] - clock_mid[0]
+    if reference is not None and delay > reference * (1 + LATE_SHARE):
+        return None
+    return delay
+
+
+def cycle_energies(waves, cycles, leakage_a):
+    """Supply energy of every enabled cycle, less leakage over it, averaged over reads and over writes, in pJ."""
+    time = signal(waves, "time")
+    vdd, edges, stops = measure.cycle_windows(time, waves, cycles)
+    current = signal(waves, "i(idd)")
+    power = -current * signal(waves, "vdd")
+    found = {"read": [], "write": []}
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not cycle.enable or stop > time[-1]:
+            continue
+        inside = (time > start) & (time < stop)
+        points = numpy.concatenate(([start], time[inside], [stop]))
+        levels = numpy.concatenate(([level_at(time, power, start)], power[inside], [level_at(time, power, stop)]))
+        energy = float(numpy.sum((levels[1:] + levels[:-1]) / 2 * numpy.diff(points)))
+        found["write" if cycle.write else "read"].append(energy - leakage_a * vdd * (stop - start))
+    for kind, values in found.items():
+        if not values:
+            raise MeasureError(f"no {kind} cycle to take energy from")
+    return {kind: sum(values) / len(values) * 1e12 for kind, values in found.items()}
+
+
+def standby_current(waves, span=1e-9):
+    time = signal(waves, "time")
+    current = -signal(waves, "i(idd)")
+    window = time >= time[-1] - span
+    if window.sum() < 2:
+        raise MeasureError("too few points for the standby current")
+    level = float(numpy.mean(current[window]))
+    if level <= 0:
+        raise MeasureError(f"standby current {level:g} A is not a leakage")
+    return level
+
+
+MODEL_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def model_figures(text, names=("access_ns", "dout_hold_ns", "read_errors", "violations", "energy_pj")):
+    found = {name: value for name, value in MODEL_LINE.findall(text)}
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"the model run printed no {name}")
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise MeasureError(f"the model run printed {name} = {found[name]!r}")
+    return figures
+
+
+def agreement(model_ns, transistor_ns):
+    if transistor_ns <= 0:
+        raise MeasureError(f"transistor access {transistor_ns:g} ns")
+    return abs(model_ns - transistor_ns) / transistor_ns * 100
+
+
+# PARAMETER FILE
+PARAMETERS = (
+    ("T_CONTROL_NS", "t_control_ns"), ("T_WORDLINE_NS", "t_wordline_ns"), ("T_WINDOW_NS", "t_window_ns"),
+    ("T_OPEN_NS", "t_open_ns"), ("T_SENSE_NS", "t_sense_ns"), ("T_OUTPUT_NS", "t_output_ns"), ("I_CELL_UA", "i_cell_ua"),
+    ("C_BITLINE_FF", "c_bitline_ff"), ("READ_ENERGY_PJ", "read_energy_pj"), ("WRITE_ENERGY_PJ", "write_energy_pj"),
+    ("LEAKAGE_UA", "leakage_ua"), ("SETUP_NS", "setup_ns"), ("HOLD_NS", "hold_ns"), ("VDD_V", "vdd_v"),
+)
+
+
+def parameter_text(figures, corner):
+    lines = [f"// Ticsa model parameters at {corner}, written by benches/model.py."]
+    for macro_name, key in PARAMETERS:
+        lines.append(f"localparam real {macro_name} = {figures[key]:.6g};")
+    return "\n".join(lines) + "\n"
+
+
+# RUNNING
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = os.environ["SIGNOFF_TEMP"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"signoff environment incomplete: {error}")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def deck(self, title, body):
+        return "\n".join([title, f".include {self.header}", f".include {self.netlist}", body, ".end", ""])
+
+    def spiceinit(self):
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+        for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            if not (osdi / name).is_file():
+                raise BenchError(f"{osdi / name} is missing")
+            lines.append(f"osdi {osdi / name}")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def start(self, name, text):
+        (self.folder / f"{name}.sp").write_text(text)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        log = open(self.folder / f"{name}.log", "w")
+        try:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=environment,
+                                       stdout=log, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"cannot start ngspice: {error}")
+        finally:
+            log.close()
+        return name, process
+
+    def finish(self, job):
+        name, process = job
+        try:
+            code = process.wait(timeout=NGSPICE_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            raise BenchError(f"{name} ran past {NGSPICE_MINUTES} minutes")
+        text = (self.folder / f"{name}.log").read_text(errors="replace")
+        bad = ERROR_LINE.search(text)
+        if code != 0 or bad:
+            raise BenchError(f"{name} failed (exit {code}): {bad[0].strip() if bad else 'see its log'}")
+        return text
+
+    def simulate(self, name, text):
+        self.finish(self.start(name, text))
+        return measure.read_raw(str(self.folder / f"{name}.raw"))
+
+
+# DECKS
+def stimulus(cycles):
+    sequence.SEQUENCES["model_control"] = (lambda: cycles, None, None)
+    return sequence.stimulus("model_control")
+
+
+def cell_states(contents, columns, rows, prefix):
+    lines = []
+    for address, word in sorted(contents.items()):
+        row = address >> 1
+        for bit in range(sequence.BITS):
+            column = 2 * bit + (address & 1)
+            if row in rows and column in columns:
+                high, low = ("{vdd}", "0") if (word >> bit) & 1 else ("0", "{vdd}")
+                name = prefix(row, column)
+                lines.append(f".ic v({name}.q)={high} v({name}.qb)={low}")
+    return lines
+
+
+def control_deck(corner):
+    # the macro with one row of cells in its array, so the control lines carry their real loads
+    ports = [f"BL{c}" for c in range(16)] + [f"BLB{c}" for c in range(16)] + [f"WL{r}" for r in range(16)]
+    lines = [
+        f".include {ROOT}/spice/ticsa.spice",
+        f".include {ROOT}/benches/drivers.spice",
+        "* ONE ROW ARRAY",
+        ".subckt ticsa_array " + " ".join(ports) + " VDD VSS",
+    ]
+    lines += [f"xr{READ_ROW}c{c} BL{c} BLB{c} WL{READ_ROW} VDD VSS ticsa_bitcell" for c in range(16)]
+    lines += [f"xcbl{c} BL{c} VSS cparasitic c={BITLINE_WIRE_FF}f" for c in range(16)]
+    lines += [f"xcblb{c} BLB{c} VSS cparasitic c={BITLINE_WIRE_FF}f" for c in range(16)]
+    lines += [f"xcwl{r} WL{r} VSS cparasitic c={WORDLINE_WIRE_FF}f" for r in range(16)]
+    lines.append(".ends ticsa_array")
+    lines.append(stimulus(CONTROL_CYCLES))
+    make_contents, dout = sequence.SEQUENCES["read"][1:]
+    lines += cell_states(make_contents(), range(16), {READ_ROW}, lambda r, c: f"xdut.xarray.xr{r}c{c}")
+    for bit in range(sequence.BITS):
+        high, low = ("{vdd}", "0") if (dout >> bit) & 1 else ("0", "{vdd}")
+        lines.append(f".ic v(xdut.xout{bit}.q)={high} v(xdut.xout{bit}.qb)={low} v(xdut.sa{bit})={{vdd}} v(xdut.sab{bit})={{vdd}}")
+    lines.append(".ic v(xdut.xtiming.go)=0")
+    saved = ["clk", "vdd", "xdut.wlen", "xdut.acc"] + [f"xdut.{name}" for name in REPLAYED]
+    lines += [
+        ".option method=gear klu",
+        # The read deck's step, so that both see the same integration error. A 10 ps step puts SAE 2.5% earlier.
+        ".tran 10p {tstop} 0 50p",
+        ".control",
+        "set filetype=ascii",
+        "save " + " ".join(f"v({name})" for name in saved),
+        "run",
+        *(f"let {name.split('.')[-1]} = v({name})" for name in saved if name.startswith("xdut.")),
+        "write control.raw clk vdd wlen acc " + " ".join(REPLAYED),
+        ".endc",
+    ]
+    return corner.deck("* Ticsa control path: macro with one row of cells, write then read", "\n".join(lines))
+
+
+def replay(time, values, start, stop, step=10e-12, tolerance=1e-3):
+    # a PWL copy of a waveform, with the points that a straight line already gives left out
+    points = numpy.arange(start, stop + step / 2, step)
+    levels = numpy.interp(points, time, values)
+    kept = [0]
+    for index in range(1, len(points) - 1):
+        span = points[index + 1] - points[kept[-1]]
+        line = levels[kept[-1]] + (levels[index + 1] - levels[kept[-1]]) * (points[index] - points[kept[-1]]) / span
+        if abs(line - levels[index]) > tolerance:
+            kept.append(index)
+    kept.append(len(points) - 1)
+    return [(points[index] - start, levels[index]) for index in kept]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e9:.5f}n {level:.5f}" for time, level in points) + ")"
+
+
+def sense_deck(corner, waves, clock):
+    """Two extracted slices, each with a column pair of cells, its output latch and DOUT load, reading opposite
+    values under the control lines replayed from the control deck. A charge probe on the first slice's
+    discharging line follows the read, and a lone cell gives the read current."""
+    time = signal(waves, "time")
+    start = clock - REPLAY_LEAD_NS * 1e-9
+    stop = start + REPLAY_SPAN_NS * 1e-9
+    selected = CONTROL_CYCLES[-1].address & 1
+    lines = ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "* REPLAYED CONTROL LINES"]
+    probe_off = REPLAY_SPAN_NS + 0.5
+    probe_on = probe_off + 0.5
+    for name in REPLAYED:
+        points = replay(time, signal(waves, name), start, stop)
+        if name == f"pcb{selected}":
+            # precharge off again for the probe
+            points = points + [(probe_off * 1e-9, points[-1][1]), ((probe_off + 0.05) * 1e-9, corner.vdd)]
+        lines.append(f"v{name} {name} 0 {pwl(points)}")
+
+    contents = sequence.read_start()
+    stored = contents[CONTROL_CYCLES[-1].address] & 1
+    for slice_index, flipped in enumerate((0, 1)):
+        prefix = f"k{slice_index}"
+        lines.append(f"* SLICE {slice_index}, COLUMN PAIR AND OUTPUT")
+        for row in range(16):
+            wordline = f"wl{READ_ROW}" if row == READ_ROW else "0"
+            for column in (0, 1):
+                lines.append(f"x{prefix}r{row}c{column} {prefix}bl{column} {prefix}blb{column} {wordline} vdd 0 ticsa_bitcell")
+        for column in (0, 1):
+            lines.append(f"x{prefix}cbl{column} {prefix}bl{column} 0 cparasitic c={BITLINE_WIRE_FF}f")
+            lines.append(f"x{prefix}cblb{column} {prefix}blb{column} 0 cparasitic c={BITLINE_WIRE_FF}f")
+        lines += [
+            f"x{prefix}slice {prefix}bl0 {prefix}blb0 {prefix}bl1 {prefix}blb1 pcb0 pcb1 s0 s1 iso sae 0 0 "
+            f"{prefix}sa {prefix}sab vdd 0 ticsa_slice",
+            f"x{prefix}out {prefix}sa {prefix}sab sae {prefix}dout vdd 0 ticsa_outlatch",
+            f"x{prefix}load {prefix}y {prefix}dout vbench 0 sg13g2_inv_1",
+            f"x{prefix}wire {prefix}dout 0 cparasitic c=10f",
+        ]
+        words = {address: word ^ (0xFF if flipped else 0) for address, word in contents.items()}
+        lines += cell_states(words, {0, 1}, set(range(16)), lambda r, c, p=prefix: f"x{p}r{r}c{c}")
+        # DOUT starts opposite to the value read
+        expected = stored ^ flipped
+        level, other = ("0", "{vdd}") if expected else ("{vdd}", "0")
+        lines.append(f".ic v(x{prefix}out.q)={level} v(x{prefix}out.qb)={other} v({prefix}sa)={{vdd}} v({prefix}sab)={{vdd}}")
+
+    # a stored 0 pulls BL, a stored 1 pulls BLB
+    probed = f"k0{'blb' if stored else 'bl'}{selected}"
+    current = PROBE_CURRENT_A
+    saved = ["vdd", "sae"] + [f"k{index}{name}" for index in (0, 1) for name in ("sa", "sab", "dout")]
+    lines += [
+        "* CHARGE PROBE",
+        f"iprobe {probed} 0 pwl(0 0 {probe_on}n 0 {probe_on + 0.01}n {current} {probe_on + PROBE_NS}n {current}"
+        f" {probe_on + PROBE_NS + 0.01}n 0)",
+        "* CELL CURRENT, wordline and bitline held at VDD",
+        "vcbl cbl 0 {vdd}", "vcblb cblb 0 {vdd}", "vcwl cwl 0 {vdd}",
+        "xcell cbl cblb cwl vdd 0 ticsa_bitcell",
+        ".ic v(xcell.q)=0 v(xcell.qb)={vdd}",
+        "* CELL CHARGE over the replayed wordline pulse",
+        "vpbl pbl 0 {vdd}", "vpblb pblb 0 {vdd}",
+        f"xpulse pbl pblb wl{READ_ROW} vdd 0 ticsa_bitcell",
+        ".ic v(xpulse.q)=0 v(xpulse.qb)={vdd}",
+        ".option method=gear klu",
+        f".tran 5p {probe_on + PROBE_NS + 0.5}n 0 10p",
+        ".control",
+        "set filetype=ascii",
+        "save " + " ".join(f"v({name})" for name in saved) + f" v(k0bl{selected}) v(k0blb{selected}) v({probed}) i(vcbl) i(vpbl)",
+        "run",
+        "let icell = -i(vcbl)",
+        "let ipulse = -i(vpbl)",
+        f"let probed = v({probed})",
+        f"let bltrue = v(k0bl{selected})",
+        f"let blcomp = v(k0blb{selected})",
+        "write sense.raw " + " ".join(saved) + " bltrue blcomp probed icell ipulse",
+        ".endc",
+    ]
+    return (corner.deck("* Ticsa sense path: extracted slices reading both values, output latches", "\n".join(lines)),
+            {"probe_on": probe_on * 1e-9, "probe_end": (probe_on + PROBE_NS + 0.3) * 1e-9,
+             "lead": REPLAY_LEAD_NS * 1e-9, "replay_end": REPLAY_SPAN_NS * 1e-9})
+
+
+def worst_sense(waves, vdd, start):
+    """Sense and output segments of the slice with the later DOUT."""
+    time = signal(waves, "time")
+    worst = None
+    for index in (0, 1):
+        fire, resolve, output = sense_segments(time, signal(waves, "sae"), signal(waves, f"k{index}sa"),
+                                               signal(waves, f"k{index}sab"), signal(waves, f"k{index}dout"), vdd, start)
+        if worst is None or resolve + output > worst[1] + worst[2]:
+            worst = (fire, resolve, output)
+    return worst
+
+
+def register_deck(corner, offsets):
+    """Every register case at its own data offset (setup before, hold after the second edge), on one clock."""
+    first, second = REGISTER_EDGES_NS
+    edge = sequence.EDGE_NS
+    clock = [(0, "0"), (first, "0"), (first + edge, "{vdd}"), (first + 1.5, "{vdd}"), (first + 1.5 + edge, "0"),
+             (second, "0"), (second + edge, "{vdd}"), (second + 1.5, "{vdd}"), (second + 1.5 + edge, "0")]
+    lines = ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}",
+             "vclk_in clk_in 0 pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in clock) + ")",
+             "xbclk clk clk_in vbench 0 sg13g2_buf_1"]
+    outputs = []
+    for index, ((cell, kind, value), offset) in enumerate(zip(REGISTER_CASES * 2, offsets)):
+        old, new = ("0", "{vdd}") if value else ("{vdd}", "0")
+        if kind == "setup":
+            change = second - offset
+            points = [(0, old), (change, old), (change + edge, new)]
+        else:
+            middle = (first + second) / 2
+            change = second + offset
+            points = [(0, old), (middle, old), (middle + edge, new), (change, new), (change + edge, old)]
+        # the 50% point of the source ramp sits at the change time
+        points = [(t - edge / 2 if t else t, v) for t, v in points]
+        lines.append(f"vd{index} d{index}_in 0 pwl(" + " ".join(f"{t:.5f}n {v}" for t, v in points) + ")")
+        lines.append(f"xbd{index} d{index} d{index}_in vbench 0 sg13g2_buf_1")
+        if cell == "sg13g2_dfrbp_1":
+            lines += [f"xr{index} q{index} qn{index} clk d{index} vdd vdd 0 {cell}",
+                      f"xs{index} sel{index} q{index} vdd 0 sg13g2_inv_8",
+                      f"xsn{index} seln{index} qn{index} vdd 0 sg13g2_inv_8",
+                      f"xws{index} sel{index} 0 cparasitic c=9.2f", f"xwsn{index} seln{index} 0 cparasitic c=9.2f"]
+        else:
+            lines.append(f"xr{index} q{index} clk d{index} vdd vdd 0 {cell}")
+        outputs.append(index)
+    # the address registers' outputs drive predecoders, two registers each
+    dfrbpq = [index for index in outputs if REGISTER_CASES[index % len(REGISTER_CASES)][0] == "sg13g2_dfrbpq_1"]
+    for pair in range(0, len(dfrbpq), 2):
+        a, b = dfrbpq[pair], dfrbpq[pair + 1]
+        lines.append(f"xpd{a} q{a} q{b} p{a}0 p{a}1 p{a}2 p{a}3 vdd 0 ticsa_predecoder")
+        lines += [f"xwp{a}{k} p{a}{k} 0 cparasitic c=12.8f" for k in range(4)]
+    names = " ".join(f"v(d{index}) v(q{index})" for index in outputs)
+    lines += [".option method=gear klu", f".tran 5p {REGISTER_STOP_NS}n 0 10p", ".control", "set filetype=ascii",
+              f"save v(vdd) v(clk) {names}", "run",
+              *(f"let d{index} = v(d{index})" for index in outputs), *(f"let q{index} = v(q{index})" for index in outputs),
+              "write registers.raw vdd clk " + " ".join(f"d{index} q{index}" for index in outputs), ".endc"]
+    return corner.deck("* Ticsa input registers: setup and hold probes", "\n".join(lines))
+
+
+def register_results(waves, offsets, references=None):
+    time = signal(waves, "time")
+    vdd = measure.supply(waves)
+    clock = signal(waves, "clk")
+    second = REGISTER_EDGES_NS[1] * 1e-9
+    clock_mid = crossings(time, clock, vdd / 2, second - 0.5e-9, second + 0.5e-9, rising=True)
+    if not clock_mid:
+        raise MeasureError("no second clock edge")
+    results = []
+    for index, offset in enumerate(offsets):
+        cell, kind, value = REGISTER_CASES[index % len(REGISTER_CASES)]
+        reference = references[index % len(REGISTER_CASES)] if references else None
+        data = signal(waves, f"d{index}")
+        delay = capture(time, clock, signal(waves, f"q{index}"), vdd, second, value, reference)
+        # the data pin's own change nearest the edge, since the bench buffer delays it
+        if kind == "setup":
+            moved = crossings(time, data, vdd / 2, 0, clock_mid[0] + 2e-9)
+            margin = clock_mid[0] - moved[-1] if moved else None
+        else:
+            moved = crossings(time, data, vdd / 2, clock_mid[0] - 2e-9, time[-1])
+            margin = moved[-1] - clock_mid[0] if moved else None
+        results.append((delay, margin))
+    return results
+
+
+def register_search(corner):
+    low, high = SEARCH_RANGE_NS
+    count = len(REGISTER_CASES)
+    waves = corner.simulate("registers", register_deck(corner, [high] * count + [low] * count))
+    first = register_results(waves, [high] * count + [low] * count)
+    references = []
+    for index in range(count):
+        delay, margin = first[index]
+        if delay is None or margin is None:
+            raise MeasureError(f"register case {REGISTER_CASES[index]} fails with data {high} ns from the edge")
+        references.append(delay)
+    checked = register_results(waves, [high] * count + [low] * count, references)
+    bounds = []
+    for index in range(count):
+        if checked[count + index][0] is not None:
+            raise MeasureError(f"register case {REGISTER_CASES[index]} still passes with data at {low} ns")
+        bounds.append([low, high, first[index][1]])
+
+    for step in range(SEARCH_STEPS):
+        points = [probe_points(bound[0], bound[1]) for bound in bounds]
+        offsets = [pair[0] for pair in points] + [pair[1] for pair in points]
+        waves = corner.simulate("registers", register_deck(corner, offsets))
+        results = register_results(waves, offsets, references)
+        for index, bound in enumerate(bounds):
+            lower, upper = points[index]
+            passes_lower = results[index][0] is not None
+            passes_upper = results[count + index][0] is not None
+            bound[0], bound[1] = narrow(bound[0], bound[1], passes_lower, passes_upper, lower, upper)
+            if passes_lower:
+                bound[2] = results[index][1]
+            elif passes_upper:
+                bound[2] = results[count + index][1]
+    worst = {}
+    for (cell, kind, value), bound in zip(REGISTER_CASES, bounds):
+        if bound[2] is None:
+            raise MeasureError(f"no data edge found for register case {cell} {kind} {value}")
+        worst[kind] = max(worst.get(kind, -1e9), bound[2])
+    return worst["setup"] * 1e9, worst["hold"] * 1e9, max(references) * 1e9
+
+
+def read_deck(corner):
+    text = (ROOT / "benches/read.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    body = body.replace("save v(clk) v(vdd) ", "save v(clk) v(vdd) i(vdd) ", 1)
+    if "i(vdd)" not in body or "\n.endc" not in body:
+        raise BenchError("benches/read.sp no longer has the save line or .endc that this bench extends")
+    body = body.replace("\n.endc", "\nlet idd = i(vdd)\nwrite supply.raw clk vdd idd\n.endc", 1)
+    body = body.rsplit(".end", 1)[0]
+    return corner.deck(title, body)
+
+
+def transistor_read(corner):
+    done = subprocess.run([sys.executable, str(HERE / "measure.py"), "read", str(corner.folder / "read.raw")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"read measure failed: {done.stderr.strip()}")
+    figures = {name: float(value) for name, value in MODEL_LINE.findall(done.stdout)}
+    for name in ("access_ns", "split_mv"):
+        if name not in figures:
+            raise BenchError(f"read measure printed no {name}")
+    return figures
+
+
+def run_model(corner, figures):
+    (corner.folder / "ticsa_corner.svh").write_text(parameter_text(figures, corner.name))
+    binary = corner.folder / "model.vvp"
+    compile_line = ["iverilog", "-g2012", "-DTICSA_CORNER", "-I", str(corner.folder), "-o", str(binary),
+                    str(ROOT / "rtl/ticsa.sv"), str(ROOT / "benches/ticsa_model_tb.sv")]
+    for command in (compile_line, ["vvp", "-n", str(binary)]):
+        try:
+            done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=120)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise BenchError(f"{command[0]} failed: {error}")
+        (corner.folder / f"{command[0]}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise BenchError(f"{command[0]} exited {done.returncode}: {(done.stdout + done.stderr).strip()[-300:]}")
+    model = model_figures(done.stdout)
+    if model["read_errors"] or model["violations"]:
+        raise BenchError(f"the model run had {model['read_errors']:g} read errors and {model['violations']:g} violations")
+    return model
+
+
+def main():
+    corner = Corner()
+    corner.spiceinit()
+
+    full_read = corner.start("read", read_deck(corner))
+    try:
+        return characterise(corner, full_read)
+    finally:
+        if full_read[1].poll() is None:
+            full_read[1].kill()
+            full_read[1].wait()
+
+
+def characterise(corner, full_read):
+
+    control = corner.simulate("control", control_deck(corner))
+    edges = control_segments(control, CONTROL_CYCLES)
+    figures = {
+        "t_control_ns": (edges["enable"] - edges["clock"]) * 1e9,
+        "t_wordline_ns": (edges["wordline"] - edges["enable"]) * 1e9,
+        "t_window_ns": (edges["fire"] - edges["wordline"]) * 1e9,
+    }
+
+    text, marks = sense_deck(corner, control, edges["clock"])
+    sense = corner.simulate("sense", text)
+    time = signal(sense, "time")
+    fire, t_sense, t_output = worst_sense(sense, measure.supply(sense), marks["lead"])
+    figures["t_sense_ns"] = t_sense * 1e9
+    figures["t_output_ns"] = t_output * 1e9
+    before = level_at(time, signal(sense, "probed"), marks["probe_on"])
+    after = level_at(time, signal(sense, "probed"), marks["probe_end"])
+    figures["c_bitline_ff"] = probe_capacitance(PROBE_CURRENT_A * PROBE_NS * 1e-9, before, after) * 1e15
+    full_current = level_at(time, signal(sense, "i(icell)"), 0.4e-9)
+    figures["i_cell_ua"] = full_current * 1e6
+    figures["t_open_ns"] = open_time(time, signal(sense, "i(ipulse)"), full_current, marks["replay_end"]) * 1e9
+    figures["wordline_pulse_ns"] = (edges["closed"] - edges["wordline"]) * 1e9
+    split = level_at(time, signal(sense, "bltrue"), fire) - level_at(time, signal(sense, "blcomp"), fire)
+    figures["slice_split_mv"] = abs(split) * 1e3
+
+    figures["setup_ns"], figures["hold_ns"], figures["clock_to_q_ns"] = register_search(corner)
+
+    corner.finish(full_read)
+    transistor = transistor_read(corner)
+    supply = measure.read_raw(str(corner.folder / "supply.raw"))
+    leakage = standby_current(supply)
+    energies = cycle_energies(supply, sequence.read_cycles(), leakage)
+    figures["read_energy_pj"] = energies["read"]
+    figures["write_energy_pj"] = energies["write"]
+    figures["leakage_ua"] = leakage * 1e6
+    figures["vdd_v"] = corner.vdd
+    figures["dout_hold_ns"] = figures["t_control_ns"] + figures["t_wordline_ns"] + figures["t_window_ns"]
+    figures["split_mv"] = figures["i_cell_ua"] * figures["t_open_ns"] / figures["c_bitline_ff"] * 1e3
+
+    model = run_model(corner, figures)
+    results = {
+        "access_error_pct": agreement(model["access_ns"], transistor["access_ns"]),
+        "access_ns": model["access_ns"],
+        "transistor_access_ns": transistor["access_ns"],
+        "split_mv": figures["split_mv"],
+        "transistor_split_mv": transistor["split_mv"],
+        "model_dout_hold_ns": model["dout_hold_ns"],
+        "model_energy_pj": model["energy_pj"],
+    }
+    for key in ("t_control_ns", "t_wordline_ns", "t_window_ns", "t_open_ns", "t_sense_ns", "t_output_ns", "i_cell_ua",
+                "c_bitline_ff", "wordline_pulse_ns", "slice_split_mv", "read_energy_pj", "write_energy_pj", "leakage_ua", "setup_ns",
+                "hold_ns", "clock_to_q_ns", "dout_hold_ns"):
+        results[key] = figures[key]
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,231 @@
+import os
+import sys
+
+import numpy
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import model  # noqa: E402
+import sequence  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from sequence import Cycle  # noqa: E402
+
+VDD = 1.2
+STEP = 2e-12
+
+
+def ramp(time, start, level_from, level_to, width=40e-12):
+    share = numpy.clip((time - start) / width, 0.0, 1.0)
+    return level_from + (level_to - level_from) * share
+
+
+def pulse(time, rise, fall):
+    return ramp(time, rise - 20e-12, 0, VDD) - ramp(time, fall - 20e-12, 0, VDD)
+
+
+def case(name):
+    with open(os.path.join(HERE, "cases", name)) as handle:
+        return handle.read()
+
+
+# CONTROL SEGMENTS
+def control_waves(cycles, fire_delays):
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, stop * 1e-9, STEP)
+    waves = {"time": time, "vdd": numpy.full_like(time, VDD)}
+    clock = numpy.zeros_like(time)
+    enable, wordline, sense = (numpy.zeros_like(time) for _ in range(3))
+    reads = 0
+    for start, cycle in zip(times, cycles):
+        start *= 1e-9
+        clock += pulse(time, start, start + cycle.period_ns / 2 * 1e-9)
+        if not cycle.enable or cycle.write:
+            continue
+        fire = fire_delays[reads]
+        reads += 1
+        enable += pulse(time, start + 0.6e-9, start + 0.6e-9 + fire)
+        wordline += pulse(time, start + 0.75e-9, start + 0.8e-9 + fire)
+        sense += pulse(time, start + 0.75e-9 + fire, start + 2.0e-9 + fire)
+    waves.update({"v(clk)": clock, "wlen": enable, "wl15": wordline, "sae": sense})
+    return waves
+
+
+READS = [Cycle(5.0, 0, 0, 0, 0), Cycle(10.0, 1, 0, 31, 0), Cycle(10.0, 1, 1, 3, 0), Cycle(10.0, 1, 0, 30, 0)]
+
+
+@pytest.mark.parametrize("windows", [(0.3e-9, 0.5e-9), (0.5e-9, 0.3e-9)])
+def test_control_segments_take_the_latest_sense_enable(windows):
+    waves = control_waves(READS, windows)
+    edges = model.control_segments(waves, READS)
+    assert (edges["enable"] - edges["clock"]) * 1e9 == pytest.approx(0.6, abs=0.005)
+    assert (edges["wordline"] - edges["enable"]) * 1e9 == pytest.approx(0.15, abs=0.005)
+    assert (edges["fire"] - edges["wordline"]) * 1e9 == pytest.approx(0.5, abs=0.005)
+
+
+def test_control_segments_need_a_wordline_after_wlen():
+    waves = control_waves(READS, (0.3e-9, 0.3e-9))
+    waves["wl15"] = numpy.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        model.control_segments(waves, READS)
+
+
+# SENSE SEGMENTS
+def sense_waves(falling, dout_at):
+    time = numpy.arange(0.0, 3e-9, STEP)
+    sense = ramp(time, 1.0e-9 - 20e-12, 0, VDD)
+    quiet = numpy.full_like(time, VDD)
+    node = ramp(time, 1.2e-9 - 20e-12, VDD, 0)
+    dout = ramp(time, dout_at - 20e-12, VDD, 0)
+    true_node, complement = (node, quiet) if falling == "sa" else (quiet, node)
+    return time, sense, true_node, complement, dout
+
+
+@pytest.mark.parametrize("falling", ["sa", "sab"])
+def test_sense_segments(falling):
+    fire, resolve, output = model.sense_segments(*sense_waves(falling, 1.5e-9), VDD, 0.5e-9)
+    assert fire * 1e9 == pytest.approx(1.0, abs=0.003)
+    assert resolve * 1e9 == pytest.approx(0.2, abs=0.003)
+    assert output * 1e9 == pytest.approx(0.3, abs=0.003)
+
+
+def test_sense_segments_fail_when_dout_moves_first():
+    with pytest.raises(MeasureError):
+        model.sense_segments(*sense_waves("sa", 0.9e-9), VDD, 0.5e-9)
+
+
+def test_sense_segments_fail_without_sense_enable():
+    time, sense, true_node, complement, dout = sense_waves("sa", 1.5e-9)
+    with pytest.raises(MeasureError):
+        model.sense_segments(time, numpy.zeros_like(time), true_node, complement, dout, VDD, 0.5e-9)
+
+
+# CAPACITANCE
+def test_probe_capacitance():
+    assert model.probe_capacitance(10e-15, 1.2, 1.0) * 1e15 == pytest.approx(50.0)
+
+
+def test_probe_capacitance_fails_on_a_rise():
+    with pytest.raises(MeasureError):
+        model.probe_capacitance(10e-15, 1.0, 1.2)
+
+
+# SEARCH
+@pytest.mark.parametrize("threshold", [-0.31, 0.043, 1.2])
+def test_search_finds_the_least_passing_offset(threshold):
+    low, high = model.SEARCH_RANGE_NS
+    for _ in range(model.SEARCH_STEPS):
+        lower, upper = model.probe_points(low, high)
+        low, high = model.narrow(low, high, lower >= threshold, upper >= threshold, lower, upper)
+    assert low < threshold <= high
+    assert high - low < 0.003
+
+
+# CAPTURE
+def capture_waves(delay, final_high=True):
+    time = numpy.arange(0.0, 3e-9, STEP)
+    clock = ramp(time, 1.0e-9 - 20e-12, 0, VDD)
+    output = ramp(time, 1.0e-9 + delay - 20e-12, 0, VDD)
+    if not final_high:
+        output = output - ramp(time, 2.0e-9, 0, VDD)
+    return time, clock, output
+
+
+def test_capture_delay():
+    time, clock, output = capture_waves(0.25e-9)
+    assert model.capture(time, clock, output, VDD, 1.0e-9, 1) * 1e9 == pytest.approx(0.25, abs=0.003)
+
+
+def test_capture_late_or_wrong():
+    time, clock, output = capture_waves(0.3e-9)
+    assert model.capture(time, clock, output, VDD, 1.0e-9, 1, reference=0.25e-9) is None
+    assert model.capture(time, clock, output, VDD, 1.0e-9, 1, reference=0.28e-9) is not None
+    assert model.capture(time, clock, output, VDD, 1.0e-9, 0) is None
+    time, clock, output = capture_waves(0.25e-9, final_high=False)
+    assert model.capture(time, clock, output, VDD, 1.0e-9, 1) is None
+
+
+# ENERGY
+def energy_waves(cycles, charge, leakage):
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, stop * 1e-9 + 1e-9, 10e-12)
+    clock = numpy.zeros_like(time)
+    current = numpy.full_like(time, -leakage)
+    for start, cycle in zip(times, cycles):
+        start *= 1e-9
+        clock += pulse(time, start, start + cycle.period_ns / 2 * 1e-9)
+        if cycle.enable:
+            # a 1 ns square pulse carrying the cycle's charge
+            current -= numpy.where((time >= start + 0.5e-9) & (time < start + 1.5e-9), charge[cycle.write] / 1e-9, 0)
+    return {"time": time, "v(clk)": clock, "vdd": numpy.full_like(time, VDD), "i(idd)": current}
+
+
+@pytest.mark.parametrize("charge", [{0: 1e-12, 1: 2e-12}, {0: 2e-12, 1: 1e-12}])
+def test_cycle_energies(charge):
+    cycles = sequence.read_cycles()
+    waves = energy_waves(cycles, charge, 1e-6)
+    leakage = model.standby_current(waves)
+    assert leakage == pytest.approx(1e-6, rel=1e-6)
+    energies = model.cycle_energies(waves, cycles, leakage)
+    assert energies["read"] == pytest.approx(charge[0] * VDD * 1e12, rel=0.02)
+    assert energies["write"] == pytest.approx(charge[1] * VDD * 1e12, rel=0.02)
+
+
+def test_cycle_energies_need_both_kinds():
+    cycles = [Cycle(5.0, 0, 0, 0, 0), Cycle(10.0, 1, 0, 1, 0), Cycle(10.0, 0, 0, 0, 0)]
+    waves = energy_waves(cycles, {0: 1e-12, 1: 1e-12}, 1e-6)
+    with pytest.raises(MeasureError):
+        model.cycle_energies(waves, cycles, 1e-6)
+
+
+def test_standby_current_must_be_drawn():
+    waves = energy_waves([Cycle(10.0, 0, 0, 0, 0)], {0: 0, 1: 0}, -1e-6)
+    with pytest.raises(MeasureError):
+        model.standby_current(waves)
+
+
+# MODEL RUN
+def test_model_figures():
+    figures = model.model_figures(case("model_run.txt"))
+    assert figures["access_ns"] == pytest.approx(1.85)
+    assert figures["dout_hold_ns"] == pytest.approx(1.1)
+    assert figures["energy_pj"] == pytest.approx(3.25)
+
+
+@pytest.mark.parametrize("name", ["model_run_missing.txt", "model_run_garbled.txt"])
+def test_model_figures_fail(name):
+    with pytest.raises(MeasureError):
+        model.model_figures(case(name))
+
+
+def test_agreement():
+    assert model.agreement(1.9, 2.0) == pytest.approx(5.0)
+    assert model.agreement(2.1, 2.0) == pytest.approx(5.0)
+    with pytest.raises(MeasureError):
+        model.agreement(1.0, 0.0)
+
+
+def test_parameter_text():
+    figures = {key: float(index + 1) for index, (_, key) in enumerate(model.PARAMETERS)}
+    text = model.parameter_text(figures, "tt")
+    assert "localparam real T_CONTROL_NS = 1;" in text
+    assert f"localparam real VDD_V = {len(model.PARAMETERS)};" in text
+    assert text.count("localparam") == len(model.PARAMETERS)
+
+
+# OPEN TIME
+def test_open_time():
+    time = numpy.arange(0.0, 3e-9, STEP)
+    # 0.3 ns of full current between two 0.1 ns ramps, so 0.4 ns of full-current charge
+    current = 50e-6 * (ramp(time, 1.0e-9, 0, 1, 0.1e-9) - ramp(time, 1.4e-9, 0, 1, 0.1e-9))
+    assert model.open_time(time, current, 50e-6, 2.5e-9) * 1e9 == pytest.approx(0.4, abs=0.003)
+    assert model.open_time(time, current, 25e-6, 2.5e-9) * 1e9 == pytest.approx(0.8, abs=0.006)
+
+
+def test_open_time_fails_without_charge():
+    time = numpy.arange(0.0, 3e-9, STEP)
+    with pytest.raises(MeasureError):
+        model.open_time(time, numpy.zeros_like(time), 50e-6, 2.5e-9)
+    with pytest.raises(MeasureError):
+        model.open_time(time, numpy.full_like(time, 1e-6), 0.0, 2.5e-9)

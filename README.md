@@ -122,6 +122,101 @@ and on the pair. Wide Metal1 is drawn, but no neighbour lies within 0.88 um of i
 no line on Metal2 or above is wide enough for its rule, so the wide-metal rules find nothing to judge; the
 script prints that and counts 0 violations.
 
+## Timed model
+
+`rtl/ticsa.sv` is a behavioural model of the macro for the chip's logic simulations, with the ports of the
+macro as vectors (`A[4:0]`, `DIN[7:0]`, `DOUT[7:0]`) and the array in `mem[0:31]`. It runs in Icarus 13 and
+lints clean in Verilator 5 (`--lint-only -Wall --timing`). Every parameter is a figure of the circuit, and
+the access time is the sum of the segments of the read path:
+
+| Parameter | Segment or figure | Taken from |
+|---|---|---|
+| `T_CONTROL_NS` | CLK to WLEN (registers, one-shot, SET and WL taps) | control deck |
+| `T_WORDLINE_NS` | WLEN to the addressed wordline | control deck |
+| `T_WINDOW_NS` | wordline to SAE (replica bitline, dummy wordline, ISO) | control deck |
+| `T_SENSE_NS` | SAE to the falling sense node | sense deck |
+| `T_OUTPUT_NS` | sense node to DOUT, through the output latch into the DOUT load | sense deck |
+| `T_OPEN_NS` | charge a cell draws over the wordline pulse, over `I_CELL_UA` | sense deck |
+| `I_CELL_UA` | cell read current, wordline high, bitline held at VDD | sense deck |
+| `C_BITLINE_FF` | selected bitline with the data line and latch node, isolation open | sense deck |
+| `READ_ENERGY_PJ`, `WRITE_ENERGY_PJ` | macro supply energy of a read or write cycle, less leakage | full read |
+| `LEAKAGE_UA` | macro supply current at the end of the full read, clock stopped | full read |
+| `SETUP_NS`, `HOLD_NS` | worst pin setup and hold of the input registers | register deck |
+
+All times are at VDD/2. DOUT keeps its value for `T_CONTROL_NS + T_WORDLINE_NS + T_WINDOW_NS` after the
+clock edge, because the output latch opens only with SAE, then is unknown until the access time, and then
+takes the word. Writes and idle cycles leave DOUT alone. The split is `I_CELL_UA * T_OPEN_NS /
+C_BITLINE_FF`. It takes the wordline's open time and not the window to SAE, because WLEN falls at the SAE
+tap and SAE follows through the dummy wordline and ISO, so the bitlines have stopped long before SAE.
+
+An input that moves inside its setup or hold window, an unknown CE, WE or address, or a split below the
+100 mV of the bitline split row makes DOUT (for a read) or the addressed word (for a write, every word when
+the address is unknown) unknown. Each such event is printed with its time and cause and counted in
+`violations`. A move counts only where it matters (DIN only in a cycle that may write, A and WE only when
+CE may be high). `energy_pj` adds the read or write energy of each access and the leakage power over time.
+Note that with a positive hold time, inputs driven at the same instant as the clock edge violate hold, so a
+testbench must move them after the edge.
+
+The parameters are read at elaboration from `ticsa_corner.svh` on the include path when `TICSA_CORNER` is
+defined; the characterisation writes that file into its run folder. Without it the model takes the ss
+figures given in its source.
+
+### Characterisation
+
+The command bench `model` (`benches/model.py`) simulates at each corner, through signoff's header and
+netlist:
+
+| Deck | Circuit | Gives |
+|---|---|---|
+| control | the macro with a one-row array (the 16 read cells and every wire load), a write of word 29, then a read of word 31 | control segments, and the control lines for the sense deck |
+| sense | two extracted slices with 16 cells per column and their output latches and DOUT loads, reading opposite values under the control lines replayed from the control deck; a charge probe of 10 uA for 1 ns; two lone cells | sense and output segments of the later DOUT, bitline capacitance, cell current, open time |
+| registers | 16 kit registers on one buffered clock with their macro loads, data moved before (setup) and after (hold) the edge | setup and hold, searched in six three-way steps between -0.5 and 1.5 ns |
+| read | `benches/read.sp` with the macro supply current saved | transistor access and split (`benches/measure.py read`), energy and leakage |
+
+The full read runs beside the block decks, so two ngspice processes run at once. Setup is the latest data
+change before the clock, and hold the earliest after it, that still gives the right Q with clock-to-Q no more
+than 10% over its value with the data 1.5 ns from the edge, both at the pins after the bench buffers. The
+bench then writes the parameter file, runs the model in Icarus (`benches/ticsa_model_tb.sv`, a write and a
+read of both values at 200 MHz), and takes the model's access from that run.
+
+The control deck uses the read deck's 50 ps largest step, so that both see the same integration error. With
+a 10 ps step, SAE came 2.5% earlier at tt than in the read deck, and with 50 ps it came within 1 ps.
+
+### Figures
+
+The figures below come from `signoff sim signoff/ticsa.toml model --corner C --samples 0`, run on this
+machine on 2026-12-25 on the commit that adds the model. One run took 4.1 to 5.0 minutes of wall time at tt
+and 4.1 at ss (about 8 CPU minutes, with the full read as the longest part).
+
+| Figure | tt | ss |
+|---|---|---|
+| Model against transistor access (%) | 0.373 | 0.478 |
+| Model access (ns) | 1.776 | 2.871 |
+| Transistor access (ns) | 1.769 | 2.857 |
+| CLK to WLEN (ns) | 0.690 | 1.095 |
+| WLEN to wordline (ns) | 0.116 | 0.196 |
+| Wordline to SAE (ns) | 0.741 | 1.196 |
+| SAE to sense node (ns) | 0.060 | 0.111 |
+| Sense node to DOUT (ns) | 0.169 | 0.272 |
+| DOUT hold (ns) | 1.547 | 2.488 |
+| Cell read current (uA) | 53.7 | 29.0 |
+| Selected bitline (fF) | 53.6 | 55.3 |
+| Wordline pulse at VDD/2 (ns) | 0.301 | 0.524 |
+| Open time (ns) | 0.251 | 0.439 |
+| Split, model equation (mV) | 251.4 | 230.8 |
+| Split, sense deck (mV) | 207.3 | 191.1 |
+| Split, full read (mV) | 208.7 | 192.3 |
+| Read energy (pJ) | 2.886 | 2.250 |
+| Write energy (pJ) | 2.490 | 1.960 |
+| Leakage (uA) | 0.166 | 0.077 |
+| Pin setup (ns) | 0.062 | 0.102 |
+| Pin hold (ns) | 0.044 | 0.122 |
+| Register clock-to-Q (ns) | 0.337 | 0.566 |
+
+The model's access lies within 0.5% of the transistor read. The sense deck's split agrees with the full read
+within 1%, but the equation reads it about 20% high, because it holds the cell current at its value with
+the bitline at VDD while the bitline falls by about 200 mV.
+
 ## Results
 
 The figures below come from the `.ci/run` made on a clean clone of commit c9fa77c with `../shared` beside
@@ -335,7 +430,8 @@ SIGNOFF PASS is signed off. Everything that is not met or not built yet is liste
 | `xschem/` | Leaf cells. `gen_column_cells.py` and `gen_timing.py` write the column cells and the timing block from their size tables, and the bitcell, predecoder and wordline driver schematics are written by hand |
 | `spice/` | Array (written by `gen_array.py`), column slice and macro netlists, and the two-slice schematic for the abutment check |
 | `layout/` | Magic scripts of the slice and of two abutted slices, the kit-rule measurement and the plot script |
-| `benches/` | ngspice decks, the access sequences and stimulus they use (`sequence.py`, which writes the `*_stimulus.spice` files), the measurements (`measure.py`), and the crossings runner (`crossings.py` with its corners in `crossings.toml`) |
+| `benches/` | ngspice decks, the access sequences and stimulus they use (`sequence.py`, which writes the `*_stimulus.spice` files), the measurements (`measure.py`), the model's characterisation (`model.py`) and its Icarus testbench, and the crossings runner (`crossings.py` with its corners in `crossings.toml`) |
 | `signoff/` | Sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the locked limits and the pending list |
 | `doc/` | Design review table, design failures, the crossings record and the slice picture |
+| `rtl/` | Timed model of the macro |
 | `tests/` | Unit tests of the measurements, the kit-rule script, the crossings report and the generators, and the planted faults (`tests/faults/`) |
