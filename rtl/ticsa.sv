@@ -41,8 +41,8 @@ module ticsa (
   // the output latch stays closed until SAE rises
   localparam real DOUT_HOLD_NS = T_CONTROL_NS + T_WORDLINE_NS + T_WINDOW_NS;
   // The bitlines move only while the wordline is open. WLEN falls at the SAE tap, and SAE follows through the
-  // dummy wordline and ISO, so the split takes the open time (WL rise to fall) in place of the window to SAE.
-  // uA times ns over fF gives volts.
+  // dummy wordline and ISO, so the split takes the open time (the charge a cell draws over the wordline pulse,
+  // over I_CELL_UA) in place of the window to SAE. uA times ns over fF gives volts.
   localparam real SPLIT_MV = I_CELL_UA * T_OPEN_NS / C_BITLINE_FF * 1000.0;
   // The 100 mV of the bitline split row. With the latch offset near 6 mV sigma, a smaller split is no longer
   // covered by any measurement, so the read is taken as failed.

@@ -229,3 +229,45 @@ def test_open_time_fails_without_charge():
         model.open_time(time, numpy.zeros_like(time), 50e-6, 2.5e-9)
     with pytest.raises(MeasureError):
         model.open_time(time, numpy.full_like(time, 1e-6), 0.0, 2.5e-9)
+
+
+@pytest.mark.parametrize("outputs", [(1.5e-9, 1.6e-9), (1.6e-9, 1.5e-9)])
+def test_worst_sense_takes_the_later_dout(outputs):
+    waves = {}
+    for index, dout_at in enumerate(outputs):
+        time, sense, true_node, complement, dout = sense_waves("sa" if index else "sab", dout_at)
+        waves.update({f"k{index}sa": true_node, f"k{index}sab": complement, f"k{index}dout": dout})
+    waves.update({"time": time, "sae": sense})
+    fire, resolve, output = model.worst_sense(waves, VDD, 0.5e-9)
+    assert resolve * 1e9 == pytest.approx(0.2, abs=0.003)
+    assert output * 1e9 == pytest.approx(0.4, abs=0.003)
+
+
+# REGISTER CASES
+def register_waves(setup_ns, hold_ns, delay_ns):
+    first, second = (edge * 1e-9 for edge in model.REGISTER_EDGES_NS)
+    time = numpy.arange(0.0, model.REGISTER_STOP_NS * 1e-9, STEP)
+    clock = pulse(time, first, first + 1.5e-9) + pulse(time, second, second + 1.5e-9)
+    waves = {"time": time, "vdd": numpy.full_like(time, VDD), "v(clk)": clock}
+    for index, (cell, kind, value) in enumerate(model.REGISTER_CASES):
+        old, new = (0.0, VDD) if value else (VDD, 0.0)
+        if kind == "setup":
+            data = ramp(time, second - setup_ns * 1e-9 - 20e-12, old, new)
+        else:
+            middle = (first + second) / 2
+            data = ramp(time, middle, old, new) + ramp(time, second + hold_ns * 1e-9 - 20e-12, 0, old - new)
+        output = ramp(time, second + delay_ns * 1e-9 - 20e-12, old, new)
+        waves[f"d{index}"] = data
+        waves[f"q{index}"] = output
+    return waves
+
+
+def test_register_results():
+    waves = register_waves(0.2, 0.1, 0.3)
+    count = len(model.REGISTER_CASES)
+    results = model.register_results(waves, [0.0] * count)
+    for (cell, kind, value), (delay, margin) in zip(model.REGISTER_CASES, results):
+        assert delay * 1e9 == pytest.approx(0.3, abs=0.003)
+        assert margin * 1e9 == pytest.approx(0.2 if kind == "setup" else 0.1, abs=0.003)
+    late = model.register_results(waves, [0.0] * count, references=[0.25e-9] * count)
+    assert all(delay is None for delay, _ in late)

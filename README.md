@@ -214,8 +214,9 @@ and 4.1 at ss (about 8 CPU minutes, with the full read as the longest part).
 | Register clock-to-Q (ns) | 0.337 | 0.566 |
 
 The model's access lies within 0.5% of the transistor read. The sense deck's split agrees with the full read
-within 1%, but the equation reads it about 20% high, because it holds the cell current at its value with
-the bitline at VDD while the bitline falls by about 200 mV.
+within 1%, but the equation reads it about 20% high. The equation gives the fall of the discharging line
+(at tt in the sense deck that line fell by 264 mV at its lowest, against 251 mV), while the other line of
+the pair also drooped by 46 mV with the wordline open, so the difference at SAE was 207 mV.
 
 ## Results
 
