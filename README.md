@@ -185,38 +185,38 @@ a 10 ps step, SAE came 2.5% earlier at tt than in the read deck, and with 50 ps 
 ### Figures
 
 The figures below come from `signoff sim signoff/ticsa.toml model --corner C --samples 0`, run on this
-machine on 2026-12-25 on the commit that adds the model. One run took 4.1 to 5.0 minutes of wall time at tt
-and 4.1 at ss (about 8 CPU minutes, with the full read as the longest part).
+machine on 2026-12-25 at every corner, on the netlists of the commit that adds the model. One run took 3.4
+(ff) to 5.0 minutes (tt) of wall time and 6.3 to 9.0 CPU minutes, and the full read is its longest part.
 
-| Figure | tt | ss |
-|---|---|---|
-| Model against transistor access (%) | 0.373 | 0.478 |
-| Model access (ns) | 1.776 | 2.871 |
-| Transistor access (ns) | 1.769 | 2.857 |
-| CLK to WLEN (ns) | 0.690 | 1.095 |
-| WLEN to wordline (ns) | 0.116 | 0.196 |
-| Wordline to SAE (ns) | 0.741 | 1.196 |
-| SAE to sense node (ns) | 0.060 | 0.111 |
-| Sense node to DOUT (ns) | 0.169 | 0.272 |
-| DOUT hold (ns) | 1.547 | 2.488 |
-| Cell read current (uA) | 53.7 | 29.0 |
-| Selected bitline (fF) | 53.6 | 55.3 |
-| Wordline pulse at VDD/2 (ns) | 0.301 | 0.524 |
-| Open time (ns) | 0.251 | 0.439 |
-| Split, model equation (mV) | 251.4 | 230.8 |
-| Split, sense deck (mV) | 207.3 | 191.1 |
-| Split, full read (mV) | 208.7 | 192.3 |
-| Read energy (pJ) | 2.886 | 2.250 |
-| Write energy (pJ) | 2.490 | 1.960 |
-| Leakage (uA) | 0.166 | 0.077 |
-| Pin setup (ns) | 0.062 | 0.102 |
-| Pin hold (ns) | 0.044 | 0.122 |
-| Register clock-to-Q (ns) | 0.337 | 0.566 |
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Model against transistor access (%) | 0.373 | 0.478 | 0.158 | 0.686 | 0.342 |
+| Model access (ns) | 1.776 | 2.871 | 1.297 | 2.244 | 1.591 |
+| Transistor access (ns) | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 |
+| CLK to WLEN (ns) | 0.690 | 1.095 | 0.523 | 0.856 | 0.626 |
+| WLEN to wordline (ns) | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 |
+| Wordline to SAE (ns) | 0.741 | 1.196 | 0.533 | 0.930 | 0.672 |
+| SAE to sense node (ns) | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 |
+| Sense node to DOUT (ns) | 0.169 | 0.272 | 0.125 | 0.209 | 0.156 |
+| DOUT hold (ns) | 1.547 | 2.488 | 1.139 | 1.940 | 1.400 |
+| Cell read current (uA) | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 |
+| Selected bitline (fF) | 53.6 | 55.3 | 52.0 | 53.7 | 53.7 |
+| Wordline pulse at VDD/2 (ns) | 0.301 | 0.524 | 0.196 | 0.391 | 0.263 |
+| Open time (ns) | 0.251 | 0.439 | 0.164 | 0.327 | 0.224 |
+| Split, model equation (mV) | 251.4 | 230.8 | 233.2 | 202.9 | 284.5 |
+| Split, sense deck (mV) | 207.3 | 191.1 | 190.6 | 168.2 | 232.9 |
+| Split, full read (mV) | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 |
+| Read energy (pJ) | 2.886 | 2.250 | 3.905 | 2.264 | 3.719 |
+| Write energy (pJ) | 2.490 | 1.960 | 3.313 | 1.951 | 3.206 |
+| Leakage (uA) | 0.166 | 0.077 | 5.912 | 0.090 | 1.408 |
+| Pin setup (ns) | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 |
+| Pin hold (ns) | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 |
+| Register clock-to-Q (ns) | 0.337 | 0.566 | 0.226 | 0.423 | 0.282 |
 
-The model's access lies within 0.5% of the transistor read. The sense deck's split agrees with the full read
-within 1%, but the equation reads it about 20% high. The equation gives the fall of the discharging line
-(at tt in the sense deck that line fell by 264 mV at its lowest, against 251 mV), while the other line of
-the pair also drooped by 46 mV with the wordline open, so the difference at SAE was 207 mV.
+The model's access lies within 0.7% of the transistor read at every corner. The sense deck's split agrees
+with the full read within 1.5%, but the equation reads it 19 to 24% high. The equation gives the fall of the
+discharging line (at tt in the sense deck that line fell by 264 mV at its lowest, against 251 mV), while the
+other line of the pair also drooped by 46 mV with the wordline open, so the difference at SAE was 207 mV.
 
 ## Results
 
