@@ -17,8 +17,9 @@ NGSPICE_MINUTES = 20
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
                         r"unable to open|is not a valid .* line|undefined parameter|too (few|many) parameters", re.I | re.M)
 
-# Wire loads as in the array generator and the macro netlist
-BITLINE_WIRE_FF = 14.4
+# Wire loads of the macro netlist; the bitline's is read from the array
+ARRAY_NETLIST = ROOT / "spice" / "ticsa_array.spice"
+BITLINE_WIRE = re.compile(r"^XCBL(B?)(\d+) BL\1\2 VSS cparasitic C=(\S+)f$", re.M)
 WORDLINE_WIRE_FF = 9.15
 
 # CONTROL DECK
@@ -45,6 +46,20 @@ LATE_SHARE = 0.10
 
 class BenchError(Exception):
     pass
+
+
+def bitline_wire_ff(text):
+    """The wire load of the array's bitlines, which must be equal on all 32 lines."""
+    found = BITLINE_WIRE.findall(text)
+    if len(found) != 32:
+        raise BenchError(f"{len(found)} bitline wire loads in the array netlist, expected 32")
+    try:
+        values = {float(value) for _, _, value in found}
+    except ValueError as error:
+        raise BenchError(f"bitline wire load not a number: {error}") from None
+    if len(values) != 1:
+        raise BenchError(f"bitline wire loads differ: {sorted(values)}")
+    return values.pop()
 
 
 # MEASUREMENTS
@@ -302,8 +317,9 @@ def control_deck(corner):
         ".subckt ticsa_array " + " ".join(ports) + " VDD VSS",
     ]
     lines += [f"xr{READ_ROW}c{c} BL{c} BLB{c} WL{READ_ROW} VDD VSS ticsa_bitcell" for c in range(16)]
-    lines += [f"xcbl{c} BL{c} VSS cparasitic c={BITLINE_WIRE_FF}f" for c in range(16)]
-    lines += [f"xcblb{c} BLB{c} VSS cparasitic c={BITLINE_WIRE_FF}f" for c in range(16)]
+    wire = bitline_wire_ff(ARRAY_NETLIST.read_text())
+    lines += [f"xcbl{c} BL{c} VSS cparasitic c={wire}f" for c in range(16)]
+    lines += [f"xcblb{c} BLB{c} VSS cparasitic c={wire}f" for c in range(16)]
     lines += [f"xcwl{r} WL{r} VSS cparasitic c={WORDLINE_WIRE_FF}f" for r in range(16)]
     lines.append(".ends ticsa_array")
     lines.append(stimulus(CONTROL_CYCLES))
@@ -367,6 +383,7 @@ def sense_deck(corner, waves, clock):
 
     contents = sequence.read_start()
     stored = contents[CONTROL_CYCLES[-1].address] & 1
+    wire = bitline_wire_ff(ARRAY_NETLIST.read_text())
     for slice_index, flipped in enumerate((0, 1)):
         prefix = f"k{slice_index}"
         lines.append(f"* SLICE {slice_index}, COLUMN PAIR AND OUTPUT")
@@ -375,8 +392,8 @@ def sense_deck(corner, waves, clock):
             for column in (0, 1):
                 lines.append(f"x{prefix}r{row}c{column} {prefix}bl{column} {prefix}blb{column} {wordline} vdd 0 ticsa_bitcell")
         for column in (0, 1):
-            lines.append(f"x{prefix}cbl{column} {prefix}bl{column} 0 cparasitic c={BITLINE_WIRE_FF}f")
-            lines.append(f"x{prefix}cblb{column} {prefix}blb{column} 0 cparasitic c={BITLINE_WIRE_FF}f")
+            lines.append(f"x{prefix}cbl{column} {prefix}bl{column} 0 cparasitic c={wire}f")
+            lines.append(f"x{prefix}cblb{column} {prefix}blb{column} 0 cparasitic c={wire}f")
         lines += [
             f"x{prefix}slice {prefix}bl0 {prefix}blb0 {prefix}bl1 {prefix}blb1 pcb0 pcb1 s0 s1 iso sae 0 0 "
             f"{prefix}sa {prefix}sab vdd 0 ticsa_slice",

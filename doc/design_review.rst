@@ -133,8 +133,11 @@ who saw only the requirements and the changed plan, which gave Q1 to Q5. Where a
        pins are never measured.
      - serious
      - The flow constrains its ports from the macro's measured pin setup, hold and access at the slow and
-       fast corners, and fails on unconstrained paths.
-     - not built yet (listed in ``signoff/pending``)
+       fast corners, and fails on unconstrained paths. DOUT arrives at 2.857 ns (read bench at ss) and holds
+       until 1.139 ns (model bench at ff), and the macro's inputs need 0.102 ns of setup and 0.122 ns of hold
+       (register deck of the model bench, the worse of ss and ff).
+     - flow bench (``flow/check.tcl`` runs ``check_setup`` on the routed block and the script fails on any
+       unconstrained endpoint; rows flow_setup_slack and flow_hold_slack); model bench (pin setup and hold)
    * - P1
      - (review of the per-column precharge) A one-shot reset by the level of the last tap can set again only
        after about twice RELEASE, 4.2 to 4.8 ns at ss, so a 5 ns clock drops accesses.

@@ -217,4 +217,24 @@ Split-window slips that stop the read instead of missing the split row
    read. A window short enough to take the split under about 100 mV at sf also shortens the WLEN pulse, and
    ISO and SAE are armed through the dummy wordline that WLEN drives. We take the arm latch to have stayed
    clear on the shorter pulse, but the dummy wordline and the latch were not probed. Such a fault stops the
-   bench, which is no catch, so no split-window fault is planted yet.
+   bench, which is no catch, so the planted fault that moves the split lies outside the split window (see
+   below).
+
+Cell slips that raise the split
+   A slip in the bitcell was tried next, because the replica's read stacks are devices of their own and do not
+   follow the cell. With both access devices drawn at 0.20 um length in place of 0.13 um the split at sf rose
+   to 174.2 mV, and with them drawn 0.15 um wide in place of 0.20 um it rose to 179.1 mV (169.9 mV without a
+   slip), ``signoff sim signoff/ticsa.toml read --corner sf --samples 0`` on patched copies of commit 213277e,
+   2026-12-25. Why a weaker cell gives a larger split was not probed. The planted fault is now a tenfold
+   bitline wire coefficient in the array (2.5 fF/um in place of 0.25), which the replica's own 14.4 fF does
+   not follow. The same run gave a split of 57.0 mV at sf with every read right, so the bitline split row is
+   missed cleanly. The model bench reads the array's wire load, and on the same copy its bitline capacitance
+   rose from 53.7 to 184.3 fF and the model's split fell to 59.2 mV, under its 100 mV check, so the bench
+   stopped on the model's read errors.
+
+Self-test cases failing on the model's hold check
+   With the real model in place every case of the self-test bench failed (32 in Icarus and Verilator), and the
+   clean run too. The controller's outputs change exactly on the clock edge in RTL, and the model, whose pin
+   hold is 0.122 ns at ss, made each access unknown. The bench now passes the controller's outputs to the model
+   through 0.2 ns, the routed controller's clock-to-Q and wire, which the flow's hold constraint keeps above
+   the macro's pin hold. The bench then counted no failure, and the planted compare fault 34.

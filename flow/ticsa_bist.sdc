@@ -4,13 +4,13 @@ set clk_period 5.0
 set chip_budget [expr {0.2 * $clk_period}]
 
 # MACRO PIN TIMING
-# These figures are provisional until the macro's pins are characterised. The access
-# time comes from the read bench at ss in the CI run of c9fa77c. The DOUT hold and the
-# pin setup and hold are estimates.
-set macro_access_ss 2.857   ;# CLK rising to DOUT valid, ss
-set macro_dout_hold_ff 1.0  ;# CLK rising to the first DOUT change, ff
-set macro_setup_ss 0.15     ;# CE, WE, A, DIN setup to CLK, ss
-set macro_hold_ff 0.10      ;# CE, WE, A, DIN hold after CLK, ff
+# Measured on transistors. Access is the read bench at ss in the CI run of c9fa77c. DOUT hold and the pin
+# setup and hold come from the model bench (`signoff sim signoff/ticsa.toml model --corner ss|ff`, run on
+# 2026-12-25). Setup and hold are the worse of ss and ff, which is ss for both (ff gave 0.056 and 0.022 ns).
+set macro_access_ss 2.857     ;# CLK rising to DOUT valid, ss
+set macro_dout_hold_ff 1.139  ;# CLK rising to the output latch opening, ff
+set macro_setup 0.102         ;# CE, WE, A, DIN setup to CLK, ss
+set macro_hold 0.122          ;# CE, WE, A, DIN hold after CLK, ss
 
 current_design ticsa_bist
 
@@ -35,8 +35,8 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 set macro_inputs [get_ports {ce we addr[*] din[*]}]
-set_output_delay {*}$outside -max $macro_setup_ss $macro_inputs
-set_output_delay {*}$outside -min [expr {-$macro_hold_ff}] $macro_inputs
+set_output_delay {*}$outside -max $macro_setup $macro_inputs
+set_output_delay {*}$outside -min [expr {-$macro_hold}] $macro_inputs
 
 set_input_delay {*}$outside -max $macro_access_ss [get_ports {dout[*]}]
 set_input_delay {*}$outside -min $macro_dout_hold_ff [get_ports {dout[*]}]

@@ -271,3 +271,30 @@ def test_register_results():
         assert margin * 1e9 == pytest.approx(0.2 if kind == "setup" else 0.1, abs=0.003)
     late = model.register_results(waves, [0.0] * count, references=[0.25e-9] * count)
     assert all(delay is None for delay, _ in late)
+
+
+# ARRAY WIRE LOAD
+def array_text(values):
+    lines = []
+    for column, value in enumerate(values):
+        lines.append(f"XCBL{column} BL{column} VSS cparasitic C={value}f")
+        lines.append(f"XCBLB{column} BLB{column} VSS cparasitic C={value}f")
+    return "\n".join(lines) + "\n"
+
+
+def test_bitline_wire_known_answer():
+    assert model.bitline_wire_ff(array_text(["14.40"] * 16)) == pytest.approx(14.4)
+    with open(os.path.join(HERE, "..", "spice", "ticsa_array.spice")) as handle:
+        assert model.bitline_wire_ff(handle.read()) == pytest.approx(14.4)
+
+
+@pytest.mark.parametrize("values", [["14.40"] * 15 + ["28.80"], ["28.80"] + ["14.40"] * 15])
+def test_unequal_bitline_wires_fail(values):
+    with pytest.raises(model.BenchError):
+        model.bitline_wire_ff(array_text(values))
+
+
+@pytest.mark.parametrize("text", ["", array_text(["14.40"] * 15), array_text(["14.4x"] * 16)])
+def test_missing_or_garbled_bitline_wire_fails(text):
+    with pytest.raises(model.BenchError):
+        model.bitline_wire_ff(text)

@@ -25,7 +25,20 @@ module ticsa_bist_tb;
       .fail_addr(fail_addr), .fail_data(fail_data), .fail_expected(fail_expected),
       .ce(ce), .we(we), .addr(addr), .din(din), .dout(dout));
 
-  ticsa dut (.CLK(clk), .CE(ce), .WE(we), .A(addr), .DIN(din), .DOUT(dout));
+  // PINS OF THE MACRO
+  // The controller's registers switch exactly on the clock edge here, which the model's pin hold check
+  // rejects. The routed controller launches them later by its clock-to-Q and wire, and its flow holds that
+  // above the macro's pin hold (0.122 ns at ss), so the bench puts back 0.2 ns.
+  localparam realtime LAUNCH_NS = 0.2;
+  logic ce_pin, we_pin;
+  logic [4:0] addr_pin;
+  logic [7:0] din_pin;
+  assign #(LAUNCH_NS) ce_pin = ce;
+  assign #(LAUNCH_NS) we_pin = we;
+  assign #(LAUNCH_NS) addr_pin = addr;
+  assign #(LAUNCH_NS) din_pin = din;
+
+  ticsa dut (.CLK(clk), .CE(ce_pin), .WE(we_pin), .A(addr_pin), .DIN(din_pin), .DOUT(dout));
 
   // FAULT STATE
   fault_kind_t kind = NO_FAULT;

@@ -8,6 +8,10 @@ Its sense amplifier is isolated from the bitlines. A PMOS isolation pair cuts th
 NMOS tail off from the data lines as the latch fires, so the cells never see the latch, and the same
 sense-enable edge has already closed the wordline, so the bitlines stop near VDD.
 
+The macro's user documents are the datasheet (`doc/datasheet.md`: pins, timing, power, the timed model and
+the results) and the note on the March C- self-test controller and its flow (`doc/selftest.md`). This page
+covers the design and its verification.
+
 ## Block diagram
 
 ```
@@ -419,6 +423,10 @@ needs Magic, and the kit-rule script the `klayout` Python module.
 | `make test` | What CI runs: the build, unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.rst` (about an hour of CPU, outside CI) |
 | `make plot` | Redraws `doc/ticsa_slice.png` from the slice's GDS |
+| `make selftest` | Runs the self-checking testbench and the reset test of the March C- controller (`benches/selftest.py`) |
+| `make flow` | Runs the OpenROAD flow of the controller into `build/flow`, and `make flow-plot` redraws `doc/ticsa_bist.png` from it |
+| `make leakage-sweep` | Runs the leakage bench at tt and ff from -40 to 125 C (outside CI) |
+| `make plots` | Redraws the datasheet's plots from the signoff run folders under `RUNS` (default `build/signoff`) and the leakage sweep; needs matplotlib |
 
 `signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Everything that is not met or not built yet is listed with its reason in
@@ -433,6 +441,7 @@ SIGNOFF PASS is signed off. Everything that is not met or not built yet is liste
 | `layout/` | Magic scripts of the slice and of two abutted slices, the kit-rule measurement and the plot script |
 | `benches/` | ngspice decks, the access sequences and stimulus they use (`sequence.py`, which writes the `*_stimulus.spice` files), the measurements (`measure.py`), the model's characterisation (`model.py`) and its Icarus testbench, and the crossings runner (`crossings.py` with its corners in `crossings.toml`) |
 | `signoff/` | Sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the locked limits and the pending list |
-| `doc/` | Design review table, design failures, the crossings record and the slice picture |
-| `rtl/` | Timed model of the macro |
-| `tests/` | Unit tests of the measurements, the kit-rule script and the crossings report, and the planted faults (`tests/faults/`) |
+| `doc/` | Datasheet (`datasheet.md`) with its plots and their generator (`plots.py`), the self-test controller and its flow (`selftest.md`), design review table, design failures, the crossings record and the slice picture |
+| `rtl/` | Timed model of the macro (`ticsa.sv`) and the March C- self-test controller (`ticsa_bist.sv`) |
+| `flow/` | OpenROAD flow script of the controller, its SDC, flow settings and the timing check of the routed block |
+| `tests/` | Unit tests of the measurements, the model bench, the self-test figures, the kit-rule script and the crossings report, the controller's testbench and reset test, and the planted faults (`tests/faults/`) |

@@ -77,6 +77,10 @@ model, or the file named by `TICSA_MODEL`. The bench expects of the model:
 - a read that samples `mem` at the rising edge and a write that lands by the falling edge;
 - DOUT held from the last read until at least 1 ns after the edge, and the new word within the access time.
 
+The controller's outputs change exactly on the clock edge in RTL, which the model's pin hold check (0.122 ns at
+ss) rejects, so every case failed with the model's hold violations. The bench now passes them to the model
+through a 0.2 ns delay, the routed block's clock-to-Q and wire, which the flow holds above the macro's pin hold.
+
 ## Flow
 
 `flow/run_flow.py` runs the stock OpenROAD flow scripts for ihp-sg13g2 on the controller in `build/flow`, with the
@@ -85,13 +89,19 @@ slow and fast standard-cell Liberty, and then times the routed design at both co
 `make flow-plot` redraws `doc/ticsa_bist.png` from the GDS.
 
 The port budgets in `flow/ticsa_bist.sdc` count from the mean clock arrival at the controller's registers, because
-the macro's registers sit on the same clock. The macro's figures are provisional until its pins are characterised.
+the macro's registers sit on the same clock. The macro's figures were measured on transistors: access by the read
+bench at ss (CI run of commit c9fa77c), DOUT hold and the pin setup and hold by the model bench
+(`signoff sim signoff/ticsa.toml model --corner ss` and `--corner ff`, 2026-12-25). Setup and hold take the worse
+of ss and ff, which is ss for both (ff gave 0.056 and 0.022 ns).
 
 | Ports | Max | Min | Source |
 |---|---|---|---|
-| dout (input) | 2.857 ns | 1.0 ns | access at ss from the read bench, DOUT hold at ff estimated |
-| ce, we, addr, din (output) | 0.15 ns | -0.10 ns | pin setup at ss and hold at ff, estimated |
+| dout (input) | 2.857 ns | 1.139 ns | access at ss, DOUT hold (output latch closed until SAE) at ff |
+| ce, we, addr, din (output) | 0.102 ns | -0.122 ns | pin setup and hold at ss |
 | start, rst_n (input) | 1.0 ns | 0 | a fifth of the period |
 | done, fail, fail_addr, fail_data, fail_expected (output) | 1.0 ns | 0 | a fifth of the period |
+
+With these constraints `signoff sim signoff/ticsa.toml flow --corner tt` gave no routing violation, 0.270 ns of
+setup slack and 0.046 ns of hold slack, the worse of the slow and fast corners (2026-12-25).
 
 ![Routed controller](ticsa_bist.png)
