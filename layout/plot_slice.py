@@ -12,17 +12,17 @@ SHOWN = {
 }
 
 
-def main():
-    gds, png = sys.argv[1], sys.argv[2]
+def draw(gds, png, shown, width, height, labels=True):
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-color", "#000000")
-    view.set_config("text-font", "0")
-    view.set_config("default-text-size", "0.25")
-    view.set_config("apply-text-trans", "false")
+    if labels:
+        view.set_config("text-color", "#000000")
+        view.set_config("text-font", "0")
+        view.set_config("default-text-size", "0.25")
+        view.set_config("apply-text-trans", "false")
     view.load_layout(gds, False)
     view.load_layer_props(properties)
     view.max_hier()
@@ -31,12 +31,16 @@ def main():
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()
-        node.visible = node.name in SHOWN
+        node.visible = node.name in shown
         layers.next()
 
     view.zoom_fit()
-    # The PNG in doc/ is generated here and never edited by hand.
-    view.save_image(png, 560, 2600)
+    # The PNGs in doc/ are generated here and never edited by hand.
+    view.save_image(png, width, height)
+
+
+def main():
+    draw(sys.argv[1], sys.argv[2], SHOWN, 560, 2600)
 
 
 if __name__ == "__main__":

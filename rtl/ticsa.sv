@@ -17,15 +17,13 @@ module ticsa (
 `ifdef TICSA_CORNER
 `include "ticsa_corner.svh"
 `else
-  // ss, 1.08 V, -40 C, from the model bench at ss (signoff sim, 2026-12-25). Two figures are moved so that
-  // access and split equal the read bench of CI run c9fa77c (2.857 ns, 192.3 mV): T_OUTPUT_NS from the
-  // measured 0.2720 ns and T_OPEN_NS from the measured 0.4395 ns.
+  // ss, 1.08 V, -40 C, from the model bench at ss (signoff sim, 2026-12-25)
   localparam real T_CONTROL_NS    = 1.0952;
   localparam real T_WORDLINE_NS   = 0.1961;
   localparam real T_WINDOW_NS     = 1.1964;
-  localparam real T_OPEN_NS       = 0.3662;
+  localparam real T_OPEN_NS       = 0.4395;
   localparam real T_SENSE_NS      = 0.1112;
-  localparam real T_OUTPUT_NS     = 0.2581;
+  localparam real T_OUTPUT_NS     = 0.2720;
   localparam real I_CELL_UA       = 29.034;
   localparam real C_BITLINE_FF    = 55.286;
   localparam real READ_ENERGY_PJ  = 2.2497;

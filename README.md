@@ -222,6 +222,16 @@ with the full read within 1.5%, but the equation reads it 19 to 24% high. The eq
 discharging line (at tt in the sense deck that line fell by 264 mV at its lowest, against 251 mV), while the
 other line of the pair also drooped by 46 mV with the wordline open, so the difference at SAE was 207 mV.
 
+## Self-test controller
+
+`rtl/ticsa_bist.sv` runs March C- over all 32 words from the macro's clock at 200 MHz and holds the first
+failing address and word for the chip. Its self-checking testbench runs it around the timed model with
+faults written into the model's array (stuck-at, transition and neighbour coupling faults, at least one for
+each March element that is the first to catch it), and a reset test in Icarus checks every output for x and z.
+The stock OpenROAD flow routes it on sg13g2_stdcell with the slow and fast Liberty corners, a 5% derate and
+port constraints from the macro's measured access, DOUT hold and pin setup and hold. `doc/selftest.md`
+describes the controller, the benches, the constraints and the routed block.
+
 ## Results
 
 The figures below come from the `.ci/run` made on a clean clone of commit c9fa77c with `../shared` beside
