@@ -9,7 +9,9 @@ it does, so the cells never see the latch and the bitlines stop near VDD.
 Each figure below says where it comes from: **extracted** (the drawn column slice extracted by Magic,
 capacitance only, inside the macro whose other cells are schematics with estimated wire loads),
 **schematic** (every cell from its schematic with estimated wire loads), or **model** (the timed
-SystemVerilog model `rtl/ticsa.sv`). Each names the run that made it.
+SystemVerilog model `rtl/ticsa.sv`). Each names the run that made it. The specification sets the supply
+current and the standby leakage on the schematic; they were simulated with the extracted slice in place
+of its schematic.
 
 ## Block diagram
 
@@ -98,15 +100,14 @@ stopped high or low, every wordline is low and the precharge is on.
 ## Timing
 
 ```
-            _______         _______         _______
- CLK  _____|       |_______|       |_______|       |____
-        -->| tS |<-- -->| tH |<--
- A, CE  ===X====VALID====X=====================X========
- WE, DIN
-                               tDH  tACC
-                           -->|   |<-
-                     -->|         |<--------- 
- DOUT  ==========OLD=========XXXXXX====NEW==============
+                      tS     tH
+                   |<--->|<--->|
+ CE, WE, A, DIN  ==X====VALID==X================================
+                          ______________                 _______
+ CLK             ________/              \_______________/
+                         |<------ tDH ------>|
+                         |<------------ tACC ---------->|
+ DOUT            ============ OLD ===========XXXXXXXXXXXX== NEW ==
 ```
 
 A read that starts on an edge keeps the old DOUT word until the output latch opens (tDH after the edge,
@@ -149,15 +150,11 @@ run.
 | Current at 100 MHz, reads and writes in turn (uA) | 224.2 | 195.0 | 279.3 | 195.2 | 263.7 | model |
 | Current at 200 MHz, reads and writes in turn (uA) | 448.2 | 389.9 | 552.7 | 390.4 | 526.0 | model |
 
-The specification's row of 250 uA binds at 100 MHz, tt, 1.2 V and 27 C, where the current bench gives
-218.8 uA and the model 224.2 uA. The model's figures are the mean of the read and write energies times the
-clock rate over VDD, plus the leakage. An idle cycle (CE low) draws only the clock and the one-shot, which
-the model does not count.
-
-The supply current at 100 MHz is the average of the current bench (a write and a read in turn, every cycle
-an access), at tt, 1.2 V, 27 C. The current at 200 MHz is computed from the energies per read and per write
-and the leakage of the same corner, because no transistor bench runs back-to-back accesses at 200 MHz for
-long enough to average.
+The current bench alternates writes and reads at 100 MHz, every cycle an access. The specification's row of
+250 uA binds there at tt, 1.2 V and 27 C, where the bench gives 218.8 uA and the model 224.2 uA. The model's
+figures are the mean of the read and write energies times the clock rate over VDD, plus the leakage. No
+transistor bench runs back-to-back accesses at 200 MHz for long enough to average, so that column is the
+model's alone. An idle cycle (CE low) draws only the clock and the one-shot, which the model does not count.
 
 Standby leakage, with the clock stopped low, every wordline low and the precharge on, against temperature
 (extracted, the two `signoff sim` runs of `make leakage-sweep`, made on commit b087dd6 on 2026-12-25). The row of the specification binds at ff,
@@ -232,7 +229,11 @@ check is therefore optimistic by that much.
 
 ## Results
 
-RESULTS_INTRO
+The rows of the specification are judged by `signoff run signoff/ticsa.toml` in CI. The figures of the
+rows on the macro come from the CI run of commit c9fa77c, whose circuit is that of this macro device for
+device (the redrawn schematics were compared with netgen). The offset rows come from
+`signoff/ticsa_slice.toml` in the same run. The model, self-test and flow rows come from `signoff sim` runs
+of 2026-12-25 (model bench at every corner, and the self-test and flow benches on the tree of commit 3a14f60).
 
 | Row of the specification | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -245,14 +246,14 @@ RESULTS_INTRO
 | Bitline droop in a read | at most 40% of VDD | 20.9% | fs | extracted |
 | Offset sigma, 30 samples | at most 15 mV | 6.29 mV | ff | extracted slice alone |
 | Offset sigma, stretch | at most 8 mV | 6.00 mV | tt | extracted slice alone |
-| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted slice, schematic cells |
-| Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C | extracted slice, schematic cells |
-| Model against transistor access | at most 10% | MODEL_WORST | MODEL_WHERE | model and extracted |
-| March C- bench around the model, failing cases | 0 | SELFTEST_FAILURES | | model |
-| Unknown controller outputs after reset | 0 | SELFTEST_UNKNOWN | | RTL |
-| Routed controller, router violations | 0 | FLOW_ROUTE | slow and fast | routed |
-| Setup slack at 200 MHz, 5% derate | at least 0 ns | FLOW_SETUP | slow and fast | routed |
-| Hold slack, 5% derate | at least 0 ns | FLOW_HOLD | slow and fast | routed |
+| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted |
+| Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C | extracted |
+| Model against transistor access | at most 10% | 0.69% | sf | model and extracted |
+| March C- bench around the model, failing cases | 0 | 0 of 17 cases, Icarus and Verilator | | model |
+| Unknown controller outputs after reset | 0 | 0 bits | | RTL |
+| Routed controller, router violations | 0 | 0 | slow and fast | routed |
+| Setup slack at 200 MHz, 5% derate | at least 0 ns | 0.270 ns | slow and fast | routed |
+| Hold slack, 5% derate | at least 0 ns | 0.046 ns | slow and fast | routed |
 | Drawn column slice area | reported | 163.2 um2 | | layout |
 
 A read at tt, extracted (the read of word 30 right after a write of the opposite value into word 28 of the
