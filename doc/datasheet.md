@@ -178,6 +178,13 @@ drawn, so the macro has no area yet.
 
 ![Drawn column slice](ticsa_slice.png)
 
+The March C- self-test controller (`rtl/ticsa_bist.sv`, described in `selftest.md`) is routed by the stock
+OpenROAD flow on sg13g2_stdcell at 200 MHz: 265 cells (46 registers) on 4,369 um2 of cells in a core of
+10,876 um2 (flow run of `signoff sim signoff/ticsa.toml flow --corner tt` on the tree of commit 3a14f60,
+2026-12-25, whose timing is in the results below):
+
+![Routed self-test controller](ticsa_bist.png)
+
 ## Timed model
 
 `rtl/ticsa.sv` is a behavioural model of the macro for the chip's logic simulations (module `ticsa`, ports
