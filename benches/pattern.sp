@@ -4,9 +4,9 @@
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/pattern_stimulus.spice
 
-* reltol 5e-4, not the default 1e-3: with the default, both tt mismatch samples stop with
-* 'timestep too small' as SAE rises; with 5e-4 both run to the end
-.option method=gear klu reltol=5e-4
+* Trapezoidal here, gear in the other decks. The rows of this bench count errors only, and gear
+* finished the mismatch samples only at reltol=5e-4, which cost 1.6 times the analysis time of trap.
+.option method=trap klu
 .tran 10p {tstop} 0 50p
 
 .control

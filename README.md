@@ -368,15 +368,17 @@ budget but inside the 250 uA row.
 
 ## Simulation cost
 
-In the CI run of commit c9fa77c the pattern run at tt with the extracted slice took 143,881 transient
-iterations and 4,646 s of analysis time, 77 CPU minutes (ngspice's figures at the end of its log), and the
-other six pattern runs 4,401 to 4,825 s. The whole `.ci/run` took 108.6 minutes of wall time (828 CPU
-minutes) on 8 cores, far over the 30 minutes that CI aims at. This machine ran the same decks about 1.7
-times slower than the one of the CI run of d869fd0, which took 55 minutes: mismatch sample 1 of the pattern
-bench at reltol=5e-4 took 2,824 s of analysis there and 4,825 s here. The seven pattern runs, each on one
-core for 73 to 80 minutes, set the floor, and the timing bench (the real SAE load and a 10 ps step, 50
-samples), the read bench under mismatch (20 samples) and the power-up bench follow them. The pattern bench's
-time-out is 90 minutes of wall time, so on this machine its runs finish with about a tenth of it to spare.
+The pattern bench runs with the trapezoidal method at the default tolerance, and every other deck with gear.
+The pattern rows count errors only, and access is judged by the read bench, which keeps gear with a 50 ps
+largest step. On the netlists of commit 4f310b3 (schematics redrawn, so the mismatch samples draw anew),
+`signoff sim signoff/ticsa.toml pattern --corner tt --samples 2` with trap gave 0 errors in 584 bits in all
+three runs, with 2,864, 2,888 and 2,847 s of analysis (nominal, sample 1, sample 2) on this machine,
+2026-12-25. Gear at reltol=5e-4 took 4,646, 4,825 and 4,757 s for the same three runs in the CI run of
+commit c9fa77c, so trap cuts the pattern runs by 38 to 40%. The nominal run's worst access was 1.773 ns
+against 1.760 ns with gear (0.7%). That CI run took 108.6 minutes of wall time (828 CPU minutes) on 8 cores,
+and the seven pattern runs, each on one core for 73 to 80 minutes, set its floor. The model bench, the flow,
+the self-test benches and two more planted faults came in after it, and the CI time with trap is given in
+the results above.
 
 On the pattern bench we tried three transient settings at every corner, all with a 50 ps largest step.
 Each cell gives the errors, the worst access over 36 reads (ns) and the analysis time of one run. The
@@ -387,17 +389,14 @@ times compare only within a row.
 |---|---|---|---|---|---|---|
 | gear, default reltol (CI run of d869fd0) | 0, 1.777, 2,413 s | 0, 2.873, 2,409 s | 0, 1.299, 2,490 s | 0, 2.243, 2,369 s | 0, 1.590, 2,417 s | both stopped on the time step |
 | trap, default reltol (runs of 25f94a1) | 0, 1.773, 2,150 s | 0, 2.835, 2,217 s | 0, 1.319, 2,102 s | 0, 2.216, 2,221 s | 0, 1.599, 2,125 s | 0 and 0, 1.777 and 1.770, 2,104 and 2,097 s |
-| gear, reltol=5e-4 (CI run of c9fa77c, present) | 0, 1.760, 4,646 s | 0, 2.855, 4,401 s | 0, 1.282, 4,804 s | 0, 2.220, 4,649 s | 0, 1.576, 4,777 s | 0 and 0, 1.755 and 1.761, 4,825 and 4,757 s |
+| gear, reltol=5e-4 (CI run of c9fa77c) | 0, 1.760, 4,646 s | 0, 2.855, 4,401 s | 0, 1.282, 4,804 s | 0, 2.220, 4,649 s | 0, 1.576, 4,777 s | 0 and 0, 1.755 and 1.761, 4,825 and 4,757 s |
 
-Every setting gave the same data, 0 errors in 584 bits, wherever it finished. The trapezoidal method saved 6
-to 16% of the analysis time against gear at the default tolerance but moved the worst access by up to 1.5%
-(ff), 1.3% (ss) and 1.2% (sf), so it fails the test of access within 1%. Gear at reltol=5e-4 moved the
-access by 0.6 to 1.3% against the default tolerance, each time shorter, the way the 10 ps reference of the
-read bench below moves it. Its cost against the default tolerance was not measured on one deck: on the
-faster machine the mismatch samples took 2,810 and 2,824 s at 5e-4, and the nominal tt run 2,413 s at the
-default tolerance, so 5e-4 costs roughly 17% more. The pattern bench took it because at the default
-tolerance both mismatch samples stopped on the time step (see the design failures), not to save time. A 200
-ps largest step was not tried on the pattern bench.
+Every setting gave the same data, 0 errors in 584 bits, wherever it finished. Against gear at the default
+tolerance the trapezoidal method moved the worst access by up to 1.5% (ff), 1.3% (ss) and 1.2% (sf), which
+first kept it off the pattern bench, and gear took reltol=5e-4 because at the default tolerance both
+mismatch samples stopped on the time step (see the design failures). Since the pattern rows count errors
+and no pattern figure is held to a limit, the bench now takes trap, which finished every run it was given
+and costs about 0.6 times as much as gear at 5e-4. A 200 ps largest step was not tried on the pattern bench.
 
 On the read bench we tried two settings at every corner, on the netlists of commit 5fadd8f (schematic
 slice), against gear with a 50 ps largest step. A run with a 10 ps largest step at sf and fs serves as the
