@@ -145,7 +145,9 @@ Pattern runs under mismatch stop on the time step
    errors in 584 bits with reltol=5e-4 (2,810 and 2,824 s of analysis) and with method=trap (2,104 and 2,097 s); a run of
    sample 2 with reltol=1e-4 passed the stop but took 1,562 s to reach 420 ns. The trapezoidal method moved
    the pattern's worst access against gear by up to 1.5% at the five corners (ff), and on the read bench it
-   reads the split high, so the pattern bench keeps gear and takes reltol=5e-4.
+   reads the split high, so the pattern bench first kept gear and took reltol=5e-4. It has since moved to
+   trap, because its rows count errors only and gear at 5e-4 cost 1.6 times as much (see Simulation cost in
+   the README).
 
 Netlists of the redrawn schematics
    The leaf cells had been typed out by two Python writers as devices joined only by net labels. They are now
