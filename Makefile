@@ -20,6 +20,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
 	@test -s $@ && grep -qi '^\.subckt $* ' $@
 
+# the timing block's netlist holds its child cells, so it is rebuilt when one of them changes
+build/xschem/ticsa_timing.spice: $(wildcard xschem/ticsa_timing_*.sch xschem/ticsa_timing_*.sym)
+
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/ticsa_slice.gds build/layout/ticsa_slice_pair.gds

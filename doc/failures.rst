@@ -240,3 +240,10 @@ Self-test cases failing on the model's hold check
    hold is 0.122 ns at ss, made each access unknown. The bench now passes the controller's outputs to the model
    through 0.2 ns, the routed controller's clock-to-Q and wire, which the flow's hold constraint keeps above
    the macro's pin hold. The bench then counted no failure, and the planted compare fault 34.
+
+Planted fault in a timing child cell not rebuilt
+   In the .ci/run of commit 6872428 the planted write-enable fault was not caught: read_orders stayed at 0
+   at every corner. The patch changes the child cell ``ticsa_timing_isosae``, but the netlist of
+   ``ticsa_timing``, which holds its children, was made only from the top schematic, and the patched copy
+   kept the built netlist, so the read bench ran the unpatched block. The Makefile now rebuilds the timing
+   netlist when a child schematic or symbol changes.
