@@ -234,19 +234,26 @@ describes the controller, the benches, the constraints and the routed block.
 
 ## Results
 
-The figures below come from the `.ci/run` made on a clean clone of commit c9fa77c with `../shared` beside
-it and an empty HOME, started 2026-12-24 23:10 UTC (exit status 0). Later commits change only documents.
-`signoff/ticsa.toml` ended SIGNOFF OPEN: 17 of its 23 rows are met, and the six not measured are the rows
-of the timed model, the self-test controller and its flow, which are not built yet and are listed in
-`signoff/pending`. The table is the run's `spec/table.md` for that configuration. In that configuration the
-column slice is extracted from its layout (capacitance only) and every other leaf cell is simulated from
-its schematic with estimated wire loads, which is why signoff marks the rows "on the schematic". So access,
-split, droop and the pattern rows are on the extracted slice, the offset rows are wholly extracted, and
-supply current and leakage, which the specification sets on the schematic, also include the extracted
-slice. The pattern rows count 584 bits in each run, at every corner and in both mismatch samples, with no
-wordline error and no DOUT bit moved in a write. In that run's pattern deck at tt, `cells.spice` defines
-`ticsa_slice` as "extracted by Magic", with its 243 wire capacitors, and the deck includes no other
-definition of it, so the extracted slice is what was simulated.
+The figures below come from the `.ci/run` made on a clean clone of commit 6872428 with `../shared` beside
+it and an empty HOME, started 2026-12-25 06:51 UTC. It took 5,642 s (94 minutes) of wall time on 8 cores.
+Every row of `signoff/ticsa.toml` was met, and `signoff/ticsa_slice.toml` gave SIGNOFF PASS. The macro's
+configuration still ended SIGNOFF FAIL, and the run exited with status 2, on one planted fault: the
+write-enable fault in the timing child cell `ticsa_timing_isosae` was not caught, because the patched copy
+kept the built netlist of `ticsa_timing` (see the design failures). The Makefile now rebuilds that netlist
+from its children. `signoff run signoff/ticsa.toml --only faults` on commit ed5da99 then ran each patched
+copy: the write-enable fault gave 2 order errors at every corner (read_orders failed), the tenfold bitline
+wire load a split of 57.0 to 77.5 mV (bitline_split failed at every corner) and the early compare 34 failing
+cases (selftest_bench failed). That run also started clean pattern runs as its baseline, which would have
+ended after this session, so it was stopped before its verdict. The whole `.ci/run` was not repeated after
+commit 6872428.
+
+The table is the run's `spec/table.md` for the macro. In that configuration the column slice is extracted
+from its layout (capacitance only) and every other leaf cell is simulated from its schematic with estimated
+wire loads, which is why signoff marks the rows "on the schematic". So access, split, droop and the pattern
+rows are on the extracted slice, the offset rows are wholly extracted, and supply current and leakage, which
+the specification sets on the schematic, also include the extracted slice. The pattern rows count 584 bits
+in each run, at every corner and in both mismatch samples, with no wordline error and no DOUT bit moved in a
+write. The model, self-test and flow rows are described in the datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -261,31 +268,33 @@ definition of it, so the extracted slice is what was simulated.
 | Sense amplifier input offset, sigma, stretch | at most 8 | 5.9975 | mV | tt, sigma of 30 samples | 5.9975 | 5.9975 | met (stretch) |
 | Average supply current, 100 MHz read-write pattern, self-test logic excluded | at most 250 | 218.84 | uA | tt | 218.84 | 218.84 | met on the schematic |
 | Standby leakage, clock stopped, wordlines low, precharge on | at most 10 | 5.8016 | uA | ff | 5.8016 | 5.8016 | met on the schematic |
-| Timed model against transistor access time | at most 10 |  | % |  |  |  | not measured |
-| March C- controller, self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs left unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routed self-test controller, router violations | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at 200 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Timed model against transistor access time | at most 10 | 0.68605 | % | sf | 0.15831 | 0.68605 | met on the schematic |
+| March C- controller, self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs left unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed self-test controller, router violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at 200 MHz, slow and fast corners, 5% derate | at least 0 | 0.2703 | ns | tt | 0.2703 | 0.2703 | met |
+| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.0463 | ns | tt | 0.0463 | 0.0463 | met |
 | Drawn column slice, reported and not bound | no limit | 163.21 | um2 | the bounding box of ticsa_slice | 163.21 | 163.21 | measured (stretch) |
 | Bitcell alone with its bitline load writes both values | at least 1 | 1 |  | sf | 1 | 1 | met on the schematic |
 | Control pulses of reads, writes and idle cycles at the 5 ns clock, each recovered before the next edge | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Supplies ramped from 0 V with no initial condition, two words written and read back | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Precharge off before the wordline and before WDE after a change of column, ISO up before SAE, SAE off before ISO falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Bitline differential at sense enable, fixed-seed mismatch | at least 100 | 127.72 | mV | sf sample 4 | 127.72 | 162.25 | met on the schematic |
-| Read access, clock edge to valid data, fixed-seed mismatch | at most 4 | 2.2527 | ns | sf sample 4 | 2.2117 | 2.2527 | met on the schematic |
-| Bitline differential at sense enable, fast process at 1.08 V and 125 C, fixed-seed mismatch | at least 100 | 128.39 | mV | ff vdd=1.08 sample 4 | 128.39 | 155.4 | met on the schematic |
-| Read access, fast process at 1.08 V and 125 C, fixed-seed mismatch | at most 4 | 1.7952 | ns | ff vdd=1.08 sample 3 | 1.7721 | 1.7952 | met on the schematic |
+| Bitline differential at sense enable, fixed-seed mismatch | at least 100 | 137.48 | mV | sf sample 4 | 137.48 | 167.47 | met on the schematic |
+| Read access, clock edge to valid data, fixed-seed mismatch | at most 4 | 2.2655 | ns | sf sample 4 | 2.2016 | 2.2655 | met on the schematic |
+| Bitline differential at sense enable, fast process at 1.08 V and 125 C, fixed-seed mismatch | at least 100 | 134.33 | mV | ff vdd=1.08 sample 4 | 134.33 | 155.12 | met on the schematic |
+| Read access, fast process at 1.08 V and 125 C, fixed-seed mismatch | at most 4 | 1.8034 | ns | ff vdd=1.08 sample 4 | 1.7543 | 1.8034 | met on the schematic |
 
 The slice's own configuration, `signoff/ticsa_slice.toml`, passed in the same run (SIGNOFF PASS): DRC and
 LVS of the slice and of two abutted slices, offset sigma 6.00 mV at tt, 5.95 mV at ss and 6.29 mV at ff
-(30 samples each), no kit-rule violation, and the planted layout fault caught by LVS. The planted circuit
-fault of `signoff/ticsa.toml` was caught in the same run.
+(30 samples each), no kit-rule violation, and the planted layout fault caught by LVS. Of the macro's
+planted faults that run caught the tenfold bitline wire load and the early compare of the controller, and
+missed the write-enable fault, as above.
 
 The table below gives each figure at every corner and at the two worst crossings, extracted and on the
 schematic. Access, split and droop come from the read bench, offset sigma from 30 samples of the offset
 bench, and pattern errors from the pattern bench (584 bits a run). The extracted corner figures are from the
-CI run of c9fa77c. The schematic corner figures are of commit 5fadd8f, before the slice was drawn, the
+CI run of c9fa77c, and the CI run of 6872428 gave the same access, split, droop and offset at every corner,
+since its netlists are the same device for device and the read and offset decks did not change. The schematic corner figures are of commit 5fadd8f, before the slice was drawn, the
 review repairs and the replica window: access, split, droop and offset from `signoff sim signoff/ticsa.toml
 read offset` run on a checkout of 5fadd8f on 2026-12-25, and pattern errors from the CI run of commit
 12f4f1f, whose circuit and pattern bench are those of 5fadd8f (5fadd8f changed documents, test inputs and

@@ -115,7 +115,7 @@ when SAE rises), and gives the new word within the access time tACC. The control
 takes DOUT on the next rising edge.
 
 All times are from the rising CLK edge at the pin, at VDD/2. Access is the read bench on the whole macro
-(extracted, worst of its reads, CI run of commit c9fa77c). Setup, hold, DOUT hold and clock-to-Q are
+(extracted, worst of its reads, CI run of commit 6872428). Setup, hold, DOUT hold and clock-to-Q are
 measured by the model bench on transistor block runs (the input registers with their macro loads, and the
 control path), `signoff sim signoff/ticsa.toml model --corner C` on 2026-12-25.
 
@@ -131,8 +131,8 @@ control path), `signoff sim signoff/ticsa.toml model --corner C` on 2026-12-25.
 Setup is the latest data change before the edge, and hold the earliest after it, that still gives the
 right register output with its clock-to-Q no more than 10% late. Note that both are positive, so inputs
 must not change at the clock edge itself. The least period is the one the timing and pattern benches run,
-and every control signal has recovered at least 1.37 ns before the next 5 ns edge at ss (timing bench, the
-worst of ten mismatch samples, CI run of commit c9fa77c).
+and every control signal has recovered at least 1.42 ns before the next 5 ns edge at ss (timing bench, the
+worst of ten mismatch samples, CI run of commit 6872428).
 
 ## Power
 
@@ -146,7 +146,7 @@ run.
 | Read energy (pJ) | 2.886 | 2.250 | 3.905 | 2.264 | 3.719 | extracted |
 | Write energy (pJ) | 2.490 | 1.960 | 3.313 | 1.951 | 3.206 | extracted |
 | Leakage, clock stopped (uA) | 0.166 | 0.077 | 5.912 | 0.090 | 1.408 | extracted |
-| Current at 100 MHz, reads and writes in turn (uA) | 218.8 | | | | | extracted, current bench, CI run of commit c9fa77c |
+| Current at 100 MHz, reads and writes in turn (uA) | 218.8 | | | | | extracted, current bench, CI run of commit 6872428 |
 | Current at 100 MHz, reads and writes in turn (uA) | 224.2 | 195.0 | 279.3 | 195.2 | 263.7 | model |
 | Current at 200 MHz, reads and writes in turn (uA) | 448.2 | 389.9 | 552.7 | 390.4 | 526.0 | model |
 
@@ -173,7 +173,7 @@ Standby leakage, with the clock stopped low, every wordline low and the precharg
 ## Area
 
 Only the column slice is drawn. It is 5.8 um by 28.1 um (163.2 um2, the slice area row of the CI run of
-commit c9fa77c), and eight slices abut on a 5.2 um pitch. The array, decoders and timing block are not
+commit 6872428), and eight slices abut on a 5.2 um pitch. The array, decoders and timing block are not
 drawn, so the macro has no area yet.
 
 ![Drawn column slice](ticsa_slice.png)
@@ -210,8 +210,8 @@ over time.
 
 The model bench simulates the blocks at each corner through the sign-off netlists, writes the parameter file,
 runs the model through a write and a read, and compares its access with a full transistor read of the macro
-in the same run. The table gives its figures (`signoff sim signoff/ticsa.toml model --corner C --samples 0`,
-2026-12-25, with the extracted slice). The model's access is within 0.7% of the transistor read at every
+in the same run. The table gives its figures from the CI run of commit 6872428, with the extracted slice
+(the same to the last printed digit as the `signoff sim` runs of the model bench made earlier that day). The model's access is within 0.7% of the transistor read at every
 corner, against the 10% that the specification allows.
 
 | Parameter | tt | ss | ff | sf | fs | Unit |
@@ -236,11 +236,10 @@ check is therefore optimistic by that much.
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/ticsa.toml` in CI. The figures of the
-rows on the macro come from the CI run of commit c9fa77c, whose circuit is that of this macro device for
-device (the redrawn schematics were compared with netgen). The offset rows come from
-`signoff/ticsa_slice.toml` in the same run. The model, self-test and flow rows come from `signoff sim` runs
-of 2026-12-25 (model bench at every corner, and the self-test and flow benches on the tree of commit 3a14f60).
+The rows of the specification are judged by `signoff run signoff/ticsa.toml` in CI. Every figure below
+comes from the `.ci/run` of commit 6872428 (2026-12-25), in which every row was met. The offset rows come
+from the macro's configuration, which runs the extracted slice alone. The run's one failure was a planted
+fault that the build did not apply, which is described in the README.
 
 | Row of the specification | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
