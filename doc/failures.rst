@@ -237,9 +237,10 @@ Cell slips that raise the split
 Self-test cases failing on the model's hold check
    With the real model in place every case of the self-test bench failed (32 in Icarus and Verilator), and the
    clean run too. The controller's outputs change exactly on the clock edge in RTL, and the model, whose pin
-   hold is 0.122 ns at ss, made each access unknown. The bench now passes the controller's outputs to the model
-   through 0.2 ns, the routed controller's clock-to-Q and wire, which the flow's hold constraint keeps above
-   the macro's pin hold. The bench then counted no failure, and the planted compare fault 34.
+   hold is 0.122 ns at ss, made each access unknown. The bench first passed the controller's outputs to the model
+   through 0.2 ns, and now through 0.13 ns, just past the macro's pin hold, the earliest launch that the
+   flow's hold constraint allows. With either delay the bench counted no failure, and the planted compare
+   fault 34.
 
 Planted fault in a timing child cell not rebuilt
    In the .ci/run of commit 6872428 the planted write-enable fault was not caught: read_orders stayed at 0

@@ -27,9 +27,9 @@ module ticsa_bist_tb;
 
   // PINS OF THE MACRO
   // The controller's registers switch exactly on the clock edge here, which the model's pin hold check
-  // rejects. The routed controller launches them later by its clock-to-Q and wire, and its flow holds that
-  // above the macro's pin hold (0.122 ns at ss), so the bench puts back 0.2 ns.
-  localparam realtime LAUNCH_NS = 0.2;
+  // rejects. The flow's hold constraint keeps the routed block's outputs at least the macro's pin hold
+  // (0.122 ns at ss) after the edge, so the bench launches them just past that bound.
+  localparam realtime LAUNCH_NS = 0.13;
   logic ce_pin, we_pin;
   logic [4:0] addr_pin;
   logic [7:0] din_pin;

@@ -189,7 +189,7 @@ a 10 ps step, SAE came 2.5% earlier at tt than in the read deck, and with 50 ps 
 ### Figures
 
 The figures below come from `signoff sim signoff/ticsa.toml model --corner C --samples 0`, run on this
-machine on 2026-12-25 at every corner, on the netlists of the commit that adds the model. One run took 3.4
+machine on 2026-12-25 at every corner, on the netlists of commit 3f2fee6, which adds the model and whose circuit is that of b087dd6. One run took 3.4
 (ff) to 5.0 minutes (tt) of wall time and 6.3 to 9.0 CPU minutes, and the full read is its longest part.
 
 | Figure | tt | ss | ff | sf | fs |

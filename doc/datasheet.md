@@ -90,10 +90,10 @@ the eight sense amplifiers and output latches. A slower clock edge adds to the a
 | VDD | 1.08 | 1.32 | V |
 | Temperature | -40 | 125 | C |
 | Clock period | 5 | | ns |
-| Clock high or low time | 1 | | ns |
+| Clock high or low time | 2.5 | | ns |
 
-Each access is timed by the macro itself from the rising edge, so the duty cycle does not matter as long as
-each phase is long enough for the clock pin to reach its level. The 5 ns period is the one that the timing
+Each access is timed by the macro itself from the rising edge, and the falling edge starts nothing. No bench
+ran a clock phase shorter than the 2.5 ns of the 5 ns clock, so that is the least high or low time given. The 5 ns period is the one that the timing
 bench (ten mismatch samples at every corner) and the March fragment of the pattern bench run at. With CLK
 stopped high or low, every wordline is low and the precharge is on.
 

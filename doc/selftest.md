@@ -79,7 +79,8 @@ model, or the file named by `TICSA_MODEL`. The bench expects of the model:
 
 The controller's outputs change exactly on the clock edge in RTL, which the model's pin hold check (0.122 ns at
 ss) rejects, so every case failed with the model's hold violations. The bench now passes them to the model
-through a 0.2 ns delay, the routed block's clock-to-Q and wire, which the flow holds above the macro's pin hold.
+through 0.13 ns, just past the macro's pin hold, which is the earliest launch that the flow's hold constraint
+allows.
 
 ## Flow
 
