@@ -46,16 +46,17 @@ def run(command, echo=True):
     return result.stdout
 
 
-def icarus(name, sources):
-    image = os.path.join(WORK, name + ".vvp")
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", image] + sources, echo=False)
-    return run(["vvp", "-n", image])
+def icarus(name, sources, work=WORK, options=(), echo=True):
+    image = os.path.join(work, name + ".vvp")
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale"] + list(options) + ["-o", image] + sources, echo=False)
+    return run(["vvp", "-n", image], echo=echo)
 
 
 def verilator(name, sources):
     folder = os.path.join(WORK, "verilator_" + name)
     shutil.rmtree(folder, ignore_errors=True)
-    # Verilator has no unknown values, so the bench's x words start as zero.
+    # Verilator has no unknown values, so the bench's x words start as zero and its cases with unknown
+    # data are left out. Those are judged in the Icarus run only.
     run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
          "--x-assign", "0", "--x-initial", "0", "--top-module", "ticsa_bist_tb",
          "-Mdir", folder, "-o", name] + sources, echo=False)

@@ -59,6 +59,54 @@ def route_violations(metrics_path):
     return int(metrics[key])
 
 
+def input_delays(sdc_text, ports):
+    """Max and min input delay of one port group, with the script's own variables resolved."""
+    variables = dict(re.findall(r"^set (\w+) +(\S+)", sdc_text, re.M))
+    pattern = r"^set_input_delay .*-(max|min) (\S+) \[get_ports \{%s\}\]$" % re.escape(ports)
+    found = {}
+    for side, value in re.findall(pattern, sdc_text, re.M):
+        if side in found:
+            raise ValueError("%s has two %s input delays" % (ports, side))
+        if value.startswith("$"):
+            if value[1:] not in variables:
+                raise ValueError("%s is not set" % value)
+            value = variables[value[1:]]
+        found[side] = float(value)
+    if set(found) != {"max", "min"}:
+        raise ValueError("%s lacks a max or a min input delay" % ports)
+    return found["max"], found["min"]
+
+
+def read_access(record_text):
+    """Access in ns of every row of the Read tables of the crossings record, as (row, access) pairs."""
+    tables = re.findall(r"^Read\n~+\n\n(.*?)(?:\n\n|\Z)", record_text, re.S | re.M)
+    if not tables:
+        raise ValueError("no Read table")
+    rows = []
+    for table in tables:
+        lines = table.splitlines()
+        rules = [index for index, line in enumerate(lines) if re.fullmatch(r"=+( +=+)*", line)]
+        starts = [match.start() for match in re.finditer(r"=+", lines[0])] if lines else []
+        if len(lines) < 5 or rules != [0, 2, len(lines) - 1] or len(starts) < 2:
+            raise ValueError("Read table is not a simple table with rows")
+        ends = starts[1:] + [None]
+        header = [lines[1][start:end].strip() for start, end in zip(starts, ends)]
+        if "Access (ns)" not in header:
+            raise ValueError("Read table has no access column")
+        column = header.index("Access (ns)")
+        gaps = [index for index, mark in enumerate(lines[0][:starts[-1]]) if mark == " "]
+        for line in lines[3:-1]:
+            name = line[:starts[1]].strip()
+            if any(line[index:index + 1].strip() for index in gaps):
+                raise ValueError("row %s runs across the columns of the Read table" % name)
+            text = line[starts[column]:ends[column]].strip()
+            try:
+                rows.append((name, float(text)))
+            except ValueError:
+                raise ValueError("access of %s reads %r" % (name, text)) from None
+    return rows
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME", "")
     if not os.path.isabs(flow_home) or not os.path.isfile(os.path.join(flow_home, "Makefile")):

@@ -4,13 +4,19 @@ set clk_period 5.0
 set chip_budget [expr {0.2 * $clk_period}]
 
 # MACRO PIN TIMING
-# Measured on transistors. Access is the read bench at ss in the CI run of c9fa77c. DOUT hold and the pin
-# setup and hold come from the model bench (`signoff sim signoff/ticsa.toml model --corner ss|ff`, run on
-# 2026-12-25). Setup and hold are the worse of ss and ff, which is ss for both (ff gave 0.056 and 0.022 ns).
-set macro_access_ss 2.857     ;# CLK rising to DOUT valid, ss
-set macro_dout_hold_ff 1.139  ;# CLK rising to the output latch opening, ff
-set macro_setup 0.102         ;# CE, WE, A, DIN setup to CLK, ss
-set macro_hold 0.122          ;# CE, WE, A, DIN hold after CLK, ss
+# Measured on transistors. The slow Liberty corner stands for the slow process at 1.08 V and the fast one for
+# the fast process at 1.32 V, each from -40 to 125 C, so DOUT takes the slowest read access and the earliest
+# DOUT change over those ranges. The access is that of ss at 1.08 V and 125 C (2.885 ns against 2.857 ns at
+# -40 C) in the Read table of the extracted set of the corner crossings record (doc/crossings.rst), the
+# slowest of every corner and crossing there. The fastest access there is ff at 1.32 V and -40 C (1.295 ns,
+# against 1.318 ns at 125 C), and DOUT hold is taken at that corner. The record has no crossing of the fast
+# process with best-case passives. DOUT hold and the pin setup and hold come from the model bench
+# (`signoff sim signoff/ticsa.toml model --corner ss|ff`, run on 2026-12-25), and setup and hold are the
+# worse of ss and ff, which is ss for both (ff gave 0.056 and 0.022 ns).
+set macro_access_slow 2.885     ;# CLK rising to DOUT valid, ss, 1.08 V, 125 C
+set macro_dout_hold_fast 1.139  ;# CLK rising to the output latch opening, ff, 1.32 V, -40 C
+set macro_setup 0.102           ;# CE, WE, A, DIN setup to CLK, ss
+set macro_hold 0.122            ;# CE, WE, A, DIN hold after CLK, ss
 
 current_design ticsa_bist
 
@@ -38,8 +44,8 @@ set macro_inputs [get_ports {ce we addr[*] din[*]}]
 set_output_delay {*}$outside -max $macro_setup $macro_inputs
 set_output_delay {*}$outside -min [expr {-$macro_hold}] $macro_inputs
 
-set_input_delay {*}$outside -max $macro_access_ss [get_ports {dout[*]}]
-set_input_delay {*}$outside -min $macro_dout_hold_ff [get_ports {dout[*]}]
+set_input_delay {*}$outside -max $macro_access_slow [get_ports {dout[*]}]
+set_input_delay {*}$outside -min $macro_dout_hold_fast [get_ports {dout[*]}]
 
 set chip_inputs [get_ports {start rst_n}]
 set_input_delay {*}$outside -max $chip_budget $chip_inputs

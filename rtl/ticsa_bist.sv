@@ -65,7 +65,9 @@ module ticsa_bist (
   logic [7:0] expected_word;
   logic       mismatch;
   assign expected_word = {8{expect_pending}};
-  assign mismatch = check_pending && (dout != expected_word);
+  // The compare is a case inequality, so a DOUT bit that is x or z in simulation fails the read.
+  // Synthesis sees an ordinary compare.
+  assign mismatch = check_pending && (dout !== expected_word);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

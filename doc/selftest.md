@@ -38,13 +38,19 @@ and is held until the sense enable of the next read, more than 1 ns after the ne
 therefore compares DOUT on edge N+1. The operation, its expected word and its address follow the read through a
 two-stage pipeline to that edge.
 
+A DOUT bit that is unknown (x or z) when it is compared fails the read, because the compare is a case inequality
+(`!==`). Synthesis treats it as an ordinary compare.
+
 ## Testbenches
 
 `tests/ticsa_bist_tb.sv` runs the controller around the macro's model with a free-running 200 MHz clock. Faults
 are written into the model's array (`dut.mem[address][bit]`) at every falling clock edge, between the macro's
 writes and its next access. Every case starts from an unknown array and a reset. A case passes when the test
 completes with 320 accesses and the controller reports the expected address, the expected word and the word read
-with the faulty bit, and the failing read belongs to the element given in the table below.
+with the faulty bit, and the failing read belongs to the element given in the table below. The model's
+`violations` must also stay at 0 over the case, so a run that breaks the macro's pin timing fails even when the
+controller passes. The controller is reset before the first clock edge, so the model never samples its pins
+unknown.
 
 | Case | Fault | Cell | First element to catch it |
 |---|---|---|---|
@@ -61,10 +67,15 @@ with the faulty bit, and the failing read belongs to the element given in the ta
 | fall_clears_upper | word 7 falling clears word 8 | bit 2 | 2 |
 | fall_sets_lower | word 11 falling sets word 10 | bit 7 | 3 |
 | fall_clears_lower | word 30 falling clears word 29 | bit 5 | 4 |
+| stuck_at_unknown | reads unknown (x) | 6 bit 4 | 1 |
+| early_launch | macro inputs launched 0.05 ns after the edge, inside the pin hold | every word | 1 |
 
-The coupling cases couple the same bit of neighbouring words, which sit side by side in one row. A case that
-misses is printed as `MISS` with the reason and counted. The bench runs in Icarus and in Verilator, and
-`selftest.failures` is the sum of both counts. Verilator has no unknown values, so there the array starts at zero.
+The coupling cases couple the same bit of neighbouring words, which sit side by side in one row. In early_launch
+the model spoils every access and drives an unknown DOUT, and the case passes when the first read (address 0)
+fails with an unknown word and the model has counted at least one violation. A case that misses is printed as
+`MISS` with the reason and counted. The bench runs in Icarus and in Verilator, and `selftest.failures` is the sum
+of both counts. Verilator has no unknown values, so there the array starts at zero and the two cases with
+unknown data run in Icarus only.
 
 `tests/ticsa_bist_reset_tb.sv` runs the controller alone in Icarus with DOUT unknown. It checks every output bit
 for x or z once just after reset is asserted and before any clock edge, for four cycles in reset and for ten
@@ -90,19 +101,29 @@ slow and fast standard-cell Liberty, and then times the routed design at both co
 `make flow-plot` redraws `doc/ticsa_bist.png` from the GDS.
 
 The port budgets in `flow/ticsa_bist.sdc` count from the mean clock arrival at the controller's registers, because
-the macro's registers sit on the same clock. The macro's figures were measured on transistors: access by the read
-bench at ss (CI run of commit c9fa77c), DOUT hold and the pin setup and hold by the model bench
-(`signoff sim signoff/ticsa.toml model --corner ss` and `--corner ff`, 2026-12-25). Setup and hold take the worse
-of ss and ff, which is ss for both (ff gave 0.056 and 0.022 ns).
+the macro's registers sit on the same clock. The macro's figures were measured on transistors. The slow Liberty
+corner stands for the slow process at 1.08 V and the fast one for the fast process at 1.32 V, each from -40 to
+125 C, so DOUT's latest change is the slowest access over the first range and its earliest the DOUT hold at the
+fastest point of the second. The slowest access in the corner crossings record (`doc/crossings.rst`, extracted
+set) is 2.885 ns at ss, 1.08 V and 125 C, against 2.857 ns at the ss corner (-40 C). The fastest there is the ff
+corner (1.32 V, -40 C, 1.295 ns, against 1.318 ns at 125 C), and DOUT hold is taken at that corner. The record
+has no crossing of the fast process with best-case passives. DOUT hold and the pin setup and hold come from the
+model bench (`signoff sim signoff/ticsa.toml model --corner ss` and `--corner ff`, 2026-12-25). Setup and hold
+take the worse of ss and ff, which is ss for both (ff gave 0.056 and 0.022 ns). A unit test checks that DOUT's
+input delay is not below the slowest access of the crossings record and that its hold is not after the least
+DOUT hold of the model figures.
 
 | Ports | Max | Min | Source |
 |---|---|---|---|
-| dout (input) | 2.857 ns | 1.139 ns | access at ss, DOUT hold (output latch closed until SAE) at ff |
+| dout (input) | 2.885 ns | 1.139 ns | access at ss, 1.08 V, 125 C, DOUT hold (output latch closed until SAE) at ff |
 | ce, we, addr, din (output) | 0.102 ns | -0.122 ns | pin setup and hold at ss |
 | start, rst_n (input) | 1.0 ns | 0 | a fifth of the period |
 | done, fail, fail_addr, fail_data, fail_expected (output) | 1.0 ns | 0 | a fifth of the period |
 
-With these constraints `signoff sim signoff/ticsa.toml flow --corner tt` gave no routing violation, 0.270 ns of
-setup slack and 0.046 ns of hold slack, the worse of the slow and fast corners (2026-12-25).
+With these constraints `signoff sim signoff/ticsa.toml flow --corner tt` gave no routing violation, 0.378 ns of
+setup slack and 0.046 ns of hold slack, the worse of the slow and fast corners (2026-12-25). With the 2.857 ns
+access taken before, the same flow gave 0.270 ns and 0.046 ns. The slack rose with the later DOUT because the
+timing repair after global routing, whose estimate then put the path from DOUT to `fail_addr` 0.012 ns short,
+upsized one gate on it.
 
 ![Routed controller](ticsa_bist.png)
