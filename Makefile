@@ -1,6 +1,6 @@
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := pattern read current leakage timing powerup pins
+STIMULI := pattern fragment read current leakage timing powerup pins short_cycle
 GENERATED := build/generated/ticsa_array.spice build/generated/cell_nodes.spice \
 	$(STIMULI:%=build/generated/%_stimulus.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

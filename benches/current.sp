@@ -6,7 +6,9 @@
 .include $ROOT/benches/cell_nodes.spice
 
 * the first (idle) cycle is start-up and the nanosecond after the last cycle is margin, so both are left out
-.option method=gear klu
+* noopiter goes straight to gmin stepping. From the .ic start the plain Newton solve fails after about 100
+* full iterations, and gmin stepping finds the same operating point with or without it.
+.option method=gear klu noopiter
 .tran 10p {tstop} 20n 50p
 
 .control

@@ -6,7 +6,9 @@
 .include $ROOT/benches/cell_nodes.spice
 
 * one idle clock at 10 ns, then 60 ns stopped; taken from a transient because a failed operating point goes unseen
-.option method=gear klu
+* noopiter goes straight to gmin stepping. From the .ic start the plain Newton solve fails after about 100
+* full iterations, and gmin stepping finds the same operating point with or without it.
+.option method=gear klu noopiter
 .tran 10p 80n 40n 200p
 
 .control

@@ -163,13 +163,21 @@ def last_crossing(time, douts, bits, half, start, stop):
     return latest
 
 
+def wordline(waves, row):
+    # as saved inside the macro, or renamed by the deck
+    for name in (f"v(xdut.wl{row})", f"wl{row}", f"v(wl{row})"):
+        if name in waves:
+            return waves[name]
+    raise MeasureError(f"wordline {row} missing")
+
+
 def check_pattern(waves, cycles, memory, dout_start):
     """Errors of a whole-macro run: wrong read bits, wrong wordlines and DOUT bits moved in writes."""
     time = signal(waves, "time")
     vdd, edges, stops = cycle_windows(time, waves, cycles)
     half = vdd / 2
     douts = [signal(waves, f"dout{bit}") for bit in range(sequence.BITS)]
-    wordlines = [signal(waves, f"wl{row}") for row in range(16)]
+    wordlines = [wordline(waves, row) for row in range(16)]
     memory = dict(memory)
 
     data_errors = wordline_errors = moves = bits = 0
@@ -484,15 +492,15 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["pattern", "read", "powerup", "timing", "cells"])
+    parser.add_argument("bench", choices=["pattern", "fragment", "read", "powerup", "timing", "cells"])
     parser.add_argument("raw", nargs="?")
     args = parser.parse_args(argv)
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.raw")
 
     try:
         waves = read_raw(raw)
-        if args.bench == "pattern":
-            make_cycles, make_contents, dout = sequence.SEQUENCES["pattern"]
+        if args.bench in ("pattern", "fragment"):
+            make_cycles, make_contents, dout = sequence.SEQUENCES[args.bench]
             figures = check_pattern(waves, make_cycles(), make_contents(), dout)
         elif args.bench == "read":
             figures = read_bench(waves)

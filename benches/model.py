@@ -1,8 +1,10 @@
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+from time import monotonic, sleep
 
 import numpy
 
@@ -17,18 +19,31 @@ NGSPICE_MINUTES = 20
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
                         r"unable to open|is not a valid .* line|undefined parameter|too (few|many) parameters", re.I | re.M)
 
-# Wire loads of the macro netlist; the bitline's is read from the array
+# Wire load of the macro netlist's bitlines, read from the array
 ARRAY_NETLIST = ROOT / "spice" / "ticsa_array.spice"
 BITLINE_WIRE = re.compile(r"^XCBL(B?)(\d+) BL\1\2 VSS cparasitic C=(\S+)f$", re.M)
-WORDLINE_WIRE_FF = 9.15
 
-# CONTROL DECK
-# The read of word 31 after a write of word 29 is the first read of the read bench.
-CONTROL_CYCLES = sequence.read_cycles()[:3]
-READ_ROW = 15
+# CONTROL LINES
+# The control segments and the lines that the sense deck replays come from the first read of the full read.
 REPLAY_LEAD_NS = 1.0
 REPLAY_SPAN_NS = 5.0
-REPLAYED = ("pcb0", "pcb1", "s0", "s1", f"wl{READ_ROW}", "iso", "sae")
+# The replay runs on until every line of the macro has recovered, and this much longer, before the charge probe.
+REPLAY_SETTLE_NS = 0.5
+REPLAYED = ("pcb0", "pcb1", "s0", "s1", "iso", "sae")
+
+# RECOVERY AND CLOCK PHASES
+# Lines that return to a rail after every access, the chain's inner nodes among them, and lines that the
+# precharge or the sense amplifier returns to VDD. A line has recovered within a tenth of VDD of its rest level.
+TIMING = "xdut.xtiming"
+RAIL_LINES = tuple(f"{TIMING}.{name}" for name in ("go", "ch2", "ch4", "ch7", "ch9", "ch11", "ch13", "rel", "ch15", "arm",
+                                                   "dwlx")) + tuple(f"xdut.{name}" for name in ("acc", "wlen", "iso", "sae", "wde"))
+HIGH_LINES = ((f"{TIMING}.rbl",) + tuple(f"xdut.{side}{column}" for column in range(16) for side in ("bl", "blb"))
+              + tuple(f"xdut.xslice{bit}.{name}" for bit in range(sequence.BITS) for name in ("dl", "dlb"))
+              + tuple(f"xdut.{name}{bit}" for bit in range(sequence.BITS) for name in ("sa", "sab")))
+RECOVERED_SHARE = 0.10
+ONE_SHOT = f"{TIMING}.go"
+ARMED = f"{TIMING}.xoneshot.clkd5"
+SET_SHARE = 0.90
 
 # SENSE DECK
 PROBE_CURRENT_A = 10e-6
@@ -42,6 +57,9 @@ REGISTER_STOP_NS = 7.0
 SEARCH_RANGE_NS = (-0.5, 1.5)
 SEARCH_STEPS = 6
 LATE_SHARE = 0.10
+
+# MODEL RUN
+TESTBENCH_PERIOD_NS = 5.0
 
 
 class BenchError(Exception):
@@ -70,15 +88,24 @@ def rise_time(time, values, threshold, start, stop, name):
     return found[0]
 
 
-def control_segments(waves, cycles, row=READ_ROW):
-    """Times of CLK, WLEN, the wordline's rise and fall, and SAE in the read with the latest SAE."""
+def first_read(cycles):
+    for cycle in cycles:
+        if cycle.enable and not cycle.write:
+            return cycle
+    raise MeasureError("no read cycle")
+
+
+def control_segments(waves, cycles, first=False):
+    """Times of CLK, WLEN, the wordline's rise and fall, and SAE in the read with the latest SAE, or in the first
+    read."""
     time = signal(waves, "time")
     vdd, edges, stops = measure.cycle_windows(time, waves, cycles)
     half = vdd / 2
     worst = None
     for cycle, start, stop in zip(cycles, edges, stops):
-        if not cycle.enable or cycle.write:
+        if not cycle.enable or cycle.write or (first and worst):
             continue
+        row = cycle.address >> 1
         clock = measure.clock_mid(time, waves, half, start)
         enable = rise_time(time, signal(waves, "wlen"), half, clock, stop, "WLEN")
         wordline = rise_time(time, signal(waves, f"wl{row}"), half, enable, stop, f"WL{row}")
@@ -91,6 +118,63 @@ def control_segments(waves, cycles, row=READ_ROW):
     if worst is None:
         raise MeasureError("no read cycle")
     return worst
+
+
+def recovery(waves, cycles, rail_lines, high_lines, share=RECOVERED_SHARE):
+    """Longest time from the clock edge of an access until every line is back, for good, within share * VDD of its
+    rest level: the rail it sat at before the edge, or VDD."""
+    time = signal(waves, "time")
+    vdd, edges, stops = measure.cycle_windows(time, waves, cycles)
+    band = share * vdd
+    latest = None
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not cycle.enable:
+            continue
+        if stop > time[-1]:
+            raise MeasureError("the run ends inside an access")
+        clock = measure.clock_mid(time, waves, vdd / 2, start)
+        before = start - measure.SAMPLE_BEFORE_EDGE_NS * 1e-9
+        for name in rail_lines + high_lines:
+            values = signal(waves, name)
+            if name in high_lines:
+                rest = vdd
+            else:
+                rest = vdd if level_at(time, values, before) > vdd / 2 else 0.0
+            away = numpy.nonzero((time > clock) & (time < stop) & (numpy.abs(values - rest) > band))[0]
+            if not len(away):
+                continue
+            last = away[-1]
+            if last + 1 == len(time) or time[last + 1] >= stop:
+                raise MeasureError(f"{name} has not recovered by the next clock edge")
+            edge = rest + band if values[last] > rest else rest - band
+            back = time[last] + (edge - values[last]) / (values[last + 1] - values[last]) * (time[last + 1] - time[last])
+            latest = back - clock if latest is None else max(latest, back - clock)
+    if latest is None:
+        raise MeasureError("no access moved any line")
+    return latest
+
+
+def clock_phases(waves, cycles, one_shot=ONE_SHOT, armed=ARMED, share=SET_SHARE):
+    """Least high phase, from the rising clock to the one-shot set to share * VDD, and least low phase, from the
+    falling clock to the set window open again (the delayed inverse of the clock back at share * VDD)."""
+    time = signal(waves, "time")
+    vdd, edges, stops = measure.cycle_windows(time, waves, cycles)
+    clock = signal(waves, "clk")
+    high = low = None
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not cycle.enable:
+            continue
+        rise = measure.clock_mid(time, waves, vdd / 2, start)
+        falls = crossings(time, clock, vdd / 2, rise, stop, rising=False)
+        if not falls:
+            raise MeasureError("the clock does not fall within a cycle")
+        set_at = rise_time(time, signal(waves, one_shot), share * vdd, rise, stop, "the one-shot")
+        armed_at = rise_time(time, signal(waves, armed), share * vdd, falls[0], stop, "the set window")
+        high = max(high or 0.0, set_at - rise)
+        low = max(low or 0.0, armed_at - falls[0])
+    if high is None:
+        raise MeasureError("no access to take the clock phases from")
+    return high, low
 
 
 def sense_segments(time, sense_enable, true_node, complement_node, dout, vdd, start):
@@ -217,7 +301,8 @@ PARAMETERS = (
     ("T_CONTROL_NS", "t_control_ns"), ("T_WORDLINE_NS", "t_wordline_ns"), ("T_WINDOW_NS", "t_window_ns"),
     ("T_OPEN_NS", "t_open_ns"), ("T_SENSE_NS", "t_sense_ns"), ("T_OUTPUT_NS", "t_output_ns"), ("I_CELL_UA", "i_cell_ua"),
     ("C_BITLINE_FF", "c_bitline_ff"), ("READ_ENERGY_PJ", "read_energy_pj"), ("WRITE_ENERGY_PJ", "write_energy_pj"),
-    ("LEAKAGE_UA", "leakage_ua"), ("SETUP_NS", "setup_ns"), ("HOLD_NS", "hold_ns"), ("VDD_V", "vdd_v"),
+    ("LEAKAGE_UA", "leakage_ua"), ("SETUP_NS", "setup_ns"), ("HOLD_NS", "hold_ns"), ("V_REFERENCE_MV", "v_reference_mv"),
+    ("MIN_CYCLE_NS", "min_cycle_ns"), ("MIN_HIGH_NS", "min_high_ns"), ("MIN_LOW_NS", "min_low_ns"), ("VDD_V", "vdd_v"),
 )
 
 
@@ -244,6 +329,7 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu_s = {}
 
     def deck(self, title, body):
         return "\n".join([title, f".include {self.header}", f".include {self.netlist}", body, ".end", ""])
@@ -271,12 +357,20 @@ class Corner:
         return name, process
 
     def finish(self, job):
+        # reaped here rather than by Popen.wait, for the CPU time of each deck
         name, process = job
-        try:
-            code = process.wait(timeout=NGSPICE_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            raise BenchError(f"{name} ran past {NGSPICE_MINUTES} minutes")
+        deadline = monotonic() + NGSPICE_MINUTES * 60
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if monotonic() > deadline:
+                process.kill()
+                process.wait()
+                raise BenchError(f"{name} ran past {NGSPICE_MINUTES} minutes")
+            sleep(0.2)
+        code = process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_s[name] = self.cpu_s.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         bad = ERROR_LINE.search(text)
         if code != 0 or bad:
@@ -289,11 +383,6 @@ class Corner:
 
 
 # DECKS
-def stimulus(cycles):
-    sequence.SEQUENCES["model_control"] = (lambda: cycles, None, None)
-    return sequence.stimulus("model_control")
-
-
 def cell_states(contents, columns, rows, prefix):
     lines = []
     for address, word in sorted(contents.items()):
@@ -305,44 +394,6 @@ def cell_states(contents, columns, rows, prefix):
                 name = prefix(row, column)
                 lines.append(f".ic v({name}.q)={high} v({name}.qb)={low}")
     return lines
-
-
-def control_deck(corner):
-    # the macro with one row of cells in its array, so the control lines carry their real loads
-    ports = [f"BL{c}" for c in range(16)] + [f"BLB{c}" for c in range(16)] + [f"WL{r}" for r in range(16)]
-    lines = [
-        f".include {ROOT}/spice/ticsa.spice",
-        f".include {ROOT}/benches/drivers.spice",
-        "* ONE ROW ARRAY",
-        ".subckt ticsa_array " + " ".join(ports) + " VDD VSS",
-    ]
-    lines += [f"xr{READ_ROW}c{c} BL{c} BLB{c} WL{READ_ROW} VDD VSS ticsa_bitcell" for c in range(16)]
-    wire = bitline_wire_ff(ARRAY_NETLIST.read_text())
-    lines += [f"xcbl{c} BL{c} VSS cparasitic c={wire}f" for c in range(16)]
-    lines += [f"xcblb{c} BLB{c} VSS cparasitic c={wire}f" for c in range(16)]
-    lines += [f"xcwl{r} WL{r} VSS cparasitic c={WORDLINE_WIRE_FF}f" for r in range(16)]
-    lines.append(".ends ticsa_array")
-    lines.append(stimulus(CONTROL_CYCLES))
-    make_contents, dout = sequence.SEQUENCES["read"][1:]
-    lines += cell_states(make_contents(), range(16), {READ_ROW}, lambda r, c: f"xdut.xarray.xr{r}c{c}")
-    for bit in range(sequence.BITS):
-        high, low = ("{vdd}", "0") if (dout >> bit) & 1 else ("0", "{vdd}")
-        lines.append(f".ic v(xdut.xout{bit}.q)={high} v(xdut.xout{bit}.qb)={low} v(xdut.sa{bit})={{vdd}} v(xdut.sab{bit})={{vdd}}")
-    lines.append(".ic v(xdut.xtiming.go)=0")
-    saved = ["clk", "vdd", "xdut.wlen", "xdut.acc"] + [f"xdut.{name}" for name in REPLAYED]
-    lines += [
-        ".option method=gear klu",
-        # The read deck's step, so that both see the same integration error. A 10 ps step puts SAE 2.5% earlier.
-        ".tran 10p {tstop} 0 50p",
-        ".control",
-        "set filetype=ascii",
-        "save " + " ".join(f"v({name})" for name in saved),
-        "run",
-        *(f"let {name.split('.')[-1]} = v({name})" for name in saved if name.startswith("xdut.")),
-        "write control.raw clk vdd wlen acc " + " ".join(REPLAYED),
-        ".endc",
-    ]
-    return corner.deck("* Ticsa control path: macro with one row of cells, write then read", "\n".join(lines))
 
 
 def replay(time, values, start, stop, step=10e-12, tolerance=1e-3):
@@ -363,18 +414,20 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time * 1e9:.5f}n {level:.5f}" for time, level in points) + ")"
 
 
-def sense_deck(corner, waves, clock):
+def sense_deck(corner, waves, read, clock, span=REPLAY_SPAN_NS):
     """Two extracted slices, each with a column pair of cells, its output latch and DOUT load, reading opposite
-    values under the control lines replayed from the control deck. A charge probe on the first slice's
+    values under the control lines replayed from the full read. A charge probe on the first slice's
     discharging line follows the read, and a lone cell gives the read current."""
     time = signal(waves, "time")
     start = clock - REPLAY_LEAD_NS * 1e-9
-    stop = start + REPLAY_SPAN_NS * 1e-9
-    selected = CONTROL_CYCLES[-1].address & 1
+    stop = start + span * 1e-9
+    selected = read.address & 1
+    row = read.address >> 1
+    wordline = f"wl{row}"
     lines = ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "* REPLAYED CONTROL LINES"]
-    probe_off = REPLAY_SPAN_NS + 0.5
+    probe_off = span + 0.5
     probe_on = probe_off + 0.5
-    for name in REPLAYED:
+    for name in REPLAYED + (wordline,):
         points = replay(time, signal(waves, name), start, stop)
         if name == f"pcb{selected}":
             # precharge off again for the probe
@@ -382,15 +435,15 @@ def sense_deck(corner, waves, clock):
         lines.append(f"v{name} {name} 0 {pwl(points)}")
 
     contents = sequence.read_start()
-    stored = contents[CONTROL_CYCLES[-1].address] & 1
+    stored = contents[read.address] & 1
     wire = bitline_wire_ff(ARRAY_NETLIST.read_text())
     for slice_index, flipped in enumerate((0, 1)):
         prefix = f"k{slice_index}"
         lines.append(f"* SLICE {slice_index}, COLUMN PAIR AND OUTPUT")
-        for row in range(16):
-            wordline = f"wl{READ_ROW}" if row == READ_ROW else "0"
+        for other in range(16):
+            gate = wordline if other == row else "0"
             for column in (0, 1):
-                lines.append(f"x{prefix}r{row}c{column} {prefix}bl{column} {prefix}blb{column} {wordline} vdd 0 ticsa_bitcell")
+                lines.append(f"x{prefix}r{other}c{column} {prefix}bl{column} {prefix}blb{column} {gate} vdd 0 ticsa_bitcell")
         for column in (0, 1):
             lines.append(f"x{prefix}cbl{column} {prefix}bl{column} 0 cparasitic c={wire}f")
             lines.append(f"x{prefix}cblb{column} {prefix}blb{column} 0 cparasitic c={wire}f")
@@ -411,7 +464,7 @@ def sense_deck(corner, waves, clock):
     # a stored 0 pulls BL, a stored 1 pulls BLB
     probed = f"k0{'blb' if stored else 'bl'}{selected}"
     current = PROBE_CURRENT_A
-    saved = ["vdd", "sae"] + [f"k{index}{name}" for index in (0, 1) for name in ("sa", "sab", "dout")]
+    saved = ["vdd", "sae", wordline] + [f"k{index}{name}" for index in (0, 1) for name in ("sa", "sab", "dout")]
     lines += [
         "* CHARGE PROBE",
         f"iprobe {probed} 0 pwl(0 0 {probe_on}n 0 {probe_on + 0.01}n {current} {probe_on + PROBE_NS}n {current}"
@@ -422,7 +475,7 @@ def sense_deck(corner, waves, clock):
         ".ic v(xcell.q)=0 v(xcell.qb)={vdd}",
         "* CELL CHARGE over the replayed wordline pulse",
         "vpbl pbl 0 {vdd}", "vpblb pblb 0 {vdd}",
-        f"xpulse pbl pblb wl{READ_ROW} vdd 0 ticsa_bitcell",
+        f"xpulse pbl pblb {wordline} vdd 0 ticsa_bitcell",
         ".ic v(xpulse.q)=0 v(xpulse.qb)={vdd}",
         ".option method=gear klu",
         f".tran 5p {probe_on + PROBE_NS + 0.5}n 0 10p",
@@ -440,7 +493,16 @@ def sense_deck(corner, waves, clock):
     ]
     return (corner.deck("* Ticsa sense path: extracted slices reading both values, output latches", "\n".join(lines)),
             {"probe_on": probe_on * 1e-9, "probe_end": (probe_on + PROBE_NS + 0.3) * 1e-9,
-             "lead": REPLAY_LEAD_NS * 1e-9, "replay_end": REPLAY_SPAN_NS * 1e-9})
+             "lead": REPLAY_LEAD_NS * 1e-9, "replay_end": span * 1e-9, "wordline": wordline,
+             "reference": "bltrue" if stored else "blcomp"})
+
+
+def reference_fall(time, wordline, reference, vdd, fire):
+    """Fall of the reference line, the one the cell does not pull, from its level as the wordline rises to its
+    lowest before SAE."""
+    opened = rise_time(time, wordline, vdd / 2, time[0], fire, "the wordline")
+    lowest = measure.window_min(time, reference, opened, fire)
+    return level_at(time, reference, opened) - lowest
 
 
 def worst_sense(waves, vdd, start):
@@ -526,24 +588,31 @@ def register_results(waves, offsets, references=None):
 
 
 def register_search(corner):
+    """Setup and hold at the pins, the worst over the cases, by a three-way search for each case between the ends
+    of SEARCH_RANGE_NS. The first deck holds the reference captures, with data at the upper end, beside the
+    lower probes of the first step. Where every case passes there, the upper probes of that step cannot move the
+    result and are left out."""
     low, high = SEARCH_RANGE_NS
     count = len(REGISTER_CASES)
-    waves = corner.simulate("registers", register_deck(corner, [high] * count + [low] * count))
-    first = register_results(waves, [high] * count + [low] * count)
+    lower = probe_points(low, high)[0]
+    offsets = [high] * count + [lower] * count
+    waves = corner.simulate("registers", register_deck(corner, offsets))
+    first = register_results(waves, offsets)
     references = []
     for index in range(count):
         delay, margin = first[index]
         if delay is None or margin is None:
             raise MeasureError(f"register case {REGISTER_CASES[index]} fails with data {high} ns from the edge")
         references.append(delay)
-    checked = register_results(waves, [high] * count + [low] * count, references)
-    bounds = []
-    for index in range(count):
-        if checked[count + index][0] is not None:
-            raise MeasureError(f"register case {REGISTER_CASES[index]} still passes with data at {low} ns")
-        bounds.append([low, high, first[index][1]])
+    checked = register_results(waves, offsets, references)
+    bounds = [[low, high, first[index][1]] for index in range(count)]
+    steps = SEARCH_STEPS
+    if all(checked[count + index][0] is not None for index in range(count)):
+        for index, bound in enumerate(bounds):
+            bound[1], bound[2] = lower, checked[count + index][1]
+        steps -= 1
 
-    for step in range(SEARCH_STEPS):
+    for step in range(steps):
         points = [probe_points(bound[0], bound[1]) for bound in bounds]
         offsets = [pair[0] for pair in points] + [pair[1] for pair in points]
         waves = corner.simulate("registers", register_deck(corner, offsets))
@@ -559,21 +628,42 @@ def register_search(corner):
                 bound[2] = results[count + index][1]
     worst = {}
     for (cell, kind, value), bound in zip(REGISTER_CASES, bounds):
+        # a case that never failed passes at the lower end itself
+        if bound[0] == low:
+            raise MeasureError(f"register case {cell} {kind} {value} still passes with data at {low} ns")
         if bound[2] is None:
             raise MeasureError(f"no data edge found for register case {cell} {kind} {value}")
         worst[kind] = max(worst.get(kind, -1e9), bound[2])
     return worst["setup"] * 1e9, worst["hold"] * 1e9, max(references) * 1e9
 
 
-def read_deck(corner):
+def model_lines(read):
+    """Macro nodes that this bench takes from the full read besides its supply current."""
+    control = tuple(f"xdut.{name}" for name in ("wlen", "acc", f"wl{read.address >> 1}") + REPLAYED)
+    return tuple(dict.fromkeys(control + RAIL_LINES + HIGH_LINES + (ONE_SHOT, ARMED)))
+
+
+def read_deck(corner, read):
+    """benches/read.sp, also saving the supply current and the nodes of model_lines into model.raw."""
     text = (ROOT / "benches/read.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
-    body = body.replace("save v(clk) v(vdd) ", "save v(clk) v(vdd) i(vdd) ", 1)
-    if "i(vdd)" not in body or "\n.endc" not in body:
-        raise BenchError("benches/read.sp no longer has the save line or .endc that this bench extends")
-    body = body.replace("\n.endc", "\nlet idd = i(vdd)\nwrite supply.raw clk vdd idd\n.endc", 1)
+    names = [f"v({name})" for name in model_lines(read)]
+    saved = "\n+ ".join(" ".join(names[index:index + 8]) for index in range(0, len(names), 8))
+    if body.count("\nrun\n") != 1 or body.count("\n.endc") != 1:
+        raise BenchError("benches/read.sp no longer has the one run and .endc that this bench extends")
+    body = body.replace("\nrun\n", f"\nsave i(vdd) {saved}\nrun\n")
+    body = body.replace("\n.endc", f"\nlet idd = i(vdd)\nwrite model.raw v(clk) v(vdd) idd {saved}\n.endc")
     body = body.rsplit(".end", 1)[0]
     return corner.deck(title, body)
+
+
+def plain_names(waves, prefix="v(xdut."):
+    """The macro's top-level lines also under their bare names, as the measurements take them."""
+    named = dict(waves)
+    for name, values in waves.items():
+        if name.startswith(prefix) and "." not in name[len(prefix):]:
+            named.setdefault(name[len(prefix):-1], values)
+    return named
 
 
 def transistor_read(corner):
@@ -588,11 +678,18 @@ def transistor_read(corner):
     return figures
 
 
+def testbench_period_ns(min_cycle_ns):
+    """The self-test clock, or the model's shortest cycle where that is longer, on a 2 ps grid so that both phases
+    fall on whole picoseconds."""
+    return max(TESTBENCH_PERIOD_NS, math.ceil(min_cycle_ns * 500 - 1e-6) / 500)
+
+
 def run_model(corner, figures):
     (corner.folder / "ticsa_corner.svh").write_text(parameter_text(figures, corner.name))
     binary = corner.folder / "model.vvp"
-    compile_line = ["iverilog", "-g2012", "-DTICSA_CORNER", "-I", str(corner.folder), "-o", str(binary),
-                    str(ROOT / "rtl/ticsa.sv"), str(ROOT / "benches/ticsa_model_tb.sv")]
+    period = testbench_period_ns(figures["min_cycle_ns"])
+    compile_line = ["iverilog", "-g2012", "-DTICSA_CORNER", "-I", str(corner.folder), f"-Pticsa_model_tb.PERIOD_NS={period}",
+                    "-o", str(binary), str(ROOT / "rtl/ticsa.sv"), str(ROOT / "benches/ticsa_model_tb.sv")]
     for command in (compile_line, ["vvp", "-n", str(binary)]):
         try:
             done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=120)
@@ -601,7 +698,7 @@ def run_model(corner, figures):
         (corner.folder / f"{command[0]}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise BenchError(f"{command[0]} exited {done.returncode}: {(done.stdout + done.stderr).strip()[-300:]}")
-    model = model_figures(done.stdout)
+    model = model_figures(done.stdout, ("access_ns", "dout_hold_ns", "split_mv", "read_errors", "violations", "energy_pj"))
     if model["read_errors"] or model["violations"]:
         raise BenchError(f"the model run had {model['read_errors']:g} read errors and {model['violations']:g} violations")
     return model
@@ -610,30 +707,50 @@ def run_model(corner, figures):
 def main():
     corner = Corner()
     corner.spiceinit()
+    cycles = sequence.read_cycles()
+    read = first_read(cycles)
 
-    full_read = corner.start("read", read_deck(corner))
+    full_read = corner.start("read", read_deck(corner, read))
     try:
-        return characterise(corner, full_read)
+        return characterise(corner, full_read, cycles, read)
     finally:
         if full_read[1].poll() is None:
             full_read[1].kill()
             full_read[1].wait()
+        (corner.folder / "cpu.txt").write_text("".join(f"{name} {seconds:.1f} s\n" for name, seconds in corner.cpu_s.items()))
 
 
-def characterise(corner, full_read):
+def characterise(corner, full_read, cycles, read):
+    # the registers run beside the full read, and the sense deck replays the full read's control lines
+    figures = {}
+    figures["setup_ns"], figures["hold_ns"], figures["clock_to_q_ns"] = register_search(corner)
 
-    control = corner.simulate("control", control_deck(corner))
-    edges = control_segments(control, CONTROL_CYCLES)
-    figures = {
-        "t_control_ns": (edges["enable"] - edges["clock"]) * 1e9,
-        "t_wordline_ns": (edges["wordline"] - edges["enable"]) * 1e9,
-        "t_window_ns": (edges["fire"] - edges["wordline"]) * 1e9,
-    }
+    corner.finish(full_read)
+    transistor = transistor_read(corner)
+    waves = plain_names(measure.read_raw(str(corner.folder / "model.raw")))
+    edges = control_segments(waves, cycles, first=True)
+    figures["t_control_ns"] = (edges["enable"] - edges["clock"]) * 1e9
+    figures["t_wordline_ns"] = (edges["wordline"] - edges["enable"]) * 1e9
+    figures["t_window_ns"] = (edges["fire"] - edges["wordline"]) * 1e9
+    figures["wordline_pulse_ns"] = (edges["closed"] - edges["wordline"]) * 1e9
+    figures["recovery_ns"] = recovery(waves, cycles, RAIL_LINES, HIGH_LINES) * 1e9
+    # The next access's inputs are registered at its own edge, so their setup runs beside the recovery.
+    figures["min_cycle_ns"] = figures["recovery_ns"]
+    high, low = clock_phases(waves, cycles)
+    figures["min_high_ns"], figures["min_low_ns"] = high * 1e9, low * 1e9
+    leakage = standby_current(waves)
+    energies = cycle_energies(waves, cycles, leakage)
+    figures["read_energy_pj"] = energies["read"]
+    figures["write_energy_pj"] = energies["write"]
+    figures["leakage_ua"] = leakage * 1e6
+    figures["vdd_v"] = corner.vdd
 
-    text, marks = sense_deck(corner, control, edges["clock"])
+    span = max(REPLAY_SPAN_NS, REPLAY_LEAD_NS + figures["recovery_ns"] + REPLAY_SETTLE_NS)
+    text, marks = sense_deck(corner, waves, read, edges["clock"], span)
     sense = corner.simulate("sense", text)
     time = signal(sense, "time")
-    fire, t_sense, t_output = worst_sense(sense, measure.supply(sense), marks["lead"])
+    vdd = measure.supply(sense)
+    fire, t_sense, t_output = worst_sense(sense, vdd, marks["lead"])
     figures["t_sense_ns"] = t_sense * 1e9
     figures["t_output_ns"] = t_output * 1e9
     before = level_at(time, signal(sense, "probed"), marks["probe_on"])
@@ -642,45 +759,50 @@ def characterise(corner, full_read):
     full_current = level_at(time, signal(sense, "i(icell)"), 0.4e-9)
     figures["i_cell_ua"] = full_current * 1e6
     figures["t_open_ns"] = open_time(time, signal(sense, "i(ipulse)"), full_current, marks["replay_end"]) * 1e9
-    figures["wordline_pulse_ns"] = (edges["closed"] - edges["wordline"]) * 1e9
     split = level_at(time, signal(sense, "bltrue"), fire) - level_at(time, signal(sense, "blcomp"), fire)
     figures["slice_split_mv"] = abs(split) * 1e3
-
-    figures["setup_ns"], figures["hold_ns"], figures["clock_to_q_ns"] = register_search(corner)
-
-    corner.finish(full_read)
-    transistor = transistor_read(corner)
-    supply = measure.read_raw(str(corner.folder / "supply.raw"))
-    leakage = standby_current(supply)
-    energies = cycle_energies(supply, sequence.read_cycles(), leakage)
-    figures["read_energy_pj"] = energies["read"]
-    figures["write_energy_pj"] = energies["write"]
-    figures["leakage_ua"] = leakage * 1e6
-    figures["vdd_v"] = corner.vdd
+    figures["v_reference_mv"] = reference_fall(time, signal(sense, marks["wordline"]), signal(sense, marks["reference"]),
+                                               vdd, fire) * 1e3
     figures["dout_hold_ns"] = figures["t_control_ns"] + figures["t_wordline_ns"] + figures["t_window_ns"]
-    figures["split_mv"] = figures["i_cell_ua"] * figures["t_open_ns"] / figures["c_bitline_ff"] * 1e3
 
     model = run_model(corner, figures)
     results = {
         "access_error_pct": agreement(model["access_ns"], transistor["access_ns"]),
+        "split_error_pct": agreement(model["split_mv"], transistor["split_mv"]),
         "access_ns": model["access_ns"],
         "transistor_access_ns": transistor["access_ns"],
-        "split_mv": figures["split_mv"],
+        "split_mv": model["split_mv"],
         "transistor_split_mv": transistor["split_mv"],
         "model_dout_hold_ns": model["dout_hold_ns"],
         "model_energy_pj": model["energy_pj"],
     }
     for key in ("t_control_ns", "t_wordline_ns", "t_window_ns", "t_open_ns", "t_sense_ns", "t_output_ns", "i_cell_ua",
-                "c_bitline_ff", "wordline_pulse_ns", "slice_split_mv", "read_energy_pj", "write_energy_pj", "leakage_ua", "setup_ns",
-                "hold_ns", "clock_to_q_ns", "dout_hold_ns"):
+                "c_bitline_ff", "v_reference_mv", "wordline_pulse_ns", "slice_split_mv", "read_energy_pj", "write_energy_pj",
+                "leakage_ua", "setup_ns", "hold_ns", "clock_to_q_ns", "dout_hold_ns", "recovery_ns", "min_cycle_ns",
+                "min_high_ns", "min_low_ns"):
         results[key] = figures[key]
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
+# SHORT CYCLE
+def short_cycle(raw):
+    """Errors of the random reads and writes at the shortest cycle, from the run of benches/short_cycle.sp."""
+    make_cycles, make_contents, dout = sequence.SEQUENCES["short_cycle"]
+    # the deck writes the wordlines under their bare names
+    waves = {re.sub(r"^v\((wl\d+)\)$", r"\1", name): values for name, values in measure.read_raw(raw).items()}
+    figures = measure.check_pattern(waves, make_cycles(), make_contents(), dout)
+    figures["period_ns"] = make_cycles()[0].period_ns
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["short_cycle"]:
+            sys.exit(short_cycle(sys.argv[2] if len(sys.argv) > 2 else str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "short_cycle.raw")))
         sys.exit(main())
     except (BenchError, MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -4,7 +4,9 @@
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/read_stimulus.spice
 
-.option method=gear klu
+* noopiter goes straight to gmin stepping. From the .ic start the plain Newton solve fails after about 100
+* full iterations, and gmin stepping finds the same operating point with or without it.
+.option method=gear klu noopiter
 .tran 10p {tstop} 0 50p
 
 .control

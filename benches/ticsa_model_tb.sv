@@ -1,9 +1,9 @@
 // Write and read testbench that times the Ticsa model's access.
 `timescale 1ns/1ps
 
-module ticsa_model_tb;
-
-  localparam real PERIOD_NS = 5.0;
+module ticsa_model_tb #(
+    parameter real PERIOD_NS = 5.0
+);
 
   logic       CLK = 1'b0;
   logic       CE = 1'b0;
@@ -63,6 +63,7 @@ module ticsa_model_tb;
     @(negedge CLK);
     $display("access_ns = %0.6f", access_ns);
     $display("dout_hold_ns = %0.6f", dout_hold_ns);
+    $display("split_mv = %0.6f", dut.SPLIT_MV);
     $display("read_errors = %0d", read_errors);
     $display("violations = %0d", dut.violations);
     $display("energy_pj = %0.6f", dut.energy_pj);

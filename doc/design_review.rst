@@ -243,3 +243,22 @@ who saw only the requirements and the changed plan, which gave Q1 to Q5. Where a
      - None. Access still meets 4.0 ns with a wide margin.
      - read bench (``access_time``)
 
+   * - L1
+     - (review of the logic) The self-test controller compared DOUT with ``!=``, so an unknown DOUT bit counted
+       as a match. With the macro's inputs launched 0.05 ns after the edge, inside the pin hold, all 160 reads
+       of the model returned x and the controller still reported a pass.
+     - serious
+     - The compare is a case inequality (``!==``), so an x or z bit fails the read. The self-checking bench
+       adds a macro cell held at x and a run with the inputs launched at 0.05 ns, both of which must fail,
+       and fails every clean case in which the model counts a violation. Both cases run in Icarus, because
+       Verilator has no unknown value.
+     - ``selftest_bench``; ``tests/test_selftest.py`` (unknown data and early launch)
+   * - L5
+     - (review of the logic) The flow took DOUT's input delay from the read access at ss and -40 C
+       (2.857 ns), while its slow Liberty corner is 1.08 V and 125 C, where the access is 2.885 ns.
+     - minor
+     - DOUT's input delay is the slowest access over the slow corner's range (ss, 1.08 V, 125 C, 2.885 ns)
+       and its hold the earliest DOUT change over the fast corner's range (ff, 1.32 V). The record of the
+       crossings has no fast-process crossing with best-case passives, and the SDC says so.
+     - ``flow_setup_slack``, ``flow_hold_slack``; ``tests/test_selftest.py`` (SDC against the crossings
+       record)

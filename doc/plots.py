@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import measure  # noqa: E402
+import sequence  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SUPPLY = {"tt": 1.20, "ss": 1.08, "ff": 1.32, "sf": 1.08, "fs": 1.32}
@@ -26,8 +27,12 @@ def save(figure, png):
 
 
 # READ AT TT
-def read_plot(raw, png, start_ns=44.8, stop_ns=48.5):
+def read_plot(raw, png):
     # the read of word 30 (row 15, even columns), right after a write of the opposite value to word 28
+    cycles = sequence.read_cycles()
+    edges, _ = sequence.edge_times(cycles, sequence.FIRST_EDGES_NS["read"])
+    start_ns = edges[cycles.index(sequence.Cycle(10.0, 1, 0, 30, 0))] - 0.2
+    stop_ns = start_ns + 3.7
     waves = measure.read_raw(raw)
     time = measure.signal(waves, "time") * 1e9
     inside = (time >= start_ns) & (time <= stop_ns)

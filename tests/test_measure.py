@@ -153,6 +153,14 @@ def test_missing_signal_fails():
         measure.check_pattern(waves, cycles, contents, 0x00)
 
 
+def test_wordlines_saved_inside_the_macro_are_read():
+    cycles, contents = small_sequence()
+    waves = build_waves(cycles, contents, 0x00, [1.5, 1.5], wordline_rows={1: [2, 3]})
+    inner = {(f"v(xdut.{name})" if name.startswith("wl") else name): values for name, values in waves.items()}
+    assert measure.check_pattern(inner, cycles, contents, 0x00) == measure.check_pattern(waves, cycles, contents, 0x00)
+    assert measure.check_pattern(inner, cycles, contents, 0x00)["wordline_errors"] == 1
+
+
 def test_missing_clock_edge_fails():
     cycles, contents = small_sequence()
     waves = build_waves(cycles, contents, 0x00, [1.5, 1.5])
@@ -264,11 +272,11 @@ def pwl_points(line):
     return [float(body[index].rstrip("n")) for index in range(0, len(body), 2)]
 
 
-@pytest.mark.parametrize("name", ["pattern", "read", "current", "timing", "powerup"])
+@pytest.mark.parametrize("name", ["pattern", "fragment", "read", "current", "timing", "powerup"])
 def test_inputs_never_change_near_a_clock_edge(name):
     text = sequence.stimulus(name)
     make_cycles = sequence.SEQUENCES[name][0]
-    edges, _ = sequence.edge_times(make_cycles())
+    edges, _ = sequence.edge_times(make_cycles(), sequence.FIRST_EDGES_NS.get(name, sequence.FIRST_EDGE_NS))
     changes = []
     for line in text.splitlines():
         if line.startswith("v") and not line.startswith("vclk_in"):
@@ -278,11 +286,40 @@ def test_inputs_never_change_near_a_clock_edge(name):
         assert min(abs(change - edge) for edge in edges) >= 2.3
 
 
+@pytest.mark.parametrize("name, first", [("read", 2.0), ("timing", 5.0), ("fragment", 6.0), ("pattern", 10.0), ("powerup", 10.0)])
+def test_stimulus_clock_starts_at_its_first_edge(name, first):
+    text = sequence.stimulus(name)
+    clock = pwl_points([line for line in text.splitlines() if line.startswith("vclk_in")][0])
+    # 0 V at 0, then the first rising edge
+    assert clock[1] == pytest.approx(first)
+    assert clock[2] == pytest.approx(first + sequence.EDGE_NS)
+    cycles = sequence.SEQUENCES[name][0]()
+    stop = first + sum(cycle.period_ns for cycle in cycles) + 1.0
+    assert f".param tstop={stop:.4f}n" in text
+
+
+def test_read_stimulus_moves_no_input_before_the_first_edge():
+    text = sequence.stimulus("read")
+    for line in text.splitlines():
+        if line.startswith("v") and not line.startswith("vclk_in"):
+            assert min(pwl_points(line)[1:], default=99.0) > sequence.FIRST_EDGES_NS["read"]
+
+
+def test_pattern_is_checkerboard_and_inverse_at_100_mhz():
+    cycles = sequence.pattern_cycles()
+    writes = [(cycle.address, cycle.data) for cycle in cycles if cycle.enable and cycle.write]
+    reads = [cycle.address for cycle in cycles if cycle.enable and not cycle.write]
+    assert {cycle.period_ns for cycle in cycles} == {10.0}
+    assert writes == [(address, sequence.checker_word(address, inverse)) for inverse in (False, True)
+                      for address in range(32)]
+    assert sorted(reads) == sorted(list(range(32)) * 2)
+
+
 def test_stimulus_period_change_is_placed_at_the_falling_edge():
     # the idle cycle after a 5 ns read must not move CE at that read's own edge
-    cycles = sequence.pattern_cycles()
-    edges, _ = sequence.edge_times(cycles)
-    ce = [line for line in sequence.stimulus("pattern").splitlines() if line.startswith("vce_in")][0]
+    cycles = sequence.fragment_cycles()
+    edges, _ = sequence.edge_times(cycles, sequence.FIRST_EDGES_NS["fragment"])
+    ce = [line for line in sequence.stimulus("fragment").splitlines() if line.startswith("vce_in")][0]
     last_change = pwl_points(ce)[-2]
     assert last_change == pytest.approx(edges[-2] + 2.5)
 

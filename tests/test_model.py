@@ -1,4 +1,6 @@
 import os
+import re
+import subprocess
 import sys
 
 import numpy
@@ -298,3 +300,297 @@ def test_unequal_bitline_wires_fail(values):
 def test_missing_or_garbled_bitline_wire_fails(text):
     with pytest.raises(model.BenchError):
         model.bitline_wire_ff(text)
+
+
+# REGISTER SEARCH
+def full_search(threshold):
+    low, high = model.SEARCH_RANGE_NS
+    for _ in range(model.SEARCH_STEPS):
+        lower, upper = model.probe_points(low, high)
+        low, high = model.narrow(low, high, lower >= threshold, upper >= threshold, lower, upper)
+    return high
+
+
+class SearchCorner:
+    def __init__(self):
+        self.decks = []
+
+    def simulate(self, name, offsets):
+        self.decks.append(list(offsets))
+        return offsets
+
+
+@pytest.fixture
+def thresholds(monkeypatch):
+    found = {}
+    count = len(model.REGISTER_CASES)
+
+    def results(waves, offsets, references=None):
+        # passing captures take 0.3 ns, and the margin is the offset itself
+        return [(0.3e-9 if offset >= found["values"][index % count] else None, offset * 1e-9)
+                for index, offset in enumerate(offsets)]
+
+    monkeypatch.setattr(model, "register_deck", lambda corner, offsets: offsets)
+    monkeypatch.setattr(model, "register_results", results)
+    return found
+
+
+def expected_worst(values):
+    worst = {}
+    for (cell, kind, value), threshold in zip(model.REGISTER_CASES, values):
+        worst[kind] = max(worst.get(kind, -1e9), full_search(threshold))
+    return worst
+
+
+@pytest.mark.parametrize("values", [
+    [0.062, 0.031, 0.05, 0.01, 0.044, -0.02, 0.03, 0.0],
+    [0.01, 0.05, 0.031, 0.062, 0.0, 0.03, -0.02, 0.044],
+])
+def test_register_search_matches_the_full_search_with_one_deck_less(thresholds, values):
+    thresholds["values"] = values
+    corner = SearchCorner()
+    setup, hold, clock_to_q = model.register_search(corner)
+    worst = expected_worst(values)
+    assert setup == pytest.approx(worst["setup"])
+    assert hold == pytest.approx(worst["hold"])
+    assert clock_to_q == pytest.approx(0.3)
+    assert len(corner.decks) == model.SEARCH_STEPS
+
+
+def test_register_search_runs_the_upper_probes_where_a_lower_one_fails(thresholds):
+    values = [0.062, 0.4, 0.05, 0.01, 0.044, -0.02, 0.03, 0.0]
+    thresholds["values"] = values
+    corner = SearchCorner()
+    setup, hold, _ = model.register_search(corner)
+    assert setup == pytest.approx(expected_worst(values)["setup"])
+    assert setup > 0.39
+    assert len(corner.decks) == model.SEARCH_STEPS + 1
+
+
+def test_register_search_fails_when_a_case_passes_at_the_lower_end(thresholds):
+    thresholds["values"] = [0.062, 0.031, 0.05, 0.01, 0.044, -0.6, 0.03, 0.0]
+    with pytest.raises(MeasureError):
+        model.register_search(SearchCorner())
+
+
+# RECOVERY
+RECOVERY_CYCLES = [Cycle(10.0, 1, 1, 3, 0xFF), Cycle(10.0, 1, 0, 3, 0), Cycle(10.0, 0, 0, 0, 0)]
+
+
+def recovery_waves(cycles, control_falls, line_returns):
+    """A control line high from 0.2 ns after each access edge until its fall, and a bitline 0.5 V low from 0.5 ns
+    until its return, both with 40 ps ramps."""
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, stop * 1e-9, STEP)
+    clock = numpy.zeros_like(time)
+    control = numpy.zeros_like(time)
+    line = numpy.full_like(time, VDD)
+    accesses = 0
+    for start, cycle in zip(times, cycles):
+        start *= 1e-9
+        clock += pulse(time, start, start + cycle.period_ns / 2 * 1e-9)
+        if not cycle.enable:
+            continue
+        control += pulse(time, start + 0.2e-9, start + control_falls[accesses])
+        line += ramp(time, start + 0.5e-9 - 20e-12, 0, -0.5) - ramp(time, start + line_returns[accesses] - 20e-12, 0, -0.5)
+        accesses += 1
+    return {"time": time, "v(clk)": clock, "vdd": numpy.full_like(time, VDD), "ctl": control, "bl": line}
+
+
+@pytest.mark.parametrize("falls, returns, expected", [
+    ((2.0e-9, 1.0e-9), (1.5e-9, 3.0e-9), 3.0104),
+    ((1.0e-9, 2.0e-9), (3.0e-9, 1.5e-9), 3.0104),
+    ((3.5e-9, 1.0e-9), (1.5e-9, 3.0e-9), 3.516),
+    ((1.0e-9, 3.5e-9), (3.0e-9, 1.5e-9), 3.516),
+])
+def test_recovery_takes_the_latest_line_of_any_access(falls, returns, expected):
+    waves = recovery_waves(RECOVERY_CYCLES, falls, returns)
+    assert model.recovery(waves, RECOVERY_CYCLES, ("ctl",), ("bl",)) * 1e9 == pytest.approx(expected, abs=0.003)
+
+
+def test_recovery_fails_when_a_line_is_still_away_at_the_next_edge():
+    waves = recovery_waves(RECOVERY_CYCLES, (2.0e-9, 1.0e-9), (10.5e-9, 3.0e-9))
+    with pytest.raises(MeasureError):
+        model.recovery(waves, RECOVERY_CYCLES, ("ctl",), ("bl",))
+
+
+def test_recovery_fails_on_a_missing_line():
+    waves = recovery_waves(RECOVERY_CYCLES, (2.0e-9, 1.0e-9), (1.5e-9, 3.0e-9))
+    with pytest.raises(MeasureError):
+        model.recovery(waves, RECOVERY_CYCLES, ("ctl", "wde"), ("bl",))
+
+
+# CLOCK PHASES
+def phase_waves(cycles, sets, arms):
+    """The one-shot sets a given time after each rising edge, and the delayed inverse of the clock falls 0.3 ns
+    after it and rises again a given time after the falling edge."""
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, stop * 1e-9, STEP)
+    clock = numpy.zeros_like(time)
+    one_shot = numpy.zeros_like(time)
+    armed = numpy.full_like(time, VDD)
+    accesses = 0
+    for start, cycle in zip(times, cycles):
+        start *= 1e-9
+        fall = start + cycle.period_ns / 2 * 1e-9
+        clock += pulse(time, start, fall)
+        if not cycle.enable:
+            continue
+        one_shot += pulse(time, start + sets[accesses], start + 2e-9)
+        armed -= pulse(time, start + 0.3e-9, fall + arms[accesses])
+        accesses += 1
+    return {"time": time, "v(clk)": clock, "vdd": numpy.full_like(time, VDD), "go": one_shot, "armed": armed}
+
+
+@pytest.mark.parametrize("sets, arms", [((0.25e-9, 0.2e-9), (0.4e-9, 0.6e-9)), ((0.2e-9, 0.25e-9), (0.6e-9, 0.4e-9))])
+def test_clock_phases(sets, arms):
+    waves = phase_waves(RECOVERY_CYCLES, sets, arms)
+    high, low = model.clock_phases(waves, RECOVERY_CYCLES, "go", "armed")
+    assert high * 1e9 == pytest.approx(0.266, abs=0.003)
+    assert low * 1e9 == pytest.approx(0.616, abs=0.003)
+
+
+def test_clock_phases_fail_without_the_one_shot():
+    waves = phase_waves(RECOVERY_CYCLES, (0.25e-9, 0.2e-9), (0.4e-9, 0.6e-9))
+    waves["go"] = numpy.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        model.clock_phases(waves, RECOVERY_CYCLES, "go", "armed")
+
+
+# REFERENCE LINE
+def test_reference_fall():
+    time = numpy.arange(0.0, 3e-9, STEP)
+    wordline = ramp(time, 1.0e-9 - 20e-12, 0, VDD)
+    # coupled 20 mV up as the wordline rises, 50 mV down while it is open, then 40 mV up again
+    reference = (VDD + ramp(time, 0.8e-9, 0, 0.02, 0.1e-9) - ramp(time, 1.1e-9, 0, 0.05, 0.3e-9)
+                 + ramp(time, 2.0e-9, 0, 0.04, 0.1e-9))
+    fall = model.reference_fall(time, wordline, reference, VDD, 2.5e-9)
+    assert fall * 1e3 == pytest.approx(50.0, abs=0.5)
+
+
+def test_reference_fall_needs_the_wordline():
+    time = numpy.arange(0.0, 3e-9, STEP)
+    with pytest.raises(MeasureError):
+        model.reference_fall(time, numpy.zeros_like(time), numpy.full_like(time, VDD), VDD, 2.5e-9)
+
+
+# MODEL CHECKS IN ICARUS
+ROOT = os.path.join(HERE, "..")
+CHECK_FIGURES = {
+    "t_control_ns": 1.0, "t_wordline_ns": 0.2, "t_window_ns": 1.2, "t_open_ns": 0.44, "t_sense_ns": 0.1,
+    "t_output_ns": 0.3, "i_cell_ua": 29.0, "c_bitline_ff": 55.0, "read_energy_pj": 2.2, "write_energy_pj": 2.0,
+    "leakage_ua": 0.1, "setup_ns": 0.1, "hold_ns": 0.12, "v_reference_mv": 40.0, "min_cycle_ns": 4.2,
+    "min_high_ns": 0.4, "min_low_ns": 0.5, "vdd_v": 1.08,
+}
+CASE_LINE = re.compile(r"^case (\w+) violations=(\d+) word=([01xz]{8}) dout=([01xz]{8})$", re.M)
+UNKNOWN = "xxxxxxxx"
+STORED = "00111100"
+WRITTEN = "11000011"
+
+# violations, the word under test and DOUT after each case (None where DOUT is not the point)
+CHECK_CASES = {
+    "ce_floating_read": (1, STORED, UNKNOWN),
+    "ce_floating_write": (1, UNKNOWN, None),
+    "we_floating": (1, UNKNOWN, UNKNOWN),
+    "we_unknown": (1, UNKNOWN, UNKNOWN),
+    "address_floating_write": (1, UNKNOWN, None),
+    "address_floating_read": (1, STORED, UNKNOWN),
+    "din_floating_write": (1, "1010x101", None),
+    "din_unknown_write": (1, "x0101101", None),
+    "din_floating_read": (0, STORED, STORED),
+    "floating_idle": (0, STORED, STORED),
+    "cycle_short": (1, UNKNOWN, None),
+    "cycle_at_limit": (0, WRITTEN, WRITTEN),
+    "high_short": (1, UNKNOWN, None),
+    "high_at_limit": (0, WRITTEN, None),
+    "low_short": (1, UNKNOWN, None),
+    "low_at_limit": (0, WRITTEN, None),
+    "clock_unknown_write": (1, UNKNOWN, None),
+    "clock_floating_idle": (1, STORED, STORED),
+    "clock_floating_in_read": (1, STORED, UNKNOWN),
+}
+
+
+def icarus(folder, sources, defines=()):
+    binary = os.path.join(folder, "model.vvp")
+    subprocess.run(["iverilog", "-g2012", *defines, "-I", str(folder), "-o", binary, *sources], check=True,
+                   capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True).stdout
+
+
+@pytest.fixture(scope="module")
+def check_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("checks")
+    (folder / "ticsa_corner.svh").write_text(model.parameter_text(CHECK_FIGURES, "test"))
+    text = icarus(folder, [os.path.join(ROOT, "rtl", "ticsa.sv"), os.path.join(HERE, "ticsa_model_checks_tb.sv")],
+                  ["-DTICSA_CORNER"])
+    return {name: (int(count), word, dout) for name, count, word, dout in CASE_LINE.findall(text)}, text
+
+
+def test_every_check_case_ran(check_run):
+    found, text = check_run
+    assert sorted(found) == sorted(CHECK_CASES)
+    assert "checks done" in text
+
+
+@pytest.mark.parametrize("name", sorted(CHECK_CASES))
+def test_model_check(check_run, name):
+    violations, word, dout = CHECK_CASES[name]
+    found = check_run[0][name]
+    assert found[0] == violations
+    assert found[1] == word
+    if dout is not None:
+        assert found[2] == dout
+
+
+def test_model_split_takes_off_the_reference_line(tmp_path):
+    (tmp_path / "ticsa_corner.svh").write_text(model.parameter_text(CHECK_FIGURES, "test"))
+    text = icarus(tmp_path, [os.path.join(ROOT, "rtl", "ticsa.sv"), os.path.join(ROOT, "benches", "ticsa_model_tb.sv")],
+                  ["-DTICSA_CORNER"])
+    figures = model.model_figures(text, ("split_mv", "violations", "read_errors"))
+    # 29 uA for 0.44 ns into 55 fF is 232 mV, less the 40 mV fall of the reference line
+    assert figures["split_mv"] == pytest.approx(192.0, abs=0.01)
+    assert figures["violations"] == 0 and figures["read_errors"] == 0
+
+
+def test_model_defaults_run_clean_at_the_self_test_clock(tmp_path):
+    text = icarus(tmp_path, [os.path.join(ROOT, "rtl", "ticsa.sv"), os.path.join(ROOT, "benches", "ticsa_model_tb.sv")])
+    figures = model.model_figures(text, ("split_mv", "violations", "read_errors"))
+    assert figures["violations"] == 0 and figures["read_errors"] == 0
+    assert figures["split_mv"] > 100
+
+
+# FULL READ DECK
+class DeckCorner:
+    header = "header.spice"
+    netlist = "netlist.spice"
+
+    def deck(self, title, body):
+        return model.Corner.deck(self, title, body)
+
+
+def test_read_deck_saves_and_writes_every_model_line():
+    read = model.first_read(sequence.read_cycles())
+    text = model.read_deck(DeckCorner(), read)
+    control = text.split(".control", 1)[1]
+    saved, written = control.split("\nrun\n")
+    for name in model.model_lines(read):
+        assert f"v({name})" in saved and f"v({name})" in written
+    assert "write model.raw v(clk) v(vdd) idd" in written
+    assert f"v(xdut.wl{read.address >> 1})" in saved
+
+
+def test_plain_names():
+    waves = model.plain_names({"v(xdut.wlen)": 1, "v(xdut.xtiming.go)": 2, "v(clk)": 3})
+    assert waves["wlen"] == 1 and "xtiming.go" not in waves and waves["v(clk)"] == 3
+
+
+def test_first_read():
+    assert model.first_read(READS) == READS[1]
+    with pytest.raises(MeasureError):
+        model.first_read([Cycle(10.0, 1, 1, 3, 0), Cycle(10.0, 0, 0, 0, 0)])
+
+
+@pytest.mark.parametrize("cycle, period", [(3.05, 5.0), (5.0, 5.0), (5.0461, 5.048), (5.046, 5.046)])
+def test_testbench_period(cycle, period):
+    assert model.testbench_period_ns(cycle) == pytest.approx(period)
