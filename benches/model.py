@@ -644,13 +644,17 @@ def model_lines(read):
 
 
 def read_deck(corner, read):
-    """benches/read.sp, also saving the supply current and the nodes of model_lines into model.raw."""
+    """benches/read.sp run 10 ns longer, also saving the supply current and the nodes of model_lines into model.raw."""
     text = (ROOT / "benches/read.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
     names = [f"v({name})" for name in model_lines(read)]
     saved = "\n+ ".join(" ".join(names[index:index + 8]) for index in range(0, len(names), 8))
     if body.count("\nrun\n") != 1 or body.count("\n.endc") != 1:
         raise BenchError("benches/read.sp no longer has the one run and .endc that this bench extends")
+    if body.count("\n.tran 10p {tstop} ") != 1:
+        raise BenchError("benches/read.sp no longer has the one .tran line that this bench extends")
+    # ten more idle nanoseconds, so the supply current has settled to the standby leakage at the end
+    body = body.replace("\n.tran 10p {tstop} ", "\n.tran 10p {tstop+10e-9} ")
     body = body.replace("\nrun\n", f"\nsave i(vdd) {saved}\nrun\n")
     body = body.replace("\n.endc", f"\nlet idd = i(vdd)\nwrite model.raw v(clk) v(vdd) idd {saved}\n.endc")
     body = body.rsplit(".end", 1)[0]

@@ -6,7 +6,8 @@ finding below was worked as a concrete failing case, and the plan was changed be
 A second review of the plan added the cases C1 to C3, and the review of the per-column precharge enables
 added P1 to P3. Reading the netlists and a read and a write at tt and sf, as at a design review, gave V1 to
 V6 once the first cut worked. The replica-bitline window that V6 brought in was reviewed again by a reviewer
-who saw only the requirements and the changed plan, which gave Q1 to Q5. Where a case is covered by a bench, the bench is named as it stands in
+who saw only the requirements and the changed plan, which gave Q1 to Q5. A review of the landed logic (the
+model, the self-test controller and its flow constraints) gave L1 to L5. Where a case is covered by a bench, the bench is named as it stands in
 ``signoff/ticsa.toml``.
 
 .. list-table::
@@ -167,7 +168,7 @@ who saw only the requirements and the changed plan, which gave Q1 to Q5. Where a
        150 to 180 ps before SAE at every corner and the resolved latch node met a tail that still sank current.
      - serious
      - SAE driver 6/12 um. ISO's reset waits for an inverter on SAE that switches near 0.3 V.
-     - timing bench with eight real output latches on SAE and a 10 ps step (sae_off_before_iso_ps, counted in
+     - timing bench with eight real output latches on SAE and a 20 ps largest step (sae_off_before_iso_ps, counted in
        ``timing_mismatch``); read bench (``read_orders``, every corner)
    * - V2
      - s1 came from s0 through a second inverter and settled 0.17 ns after ACC. On an even to odd change at sf
@@ -253,6 +254,34 @@ who saw only the requirements and the changed plan, which gave Q1 to Q5. Where a
        and fails every clean case in which the model counts a violation. Both cases run in Icarus, because
        Verilator has no unknown value.
      - ``selftest_bench``; ``tests/test_selftest.py`` (unknown data and early launch)
+   * - L2
+     - (review of the logic) The model took only x on CE and WE as unknown. High impedance on CE, WE or A, or on
+       DIN in a cycle that may write, turned the words to x with nothing reported.
+     - serious
+     - Every input that is not 0 or 1 where it matters (CE and WE always, A when CE may be high, DIN when the
+       cycle may write) is reported, counted in ``violations`` and spoils what it touches. A floating DIN bit
+       is written as x.
+     - ``tests/test_model.py`` (Icarus bench of unknown inputs, eleven of its cases fail on the old model)
+   * - L3
+     - (review of the logic) The model had no clock checks. At the ss figures a 3 ns period read cleanly,
+       where the transistors need over 4 ns at ss, 1.08 V, 125 C. A 2 ns period dropped reads with no report,
+       and an x on CLK was taken as an edge.
+     - serious
+     - The model bench takes the shortest cycle from the full read (the latest time until every control line,
+       bitline, data line and sense node is back within 10% of VDD of its rest level) and the least high and
+       low phases from the one-shot, and writes them into the parameter file. A shorter cycle or phase and an
+       unknown clock are reported, counted and spoil the access. Back-to-back random reads and writes at the
+       shortest cycle of ss, 1.08 V, 125 C (4.936 ns) read and wrote correctly on transistors.
+     - ``model`` bench (``min_cycle_ns``, ``min_high_ns``, ``min_low_ns``); ``tests/test_model.py`` (short
+       cycle, short phases, unknown clock); ``short_cycle`` bench, run once outside CI
+   * - L4
+     - (review of the logic) The model's split read 19 to 24% above the transistor read, because it left out
+       the droop of the reference line, so its 100 mV check was optimistic by that much.
+     - minor
+     - The split is the cell current over the open time into the selected bitline, less the fall of the
+       reference line (``V_REFERENCE_MV``, measured in the sense deck). The model bench prints its error
+       against the full transistor read.
+     - ``model_split_agreement`` (at most 10% at every corner)
    * - L5
      - (review of the logic) The flow took DOUT's input delay from the read access at ss and -40 C
        (2.857 ns), while its slow Liberty corner is 1.08 V and 125 C, where the access is 2.885 ns.

@@ -248,3 +248,118 @@ Planted fault in a timing child cell not rebuilt
    ``ticsa_timing``, which holds its children, was made only from the top schematic, and the patched copy
    kept the built netlist, so the read bench ran the unpatched block. The Makefile now rebuilds the timing
    netlist when a child schematic or symbol changes.
+
+Pattern runs set the CI time
+   Each pattern run held a core for 41 minutes in a quiet CI run and for 63 minutes with nine other runs on
+   the machine, and seven of them set the length of CI. At tt the run took 106,000 Newton iterations, and the
+   evaluation of the kit's MOS models took 93% of the analysis time. The 50 ps largest step set nearly every
+   time point, also in the idle part of each 10 ns cycle (3,186 points in the first 150 ns). We ran the first
+   150 ns of the tt deck with other steps and methods, and the first 42 ns of it with gear and a 10 ps step as
+   the reference for the wordline edges, on 2026-12-25:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Iterations in 150 ns
+        - Rejected points
+        - Wordline edges against the reference
+      * - trap, 50 ps (before)
+        - 10,675
+        - 9
+        - 10 to 24 ps late
+      * - trap, 100 ps
+        - 8,831
+        - 147
+        - 33 to 71 ps late
+      * - trap, 200 ps (now)
+        - 7,538
+        - 221
+        - 61 to 88 ps late
+      * - gear, 50 ps
+        - 11,036
+        - 176
+        - 8 to 23 ps late
+      * - gear, 100 ps
+        - 10,183
+        - 423
+        - 3 to 26 ps late
+      * - gear, 200 ps
+        - 9,613
+        - 459
+        - 9 to 26 ps late
+
+   Over the first 52 ns, trap with 200 ps took 2,516 iterations, with 500 ps 2,305, and with reltol 2e-3,
+   reltol 5e-3 or trtol 20 beside the 200 ps step 2,053 to 2,227, but the looser tolerances put the wordline
+   edges 270 to 320 ps late. Note that with no largest step ngspice takes the print step (10 ps) as the
+   largest, so such runs were slower than any above. The pattern deck now takes trap with a 200 ps largest
+   step, because its rows count errors and the access that it prints is held to no limit. Whole runs at ff and
+   ss (``signoff sim signoff/ticsa.toml pattern --corner ff|ss --samples 0``, 2026-12-25) took 65,405 and
+   71,494 iterations and read 0 errors in 512 bits each. The worst access that the deck prints moved from
+   1.319 to 1.371 ns at ff and from 2.835 to 3.010 ns at ss (trap at 50 ps before), 4% and 6% late, as the
+   table leads one to expect. Access is judged by the read bench, with gear and 50 ps.
+
+Bit order and March fragment moved out of the pattern deck
+   The bit-order words and the March fragment at the 5 ns clock (135 of the pattern's 1,415 ns) now run in a
+   bench of their own, ``fragment``, with a row at every corner and one in the two mismatch samples. Its 5 ns
+   cycles, whose recovery margin is the least of the macro, keep trap with a 50 ps step, because the 200 ps
+   step of the pattern deck puts the control edges 60 to 90 ps late. The fragment run at tt took 11,389
+   iterations and 9.2 minutes with the machine loaded (``signoff sim signoff/ticsa.toml fragment --corner tt
+   --samples 0``, 2026-12-25), about what the same cycles cost inside the pattern deck at 50 ps, so the move
+   shortens the longest run by about a tenth but saves no CPU time. Its first edge now comes at 6 ns, and it
+   read 0 errors in 72 bits with a worst access of 1.766 ns.
+
+Timing bench at a 20 ps step
+   The timing bench took a 10 ps largest step and runs 50 times in CI. With 20 ps the orders moved by at most
+   3.5 ps and the recovery margin by at most 15 ps, in about half the CPU time (``signoff sim
+   signoff/ticsa.toml timing --corner tt|ss|ff --samples 0`` against the same decks at 10 ps, 2026-12-25):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Recovery margin, 10 and 20 ps
+        - ISO before SAE
+        - Precharge before WDE
+      * - tt
+        - 2.5549, 2.5434 ns
+        - 122.30, 121.33 ps
+        - 63.48, 60.48 ps
+      * - ss
+        - 1.4630, 1.4539 ns
+        - 212.79, 212.50 ps
+        - 119.86, 118.01 ps
+      * - ff
+        - 2.9810, 2.9655 ns
+        - 84.29, 82.80 ps
+        - 42.04, 38.55 ps
+
+   The least margin, precharge before WDE at ff, is ten times the move, so the bench now takes 20 ps.
+
+Shortest cycle over the self-test clock at ss, 1.08 V, 125 C
+   The model bench first took the shortest cycle as the latest recovery of any line in the full read plus the
+   pin setup of the next access. At ss, 1.08 V, 125 C the sense nodes were back within 10% of VDD 4.936 ns
+   after the edge, and with the 0.110 ns setup the cycle came to 5.046 ns, longer than the self-test's
+   5 ns, so the model flagged the 200 MHz clock there. The next access's inputs are registered at its own
+   edge, so their setup runs beside the recovery and does not add to it, and the shortest cycle is now the
+   recovery alone (4.936 ns at that crossing, 4.364 ns at ss, 2.988 ns at tt). Back-to-back random reads and
+   writes at 4.936 ns on transistors at that crossing are in the README.
+
+Model leakage after the read deck was shortened
+   The read deck lost its closing idle cycle, and the model bench takes its leakage from the supply current at
+   the end of its copy of that deck. Ending 11 ns after the last read, the current was still settling, and
+   the leakage at tt rose from 0.166 to 0.222 uA. The model's copy now runs 10 ns longer, 21 ns after the
+   last read and 16 ns after the last clock edge, where the old deck ended 11 ns after an idle clock edge, and
+   gives 0.127 uA at tt (``signoff sim signoff/ticsa.toml model --corner tt``, 2026-12-25).
+
+Sense deck replay ended before the lines recovered
+   The model's sense deck replays the control lines of the full read for 4 ns after the edge. At ss the lines
+   recover only 4.36 ns after it, and at ss, 1.08 V, 125 C the replay ended with ISO still high, so the
+   selected bitline read 38 fF and the split equation 285 mV. The replay now runs until the recovery plus
+   0.5 ns, and the bitline reads 55.7 fF there (55.3 to 55.5 fF at ss).
+
+Self-test bench left the model's violations unchecked
+   Once the bench read the model's violation count, every clean case showed two violations at the first
+   clock edge (an unknown address and an unknown CE or WE), because the controller's outputs were still x
+   there. The bench now resets the controller at 1 ns, before that edge, and fails any clean case whose count
+   is not 0.

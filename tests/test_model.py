@@ -578,6 +578,7 @@ def test_read_deck_saves_and_writes_every_model_line():
         assert f"v({name})" in saved and f"v({name})" in written
     assert "write model.raw v(clk) v(vdd) idd" in written
     assert f"v(xdut.wl{read.address >> 1})" in saved
+    assert "\n.tran 10p {tstop+10e-9} 0 50p\n" in text
 
 
 def test_plain_names():
