@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists generated layout plot plots leakage-sweep regenerate unit sim test crossings selftest flow flow-plot clean
+.PHONY: all netlists generated layout plot plots cost leakage-sweep regenerate unit sim test crossings selftest flow flow-plot clean
 
 all: netlists generated layout
 
@@ -48,6 +48,10 @@ plots:
 	$(PYTHON) doc/plots.py corners $(RUNS)/ticsa/spec/values.csv doc/crossings.rst doc/access_split.png
 	$(PYTHON) doc/plots.py offset $(RUNS)/ticsa_slice/spec/offset doc/offset.png
 	$(PYTHON) doc/plots.py leakage doc/leakage.png build/leakage_tt/spec/values.csv build/leakage_ff/spec/values.csv
+
+# runs, CPU minutes and longest run of each bench, and the wall time of each phase, after a .ci/run
+cost:
+	$(PYTHON) doc/cost.py $(RUNS) build/ci_start
 
 # standby leakage against temperature for the datasheet, outside CI
 leakage-sweep: all

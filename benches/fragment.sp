@@ -4,8 +4,9 @@
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/fragment_stimulus.spice
 
-* trapezoidal as in the pattern deck, whose tail this sequence was
-.option method=trap klu noopiter
+* trapezoidal as in the pattern deck, whose tail this sequence was, and the same tighter reltol because at
+* the default the fs run stopped on the time step
+.option method=trap klu noopiter reltol=5e-4
 .tran 10p {tstop} 0 50p
 
 .control

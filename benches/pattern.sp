@@ -5,9 +5,9 @@
 .include $ROOT/benches/pattern_stimulus.spice
 
 * Trapezoidal with a 200 ps largest step, where the other decks take gear and 50 ps. The rows of this bench
-* count errors only. Gear finished the mismatch samples only at reltol=5e-4, and the longer step lets the
-* idle part of each 10 ns cycle pass in a quarter of the points.
-.option method=trap klu noopiter
+* count errors only, and the longer step lets the idle part of each 10 ns cycle pass in a quarter of the
+* points. At the default reltol a mismatch sample stopped on the time step, as gear did before.
+.option method=trap klu noopiter reltol=5e-4
 .tran 10p {tstop} 0 200p
 
 .control

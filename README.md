@@ -135,31 +135,41 @@ the access time is the sum of the segments of the read path:
 
 | Parameter | Segment or figure | Taken from |
 |---|---|---|
-| `T_CONTROL_NS` | CLK to WLEN (registers, one-shot, SET and WL taps) | control deck |
-| `T_WORDLINE_NS` | WLEN to the addressed wordline | control deck |
-| `T_WINDOW_NS` | wordline to SAE (replica bitline, dummy wordline, ISO) | control deck |
+| `T_CONTROL_NS` | CLK to WLEN (registers, one-shot, SET and WL taps) | full read |
+| `T_WORDLINE_NS` | WLEN to the addressed wordline | full read |
+| `T_WINDOW_NS` | wordline to SAE (replica bitline, dummy wordline, ISO) | full read |
 | `T_SENSE_NS` | SAE to the falling sense node | sense deck |
 | `T_OUTPUT_NS` | sense node to DOUT, through the output latch into the DOUT load | sense deck |
 | `T_OPEN_NS` | charge a cell draws over the wordline pulse, over `I_CELL_UA` | sense deck |
 | `I_CELL_UA` | cell read current, wordline high, bitline held at VDD | sense deck |
 | `C_BITLINE_FF` | selected bitline with the data line and latch node, isolation open | sense deck |
+| `V_REFERENCE_MV` | fall of the reference bitline from the wordline's rise to its lowest before SAE | sense deck |
 | `READ_ENERGY_PJ`, `WRITE_ENERGY_PJ` | macro supply energy of a read or write cycle, less leakage | full read |
 | `LEAKAGE_UA` | macro supply current at the end of the full read, clock stopped | full read |
 | `SETUP_NS`, `HOLD_NS` | worst pin setup and hold of the input registers | register deck |
+| `MIN_CYCLE_NS` | latest time after an edge until every control line, bitline, data line and sense node is back within 10% of VDD of its rest level | full read |
+| `MIN_HIGH_NS`, `MIN_LOW_NS` | rising CLK until the one-shot has set, falling CLK until its delayed clock has recovered | full read |
 
 All times are at VDD/2. DOUT keeps its value for `T_CONTROL_NS + T_WORDLINE_NS + T_WINDOW_NS` after the
 clock edge, because the output latch opens only with SAE, then is unknown until the access time, and then
-takes the word. Writes and idle cycles leave DOUT alone. The split is `I_CELL_UA * T_OPEN_NS /
-C_BITLINE_FF`. It takes the wordline's open time and not the window to SAE, because WLEN falls at the SAE
-tap and SAE follows through the dummy wordline and ISO, so the bitlines have stopped long before SAE.
+takes the word. Writes and idle cycles leave DOUT alone. The split is
 
-An input that moves inside its setup or hold window, an unknown CE, WE or address, or a split below the
-100 mV of the bitline split row makes DOUT (for a read) or the addressed word (for a write, every word when
-the address is unknown) unknown. Each such event is printed with its time and cause and counted in
-`violations`. A move counts only where it matters (DIN only in a cycle that may write, A and WE only when
-CE may be high). `energy_pj` adds the read or write energy of each access and the leakage power over time.
-Note that with a positive hold time, inputs driven at the same instant as the clock edge violate hold, so a
-testbench must move them after the edge.
+    split = I_CELL_UA * T_OPEN_NS / C_BITLINE_FF - V_REFERENCE_MV
+
+The first term is the fall of the line that the cell pulls, over the wordline's open time and not the window
+to SAE, because WLEN falls at the SAE tap and SAE follows through the dummy wordline and ISO, so the bitlines
+have stopped long before SAE. The reference line droops too while the wordline is open (41 to 46 mV), and
+the second term takes that off.
+
+An input that moves inside its setup or hold window, a CE, WE or address that is not 0 or 1, DIN not 0 or 1
+in a cycle that may write, or a split below the 100 mV of the bitline split row makes DOUT (for a read) or
+the addressed word (for a write, every word when the address is unknown) unknown. So does a cycle shorter
+than `MIN_CYCLE_NS`, a high or low phase shorter than its least, and an unknown clock, which spoil the access
+that the edge starts and a read still in flight. Each such event is printed with its time and cause and
+counted in `violations`. A move counts only where it matters (DIN only in a cycle that may write, A and WE
+only when CE may be high). `energy_pj` adds the read or write energy of each access and the leakage power
+over time. Note that with a positive hold time, inputs driven at the same instant as the clock edge violate
+hold, so a testbench must move them after the edge.
 
 The parameters are read at elaboration from `ticsa_corner.svh` on the include path when `TICSA_CORNER` is
 defined; the characterisation writes that file into its run folder. Without it the model takes the ss
@@ -172,19 +182,19 @@ netlist:
 
 | Deck | Circuit | Gives |
 |---|---|---|
-| control | the macro with a one-row array (the 16 read cells and every wire load), a write of word 29, then a read of word 31 | control segments, and the control lines for the sense deck |
-| sense | two extracted slices with 16 cells per column and their output latches and DOUT loads, reading opposite values under the control lines replayed from the control deck; a charge probe of 10 uA for 1 ns; two lone cells | sense and output segments of the later DOUT, bitline capacitance, cell current, open time |
-| registers | 16 kit registers on one buffered clock with their macro loads, data moved before (setup) and after (hold) the edge | setup and hold, searched in six three-way steps between -0.5 and 1.5 ns |
-| read | `benches/read.sp` with the macro supply current saved | transistor access and split (`benches/measure.py read`), energy and leakage |
+| read | `benches/read.sp`, run 10 ns longer, with the macro supply current and every control, bit, data and sense line saved | transistor access and split (`benches/measure.py read`), control segments, the control lines for the sense deck, shortest cycle and least phases, energy and leakage |
+| sense | two extracted slices with 16 cells per column and their output latches and DOUT loads, reading opposite values under the control lines replayed from the full read until they have recovered; a charge probe of 10 uA for 1 ns; two lone cells | sense and output segments of the later DOUT, bitline capacitance, reference fall, cell current, open time |
+| registers | 16 kit registers on one buffered clock with their macro loads, data moved before (setup) and after (hold) the edge | setup and hold, searched in three-way steps between -0.5 and 1.5 ns |
 
-The full read runs beside the block decks, so two ngspice processes run at once. Setup is the latest data
-change before the clock, and hold the earliest after it, that still gives the right Q with clock-to-Q no more
-than 10% over its value with the data 1.5 ns from the edge, both at the pins after the bench buffers. The
-bench then writes the parameter file, runs the model in Icarus (`benches/ticsa_model_tb.sv`, a write and a
-read of both values at 200 MHz), and takes the model's access from that run.
-
-The control deck uses the read deck's 50 ps largest step, so that both see the same integration error. With
-a 10 ps step, SAE came 2.5% earlier at tt than in the read deck, and with 50 ps it came within 1 ps.
+The registers run beside the full read, so two ngspice processes run at once, and the sense deck follows the
+full read. The first register deck holds the reference captures beside the lower probes of the first step.
+Where every case passes there, the upper probes of that step cannot move the result and are left out. Setup is
+the latest data change before the clock, and hold the earliest after it, that still gives the right Q with
+clock-to-Q no more than 10% over its value with the data 1.5 ns from the edge, both at the pins after the bench
+buffers. The bench then writes the parameter file, runs the model in Icarus (`benches/ticsa_model_tb.sv`, a
+write and a read of both values at 200 MHz, or at the corner's shortest cycle where that is longer), and takes
+the model's access and split from that run. Both are compared with the full read (rows `model_agreement` and
+`model_split_agreement`).
 
 ### Figures
 
@@ -444,6 +454,7 @@ needs Magic, and the kit-rule script the `klayout` Python module.
 | `make selftest` | Runs the self-checking testbench and the reset test of the March C- controller (`benches/selftest.py`) |
 | `make flow` | Runs the OpenROAD flow of the controller into `build/flow`, and `make flow-plot` redraws `doc/ticsa_bist.png` from it |
 | `make leakage-sweep` | Runs the leakage bench at tt and ff from -40 to 125 C (outside CI) |
+| `make cost` | Prints the cost table below (runs, CPU minutes and longest run of each bench, wall time of each phase) from the run folders of the last `.ci/run` |
 | `make plots` | Redraws the datasheet's plots from the signoff run folders under `RUNS` (default `build/signoff`) and the leakage sweep; needs matplotlib |
 
 `signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only
@@ -459,7 +470,7 @@ SIGNOFF PASS is signed off. Everything that is not met or not built yet is liste
 | `layout/` | Magic scripts of the slice and of two abutted slices, the kit-rule measurement and the plot script |
 | `benches/` | ngspice decks, the access sequences and stimulus they use (`sequence.py`, which writes the `*_stimulus.spice` files), the measurements (`measure.py`), the model's characterisation (`model.py`) and its Icarus testbench, and the crossings runner (`crossings.py` with its corners in `crossings.toml`) |
 | `signoff/` | Sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the locked limits and the pending list |
-| `doc/` | Datasheet (`datasheet.md`) with its plots and their generator (`plots.py`), the self-test controller and its flow (`selftest.md`), design review table, design failures, the crossings record and the slice picture |
+| `doc/` | Datasheet (`datasheet.md`) with its plots and their generator (`plots.py`), the cost table's generator (`cost.py`), the self-test controller and its flow (`selftest.md`), design review table, design failures, the crossings record and the slice picture |
 | `rtl/` | Timed model of the macro (`ticsa.sv`) and the March C- self-test controller (`ticsa_bist.sv`) |
 | `flow/` | OpenROAD flow script of the controller, its SDC, flow settings and the timing check of the routed block |
 | `tests/` | Unit tests of the measurements, the model bench, the self-test figures, the kit-rule script and the crossings report, the controller's testbench and reset test, and the planted faults (`tests/faults/`) |

@@ -190,11 +190,12 @@ OpenROAD flow on sg13g2_stdcell at 200 MHz: 265 cells (46 registers) on 4,369 um
 `rtl/ticsa.sv` is a behavioural model of the macro for the chip's logic simulations (module `ticsa`, ports
 `CLK`, `CE`, `WE`, `A[4:0]`, `DIN[7:0]`, `DOUT[7:0]`). It runs in Icarus and Verilator. Its parameters are
 figures of the circuit, and it computes the access as the sum of the read path's segments and the split at
-SAE as the cell current over the wordline's open time into the selected bitline:
+SAE as the cell current over the wordline's open time into the selected bitline, less the droop of the
+reference bitline over the same time:
 
     tACC  = T_CONTROL + T_WORDLINE + T_WINDOW + T_SENSE + T_OUTPUT
     tDH   = T_CONTROL + T_WORDLINE + T_WINDOW
-    split = I_CELL * T_OPEN / C_BITLINE
+    split = I_CELL * T_OPEN / C_BITLINE - V_REFERENCE
 
 To use a corner's figures, put the parameter file `ticsa_corner.svh` that the model bench writes into its
 run folder (`build/signoff/ticsa/spec/model/CORNER/`) on the include path and define `TICSA_CORNER`, for
@@ -202,10 +203,12 @@ example `iverilog -g2012 -DTICSA_CORNER -I build/signoff/ticsa/spec/model/ss ...
 takes the ss figures written in its source.
 
 In a read, DOUT keeps the old word until tDH, is unknown until tACC and then takes the new word. A write or an
-idle cycle leaves DOUT alone. An input that moves inside its setup or hold window, an unknown CE, WE or
-address, or a split under 100 mV makes DOUT (for a read) or the addressed word (for a write, every word when
-the address is unknown) unknown. Each such event is printed with its time and cause and counted in the
-integer `violations`. The real `energy_pj` sums the read and write energies of every access and the leakage
+idle cycle leaves DOUT alone. An input that moves inside its setup or hold window, a CE, WE or address that
+is not 0 or 1 (x or z), DIN not 0 or 1 in a cycle that may write, or a split under 100 mV makes DOUT (for a
+read) or the addressed word (for a write, every word when the address is unknown) unknown. So do a cycle
+shorter than MIN_CYCLE, a high or low phase shorter than MIN_HIGH or MIN_LOW, and an unknown clock, for the
+access that the edge starts and a read still in flight. Each such event is printed with its time and cause
+and counted in the integer `violations`. The real `energy_pj` sums the read and write energies of every access and the leakage
 over time.
 
 The model bench simulates the blocks at each corner through the sign-off netlists, writes the parameter file,
