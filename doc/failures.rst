@@ -293,17 +293,39 @@ Pattern runs set the CI time
    reltol 5e-3 or trtol 20 beside the 200 ps step 2,053 to 2,227, but the looser tolerances put the wordline
    edges 270 to 320 ps late. Note that with no largest step ngspice takes the print step (10 ps) as the
    largest, so such runs were slower than any above. The pattern deck now takes trap with a 200 ps largest
-   step, because its rows count errors and the access that it prints is held to no limit. Whole runs at ff and
-   ss (``signoff sim signoff/ticsa.toml pattern --corner ff|ss --samples 0``, 2026-12-25) took 65,405 and
-   71,494 iterations and read 0 errors in 512 bits each. The worst access that the deck prints moved from
-   1.319 to 1.371 ns at ff and from 2.835 to 3.010 ns at ss (trap at 50 ps before), 4% and 6% late, as the
-   table leads one to expect. Access is judged by the read bench, with gear and 50 ps.
+   step (and reltol=5e-4, below), because its rows count errors and the access that it prints is held to no
+   limit. Whole runs at ff and ss at the default reltol (``signoff sim signoff/ticsa.toml pattern --corner ff|ss
+   --samples 0``, 2026-12-25) took 65,405 and 71,494 iterations and read 0 errors in 512 bits each. The worst
+   access that the deck prints moved from 1.319 to 1.371 ns at ff and from 2.835 to 3.010 ns at ss (trap at
+   50 ps before), 4% and 6% late, as the table leads one to expect. At reltol=5e-4 it read 1.307 ns at ff,
+   2.960 ns at ss and 1.820 ns at tt (1.773 ns before), in the CI run given in the README. Access is judged by
+   the read bench, with gear and 50 ps.
+
+Pattern and fragment runs stopped on the time step again
+   The first whole .ci/run with the 200 ps step (2026-12-25, 69 minutes) stopped two runs with "timestep too
+   small" at the internal node of the bench's clock buffer, as the gear runs had stopped before: the first
+   mismatch sample of the pattern at tt at 1.285 us, in the closing idle cycle, and the fragment at fs at
+   57.6 ns, as SAE fired in its first read. The other twelve pattern and fragment runs finished with 0
+   errors. The fs fragment deck, run again from that run's folder, stopped at the same time point with
+   gmin=1e-10, with abstol=1e-10, with vntol=1e-5 and without noopiter, and ran to the end with gear
+   (12,418 iterations), with reltol=7e-4 (11,677) and with reltol=5e-4 (12,647). Both decks now take
+   reltol=5e-4, which over the first 52 ns of the pattern costs 20% more iterations than the default
+   (3,020 against 2,516). In the next whole .ci/run every pattern run finished with 0 errors at about the
+   same cost as before (278 against 269 CPU minutes), but the fragment's second mismatch sample stopped the
+   same way at 82.8 ns, as SAE fired in the first read at the 5 ns clock. Gear at reltol=5e-4, which had
+   finished the pattern deck with the fragment in it at every corner and in both samples before trap came
+   in, stopped the fragment's first sample at 37.8 ns, again as SAE fired in its first read (``signoff sim
+   signoff/ticsa.toml fragment``, 2026-12-25). The fragment deck keeps trap at reltol=5e-4, whose five
+   corners and first sample read 0 errors, and ``fragment_mismatch`` is listed as open with its second sample.
+   Why Newton fails at such a point at every step size was not found. The fragment's own deck reaches its
+   first reads from the .ic state within 30 ns, where the pattern deck reaches them after 32 writes, and the
+   read deck runs gear at the default reltol, but neither difference was followed up.
 
 Bit order and March fragment moved out of the pattern deck
    The bit-order words and the March fragment at the 5 ns clock (135 of the pattern's 1,415 ns) now run in a
    bench of their own, ``fragment``, with a row at every corner and one in the two mismatch samples. Its 5 ns
-   cycles, whose recovery margin is the least of the macro, keep trap with a 50 ps step, because the 200 ps
-   step of the pattern deck puts the control edges 60 to 90 ps late. The fragment run at tt took 11,389
+   cycles, whose recovery margin is the least of the macro, keep a 50 ps step (now with gear, above), because
+   the 200 ps step of the pattern deck with trap puts the control edges 60 to 90 ps late. The fragment run at tt took 11,389
    iterations and 9.2 minutes with the machine loaded (``signoff sim signoff/ticsa.toml fragment --corner tt
    --samples 0``, 2026-12-25), about what the same cycles cost inside the pattern deck at 50 ps, so the move
    shortens the longest run by about a tenth but saves no CPU time. Its first edge now comes at 6 ns, and it

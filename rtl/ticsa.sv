@@ -17,7 +17,7 @@ module ticsa (
 `ifdef TICSA_CORNER
 `include "ticsa_corner.svh"
 `else
-  // ss, 1.08 V, -40 C, from the model bench at ss (signoff sim, 2026-12-25)
+  // ss, 1.08 V, -40 C, from the model bench at ss in CI (2026-12-25)
   localparam real T_CONTROL_NS    = 1.0952;
   localparam real T_WORDLINE_NS   = 0.1961;
   localparam real T_WINDOW_NS     = 1.1966;
@@ -26,9 +26,9 @@ module ticsa (
   localparam real T_OUTPUT_NS     = 0.2720;
   localparam real I_CELL_UA       = 29.034;
   localparam real C_BITLINE_FF    = 55.451;
-  localparam real READ_ENERGY_PJ  = 2.2387;
-  localparam real WRITE_ENERGY_PJ = 1.9600;
-  localparam real LEAKAGE_UA      = 0.0967;
+  localparam real READ_ENERGY_PJ  = 2.2391;
+  localparam real WRITE_ENERGY_PJ = 1.9605;
+  localparam real LEAKAGE_UA      = 0.0536;
   localparam real SETUP_NS        = 0.1022;
   localparam real HOLD_NS         = 0.1219;
   localparam real V_REFERENCE_MV  = 41.095;

@@ -198,39 +198,45 @@ the model's access and split from that run. Both are compared with the full read
 
 ### Figures
 
-The figures below come from `signoff sim signoff/ticsa.toml model --corner C --samples 0`, run on this
-machine on 2026-12-25 at every corner, on the netlists of commit 3f2fee6, which adds the model and whose circuit is that of b087dd6. One run took 3.4
-(ff) to 5.0 minutes (tt) of wall time and 6.3 to 9.0 CPU minutes, and the full read is its longest part.
+The figures below come from the model bench in the `.ci/run` of commit a468634 (see Results).
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Model against transistor access (%) | 0.373 | 0.478 | 0.158 | 0.686 | 0.342 |
-| Model access (ns) | 1.776 | 2.871 | 1.297 | 2.244 | 1.591 |
+| Model against transistor access (%) | 0.430 | 0.478 | 0.236 | 0.686 | 0.342 |
+| Model against transistor split (%) | 1.67 | 1.71 | 2.43 | 2.93 | 1.39 |
+| Model access (ns) | 1.777 | 2.871 | 1.298 | 2.244 | 1.591 |
 | Transistor access (ns) | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 |
+| Model split (mV) | 205.2 | 189.0 | 188.3 | 164.9 | 233.1 |
+| Transistor split (mV) | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 |
 | CLK to WLEN (ns) | 0.690 | 1.095 | 0.523 | 0.856 | 0.626 |
 | WLEN to wordline (ns) | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 |
-| Wordline to SAE (ns) | 0.741 | 1.196 | 0.533 | 0.930 | 0.672 |
+| Wordline to SAE (ns) | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 |
 | SAE to sense node (ns) | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 |
 | Sense node to DOUT (ns) | 0.169 | 0.272 | 0.125 | 0.209 | 0.156 |
-| DOUT hold (ns) | 1.547 | 2.488 | 1.139 | 1.940 | 1.400 |
+| DOUT hold (ns) | 1.548 | 2.488 | 1.140 | 1.940 | 1.400 |
 | Cell read current (uA) | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 |
-| Selected bitline (fF) | 53.6 | 55.3 | 52.0 | 53.7 | 53.7 |
+| Selected bitline (fF) | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 |
+| Reference fall (mV) | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 |
 | Wordline pulse at VDD/2 (ns) | 0.301 | 0.524 | 0.196 | 0.391 | 0.263 |
-| Open time (ns) | 0.251 | 0.439 | 0.164 | 0.327 | 0.224 |
-| Split, model equation (mV) | 251.4 | 230.8 | 233.2 | 202.9 | 284.5 |
-| Split, sense deck (mV) | 207.3 | 191.1 | 190.6 | 168.2 | 232.9 |
-| Split, full read (mV) | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 |
-| Read energy (pJ) | 2.886 | 2.250 | 3.905 | 2.264 | 3.719 |
-| Write energy (pJ) | 2.490 | 1.960 | 3.313 | 1.951 | 3.206 |
-| Leakage (uA) | 0.166 | 0.077 | 5.912 | 0.090 | 1.408 |
+| Open time (ns) | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 |
+| Split, sense deck (mV) | 207.3 | 191.2 | 190.7 | 168.2 | 232.9 |
+| Read energy (pJ) | 2.874 | 2.239 | 3.880 | 2.254 | 3.695 |
+| Write energy (pJ) | 2.491 | 1.960 | 3.311 | 1.952 | 3.207 |
+| Leakage (uA) | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 |
 | Pin setup (ns) | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 |
 | Pin hold (ns) | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 |
-| Register clock-to-Q (ns) | 0.337 | 0.566 | 0.226 | 0.423 | 0.282 |
+| Register clock-to-Q (ns) | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 |
+| Shortest cycle (ns) | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 |
+| Least high phase (ns) | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 |
+| Least low phase (ns) | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 |
 
-The model's access lies within 0.7% of the transistor read at every corner. The sense deck's split agrees
-with the full read within 1.5%, but the equation reads it 19 to 24% high. The equation gives the fall of the
-discharging line (at tt in the sense deck that line fell by 264 mV at its lowest, against 251 mV), while the
-other line of the pair also drooped by 46 mV with the wordline open, so the difference at SAE was 207 mV.
+The model's access and split lie within 0.69% and 2.93% of the full read at every corner. The
+sense deck's split agrees with the full read within 1.5%. The shortest cycle at ss, 1.08 V, 125 C is
+4.936 ns (`signoff sim signoff/ticsa.toml model --corner ss --at temp=125`, 2026-12-25), just
+inside the self-test's 5 ns. At that crossing, 40 back-to-back random reads and writes (seed 17) at
+4.936 ns read 0 errors in 136 bits with no wrong wordline and no DOUT move in a write, and a worst access of
+2.887 ns (`signoff sim signoff/ticsa.toml short_cycle --corner ss --at vdd=1.08 --at temp=125`, 12 minutes,
+outside CI).
 
 ## Self-test controller
 
@@ -244,26 +250,21 @@ describes the controller, the benches, the constraints and the routed block.
 
 ## Results
 
-The figures below come from the `.ci/run` made on a clean clone of commit 6872428 with `../shared` beside
-it and an empty HOME, started 2026-12-25 06:51 UTC. It took 5,642 s (94 minutes) of wall time on 8 cores.
-Every row of `signoff/ticsa.toml` was met, and `signoff/ticsa_slice.toml` gave SIGNOFF PASS. The macro's
-configuration still ended SIGNOFF FAIL, and the run exited with status 2, on one planted fault: the
-write-enable fault in the timing child cell `ticsa_timing_isosae` was not caught, because the patched copy
-kept the built netlist of `ticsa_timing` (see the design failures). The Makefile now rebuilds that netlist
-from its children. `signoff run signoff/ticsa.toml --only faults` on commit ed5da99 then ran each patched
-copy: the write-enable fault gave 2 order errors at every corner (read_orders failed), the tenfold bitline
-wire load a split of 57.0 to 77.5 mV (bitline_split failed at every corner) and the early compare 34 failing
-cases (selftest_bench failed). That run also started clean pattern runs as its baseline, which would have
-ended after this session, so it was stopped before its verdict. The whole `.ci/run` was not repeated after
-commit 6872428.
+The figures below come from the `.ci/run` made on a clean clone of commit a468634 with `../shared`
+beside it and an empty HOME, started 2026-12-25 16:48 UTC. It took 74.2 minutes of wall time on 8 cores.
+Every row of `signoff/ticsa.toml` was met but one, `fragment_mismatch`, whose second sample stopped on the
+time step (see the design failures), so the macro's configuration ended SIGNOFF FAIL on that item alone. It
+is now listed in `signoff/pending`, so that it stands open. `signoff/ticsa_slice.toml`
+gave SIGNOFF PASS. Each planted fault failed its row: the write-enable fault `read_orders_ff`, the tenfold
+bitline wire load `bitline_split_sf` and the early compare of the controller `selftest_bench`.
 
 The table is the run's `spec/table.md` for the macro. In that configuration the column slice is extracted
 from its layout (capacitance only) and every other leaf cell is simulated from its schematic with estimated
 wire loads, which is why signoff marks the rows "on the schematic". So access, split, droop and the pattern
 rows are on the extracted slice, the offset rows are wholly extracted, and supply current and leakage, which
-the specification sets on the schematic, also include the extracted slice. The pattern rows count 584 bits
-in each run, at every corner and in both mismatch samples, with no wordline error and no DOUT bit moved in a
-write. The model, self-test and flow rows are described in the datasheet.
+the specification sets on the schematic, also include the extracted slice. The pattern rows count 512 bits
+in each run, at every corner and in both mismatch samples, and the fragment rows 72, at every corner and in
+the first mismatch sample. Both benches also count a wrong wordline and a DOUT bit moved in a write as errors. The model, self-test and flow rows are described in the datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -278,17 +279,22 @@ write. The model, self-test and flow rows are described in the datasheet.
 | Sense amplifier input offset, sigma, stretch | at most 8 | 5.9975 | mV | tt, sigma of 30 samples | 5.9975 | 5.9975 | met (stretch) |
 | Average supply current, 100 MHz read-write pattern, self-test logic excluded | at most 250 | 218.84 | uA | tt | 218.84 | 218.84 | met on the schematic |
 | Standby leakage, clock stopped, wordlines low, precharge on | at most 10 | 5.8016 | uA | ff | 5.8016 | 5.8016 | met on the schematic |
-| Timed model against transistor access time | at most 10 | 0.68605 | % | sf | 0.15831 | 0.68605 | met on the schematic |
+| Timed model against transistor access time | at most 10 | 0.68605 | % | sf | 0.23553 | 0.68605 | met on the schematic |
 | March C- controller, self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs left unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed self-test controller, router violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at 200 MHz, slow and fast corners, 5% derate | at least 0 | 0.2703 | ns | tt | 0.2703 | 0.2703 | met |
-| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.0463 | ns | tt | 0.0463 | 0.0463 | met |
+| Setup slack at 200 MHz, slow and fast corners, 5% derate | at least 0 | 0.3781 | ns | tt | 0.3781 | 0.3781 | met |
+| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.0462 | ns | tt | 0.0462 | 0.0462 | met |
 | Drawn column slice, reported and not bound | no limit | 163.21 | um2 | the bounding box of ticsa_slice | 163.21 | 163.21 | measured (stretch) |
+| Timed model's bitline split at SAE against the transistor read | at most 10 | 2.9269 | % | sf | 1.3886 | 2.9269 | met on the schematic |
+| Bit-order words at 100 MHz, then a March C- fragment at the 5 ns self-test clock, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bit-order words and the March C- fragment, fixed-seed mismatch | at most 0 |  | bits |  |  |  | not measured |
 | Bitcell alone with its bitline load writes both values | at least 1 | 1 |  | sf | 1 | 1 | met on the schematic |
 | Control pulses of reads, writes and idle cycles at the 5 ns clock, each recovered before the next edge | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Supplies ramped from 0 V with no initial condition, two words written and read back | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Precharge off before the wordline and before WDE after a change of column, ISO up before SAE, SAE off before ISO falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Orders of read_orders at the fast corner | at most 0 | 0 |  | ff | 0 | 0 | met on the schematic |
+| Bitline differential at sense enable at sf | at least 100 | 169.9 | mV | sf | 169.9 | 169.9 | met on the schematic |
 | Bitline differential at sense enable, fixed-seed mismatch | at least 100 | 137.48 | mV | sf sample 4 | 137.48 | 167.47 | met on the schematic |
 | Read access, clock edge to valid data, fixed-seed mismatch | at most 4 | 2.2655 | ns | sf sample 4 | 2.2016 | 2.2655 | met on the schematic |
 | Bitline differential at sense enable, fast process at 1.08 V and 125 C, fixed-seed mismatch | at least 100 | 134.33 | mV | ff vdd=1.08 sample 4 | 134.33 | 155.12 | met on the schematic |
@@ -296,9 +302,7 @@ write. The model, self-test and flow rows are described in the datasheet.
 
 The slice's own configuration, `signoff/ticsa_slice.toml`, passed in the same run (SIGNOFF PASS): DRC and
 LVS of the slice and of two abutted slices, offset sigma 6.00 mV at tt, 5.95 mV at ss and 6.29 mV at ff
-(30 samples each), no kit-rule violation, and the planted layout fault caught by LVS. Of the macro's
-planted faults that run caught the tenfold bitline wire load and the early compare of the controller, and
-missed the write-enable fault, as above.
+(30 samples each), no kit-rule violation, and the planted layout fault caught by LVS.
 
 The table below gives each figure at every corner and at the two worst crossings, extracted and on the
 schematic. Access, split and droop come from the read bench, offset sigma from 30 samples of the offset
@@ -314,7 +318,10 @@ are those of c9fa77c, which changed only the pattern bench's solver options), an
 first set (commit 2175a53, after the SAE and column-select repairs but before the replica window). The
 crossing pattern runs were made by `signoff sim signoff/ticsa.toml pattern --corner C --at ... --samples 0`
 on a checkout of c9fa77c on 2026-12-25, with its time-outs doubled (0 errors in 584 bits at both; worst
-access 2.875 ns at ss_hot and 1.763 ns at ff_low, 3,589 and 3,783 s of analysis).
+access 2.875 ns at ss_hot and 1.763 ns at ff_low, 3,589 and 3,783 s of analysis). In the CI run of commit a468634 the read
+bench gave the same access, split and droop at every corner, and the pattern read 0 errors in 512 bits and
+the fragment 0 in 72 at every corner and in its first mismatch sample, while its second stopped on the
+time step.
 
 | Corner or crossing | Netlist | Access (ns) | Split at SAE (mV) | Droop (% of VDD) | Offset sigma (mV) | Pattern errors (bits) |
 |---|---|---|---|---|---|---|
@@ -387,40 +394,78 @@ budget but inside the 250 uA row.
 
 ## Simulation cost
 
-The pattern bench runs with the trapezoidal method at the default tolerance, and every other deck with gear.
-The pattern rows count errors only, and access is judged by the read bench, which keeps gear with a 50 ps
-largest step. On the netlists of commit 4f310b3 (schematics redrawn, so the mismatch samples draw anew),
-`signoff sim signoff/ticsa.toml pattern --corner tt --samples 2` with trap gave 0 errors in 584 bits in all
-three runs, with 2,864, 2,888 and 2,847 s of analysis (nominal, sample 1, sample 2) on this machine,
-2026-12-25. Gear at reltol=5e-4 took 4,646, 4,825 and 4,757 s for the same three runs in the CI run of
-commit c9fa77c, so trap cuts the pattern runs by 38 to 40%. The nominal run's worst access was 1.773 ns
-against 1.760 ns with gear (0.7%). That CI run took 108.6 minutes of wall time (828 CPU minutes) on 8 cores,
-and the seven pattern runs, each on one core for 73 to 80 minutes, set its floor. The model bench, the flow,
-the self-test benches and two more planted faults came in after it, and the CI time with trap is given in
-the results above.
+`.ci/run` prints the table below at its end (`doc/cost.py`, also `make cost`), from signoff's run folders. A
+run's cost is the time from its command line to its last file, on one core, since every ngspice run is one
+thread. The model bench runs its register decks beside its full read, so it holds two cores for part of its
+time and its figure is low by that much. This table is from the `.ci/run` of commit a468634 on a clean
+clone with `../shared` beside it and an empty HOME, on this machine's 8 cores, started
+2026-12-25 16:48 UTC. It took 74.2 minutes of wall time and 523 CPU minutes (user time of
+every process, as the shell's `times` gives it). Its one failure was the fragment's second mismatch sample,
+which stopped on the time step (see the design failures) and is now listed in `signoff/pending`. From the
+run's 52nd minute on, seven runs of a fragment deck with gear, tried and dropped, shared the machine, so
+the benches that ran after that (timing, powerup, the read mismatch runs, the faults and the slice) read
+long.
 
-On the pattern bench we tried three transient settings at every corner, all with a 50 ps largest step.
-Each cell gives the errors, the worst access over 36 reads (ns) and the analysis time of one run. The
-figures of the first two rows were made on the faster machine and those of the third on this one, so
-times compare only within a row.
+| Bench | Runs | CPU minutes | Longest run (min) |
+|---|---|---|---|
+| bitcell_write (ticsa) | 1 | 0.0 | 0.0 |
+| current (ticsa) | 1 | 4.0 | 4.0 |
+| flow (ticsa) | 1 | 2.3 | 2.3 |
+| fragment (ticsa) | 7 | 47.6 | 8.5 |
+| leakage (ticsa) | 1 | 1.0 | 1.0 |
+| model (ticsa) | 5 | 17.6 | 3.9 |
+| offset (ticsa) | 150 | 13.2 | 0.1 |
+| pattern (ticsa) | 7 | 278.0 | 41.4 |
+| powerup (ticsa) | 5 | 22.1 | 4.6 |
+| read (ticsa) | 25 | 78.6 | 6.1 |
+| selftest (ticsa) | 1 | 0.3 | 0.3 |
+| timing (ticsa) | 50 | 89.2 | 2.4 |
+| kit_rules (ticsa_slice) | 1 | 0.0 | 0.0 |
+| kit_rules_pair (ticsa_slice) | 1 | 0.0 | 0.0 |
+| offset (ticsa_slice) | 90 | 7.7 | 0.2 |
+| read (fault array_bitline_wire_tenfold) | 1 | 2.6 | 2.6 |
+| selftest (fault compare_one_cycle_early) | 1 | 0.2 | 0.2 |
+| read (fault write_enable_on_set_tap) | 1 | 2.4 | 2.4 |
+| all runs | | 566.7 | |
 
-| Setting | tt | ss | ff | sf | fs | tt, two mismatch samples |
-|---|---|---|---|---|---|---|
-| gear, default reltol (CI run of d869fd0) | 0, 1.777, 2,413 s | 0, 2.873, 2,409 s | 0, 1.299, 2,490 s | 0, 2.243, 2,369 s | 0, 1.590, 2,417 s | both stopped on the time step |
-| trap, default reltol (runs of 25f94a1) | 0, 1.773, 2,150 s | 0, 2.835, 2,217 s | 0, 1.319, 2,102 s | 0, 2.216, 2,221 s | 0, 1.599, 2,125 s | 0 and 0, 1.777 and 1.770, 2,104 and 2,097 s |
-| gear, reltol=5e-4 (CI run of c9fa77c) | 0, 1.760, 4,646 s | 0, 2.855, 4,401 s | 0, 1.282, 4,804 s | 0, 2.220, 4,649 s | 0, 1.576, 4,777 s | 0 and 0, 1.755 and 1.761, 4,825 and 4,757 s |
+| Phase | Wall minutes |
+|---|---|
+| build and unit tests | 0.3 |
+| macro rows | 70.2 |
+| macro faults | 2.7 |
+| slice configuration | 1.1 |
+| whole run | 74.2 |
 
-Every setting gave the same data, 0 errors in 584 bits, wherever it finished. Against gear at the default
-tolerance the trapezoidal method moved the worst access by up to 1.5% (ff), 1.3% (ss) and 1.2% (sf), which
-first kept it off the pattern bench, and gear took reltol=5e-4 because at the default tolerance both
-mismatch samples stopped on the time step (see the design failures). Since the pattern rows count errors
-and no pattern figure is held to a limit, the bench now takes trap, which finished every run it was given
-and costs about 0.6 times as much as gear at 5e-4. A 200 ps largest step was not tried on the pattern bench.
+The seven pattern runs start first, because the locked rows come first, and hold seven cores for most of
+the run. Every other bench shares the eighth core until they end. The pattern runs and the total CPU time
+both set the length of CI, which is over the 45 minutes and 300 CPU minutes that we aimed at (listed in
+`signoff/pending` as `ci_time`). The `.ci/run` of commit 6872428 took 94 minutes on this machine. The model of the kit's MOS devices takes over 90% of every run's analysis
+time, and with all eight cores busy a Newton iteration of the whole macro takes about 35 ms, against about
+23 ms with the machine quiet.
 
-On the read bench we tried two settings at every corner, on the netlists of commit 5fadd8f (schematic
-slice), against gear with a 50 ps largest step. A run with a 10 ps largest step at sf and fs serves as the
-reference. Figures are access (ns), split (mV) and CPU seconds of one `signoff sim signoff/ticsa.toml read
---corner C` run, on the faster machine.
+Each lever was measured on one bench at one corner before the whole run, on this machine on 2026-12-25,
+with other runs sharing it, so the paired figures (iterations, or two decks run side by side) compare and
+the wall times only roughly. The design failures give the figures before and after.
+
+| Lever | Bench | Before | After | Figures |
+|---|---|---|---|---|
+| Trapezoidal with a 200 ps largest step in place of 50 ps, at reltol=5e-4 | pattern | 10,675 iterations in the first 150 ns at tt at 50 ps; a whole run at tt 63.5 minutes with nine runs on the machine | 7,538 at the default reltol (29% fewer), 20% more at 5e-4; whole runs 37 to 41 minutes in CI | errors unchanged, printed access up to 4% late |
+| Bit order and March fragment in a bench of their own | pattern, fragment | 1,415 ns a pattern run | 1,291 ns, and a fragment run of 11,389 iterations at tt | no CPU saved, the longest run 10% shorter |
+| Operating point straight to gmin stepping (`noopiter`) | read, current, leakage, pattern, fragment | 97.7 s, 355 iterations to the first step of the read | 66.1 s, 254 | every node equal to 10 digits |
+| Read deck from 76 to 58 ns (first edge at 2 ns, closing idle cycle left out) | read | 286.8 s, 5,923 iterations at tt | 205.0 s, 4,805 (29% less) | every figure equal |
+| Timing deck from 66 to 56 ns (first edge at 5 ns, closing idle cycle 5 ns) | timing | 6,722 points | 5,722 (15% fewer) | every figure equal |
+| Timing bench at a 20 ps largest step in place of 10 ps | timing | 124 s at ff | about half | orders within 3.5 ps |
+| Model bench without its control deck, and with one register deck fewer | model | 472 s at tt | 323 s (about a third less, of which the shorter read gives half) | segments within 0.2 ps |
+| Faults aimed at one-corner rows of the read bench | faults | 5 read runs a fault | 1, and the faults take 2.7 minutes of the run | each fault still fails its row |
+| Pattern runs first and alone on their cores | all | already so, the locked rows come first | | |
+| Saving only the nodes that the measures read | all | already so in every deck | | |
+| Looser tolerances (reltol 2e-3 or 5e-3, trtol 20) | pattern | 2,516 iterations in 52 ns | 2,053 to 2,227 | not taken, wordline edges 270 to 320 ps late |
+
+The pattern deck takes trap with a 200 ps largest step at reltol=5e-4, the fragment deck trap with 50 ps at
+reltol=5e-4, and every other deck gear with 50 ps (the timing bench 20 ps). On the read bench we tried two
+settings at every corner, on the netlists of commit 5fadd8f (schematic slice), against gear with a 50 ps
+largest step. A run with a 10 ps largest step at sf and fs serves as the reference. Figures are access (ns),
+split (mV) and CPU seconds of one `signoff sim signoff/ticsa.toml read --corner C` run, on the faster machine.
 
 | Setting | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -429,13 +474,9 @@ reference. Figures are access (ns), split (mV) and CPU seconds of one `signoff s
 | gear, 200 ps | 1.746, 193.7, 131 s | 2.856, 184.5, 108 s | 1.269, 154.3, 86 s | 2.207, 158.1, 99 s | 1.559, 209.9, 84 s |
 | gear, 10 ps (reference) | | | | 2.148, 155.4, 312 s | 1.531, 213.5, 285 s |
 
-The trapezoidal method moved access by up to 2.7% (ff) and the split by up to 18% (ff), so it fails the
-test of access within 1%. A 200 ps largest step kept access within 1% at every corner (0.9% at fs) and saved
-6 to 31% of the read's CPU time except at ss, where it cost 4% more, but it moved the split by up to 5.7%
-(sf), and a 200 ps step once stepped over the one-shot's set pulse (see the design failures). The benches
-keep gear with a 50 ps largest step. Against the 10 ps reference, that setting reads access 2 to 3% long
-and the split 4 to 6 mV short, so its figures err on the safe side. The 5 ns March fragment and the
-bit-order words were not moved into a bench of their own, so CI stays over its 30-minute aim.
+The trapezoidal method moved access by up to 2.7% (ff) and the split by up to 18% (ff), so the read bench
+keeps gear with a 50 ps largest step. Against the 10 ps reference, that setting reads access 2 to 3% long
+and the split 4 to 6 mV short, so its figures err on the safe side.
 
 ## Using it
 

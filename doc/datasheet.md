@@ -127,31 +127,35 @@ control path), `signoff sim signoff/ticsa.toml model --corner C` on 2026-12-25.
 | tH | hold of CE, WE, A, DIN | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | ns |
 | | register clock-to-Q | 0.337 | 0.566 | 0.226 | 0.423 | 0.282 | ns |
 | tCYC | clock period | 5 | 5 | 5 | 5 | 5 | ns, least |
+| | shortest cycle, model bench | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 | ns |
+| | least high and low phase, model bench | 0.260, 0.433 | 0.420, 0.611 | 0.183, 0.371 | 0.318, 0.486 | 0.221, 0.427 | ns |
 
 Setup is the latest data change before the edge, and hold the earliest after it, that still gives the
 right register output with its clock-to-Q no more than 10% late. Note that both are positive, so inputs
-must not change at the clock edge itself. The least period is the one the timing and pattern benches run,
+must not change at the clock edge itself. The shortest cycle is the latest time after an edge until every
+control line, bitline, data line and sense node is back within 10% of VDD of its rest level, and the timed
+model flags a shorter one. At ss, 1.08 V, 125 C it is 4.936 ns, and back-to-back random accesses at that
+cycle read and wrote correctly on transistors. The least period is the one the timing and fragment benches run,
 and every control signal has recovered at least 1.42 ns before the next 5 ns edge at ss (timing bench, the
-worst of ten mismatch samples, CI run of commit 6872428).
+worst of ten mismatch samples, CI run of commit a468634).
 
 ## Power
 
 Energies are the macro's supply energy over one read or one write cycle, less leakage, from the full
-transistor read of the model bench (extracted, `signoff sim signoff/ticsa.toml model --corner C`,
-2026-12-25). The leakage at each corner is the supply current once the clock has stopped at the end of that
-run.
+transistor read of the model bench (extracted, CI run of commit a468634). The leakage at each corner is the
+supply current 16 ns after the last clock edge at the end of that read.
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| Read energy (pJ) | 2.886 | 2.250 | 3.905 | 2.264 | 3.719 | extracted |
-| Write energy (pJ) | 2.490 | 1.960 | 3.313 | 1.951 | 3.206 | extracted |
-| Leakage, clock stopped (uA) | 0.166 | 0.077 | 5.912 | 0.090 | 1.408 | extracted |
+| Read energy (pJ) | 2.874 | 2.239 | 3.880 | 2.254 | 3.695 | extracted |
+| Write energy (pJ) | 2.491 | 1.960 | 3.311 | 1.952 | 3.207 | extracted |
+| Leakage, clock stopped (uA) | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | extracted |
 | Current at 100 MHz, reads and writes in turn (uA) | 218.8 | | | | | extracted, current bench, CI run of commit 6872428 |
-| Current at 100 MHz, reads and writes in turn (uA) | 224.2 | 195.0 | 279.3 | 195.2 | 263.7 | model |
-| Current at 200 MHz, reads and writes in turn (uA) | 448.2 | 389.9 | 552.7 | 390.4 | 526.0 | model |
+| Current at 100 MHz, reads and writes in turn (uA) | 223.7 | 194.5 | 278.4 | 194.8 | 262.8 | model |
+| Current at 200 MHz, reads and writes in turn (uA) | 447.2 | 388.9 | 550.8 | 389.5 | 524.2 | model |
 
 The current bench alternates writes and reads at 100 MHz, every cycle an access. The specification's row of
-250 uA binds there at tt, 1.2 V and 27 C, where the bench gives 218.8 uA and the model 224.2 uA. The model's
+250 uA binds there at tt, 1.2 V and 27 C, where the bench gives 218.8 uA and the model 223.7 uA. The model's
 figures are the mean of the read and write energies times the clock rate over VDD, plus the leakage. No
 transistor bench runs back-to-back accesses at 200 MHz for long enough to average, so that column is the
 model's alone. An idle cycle (CE low) draws only the clock and the one-shot, which the model does not count.
@@ -212,56 +216,61 @@ and counted in the integer `violations`. The real `energy_pj` sums the read and 
 over time.
 
 The model bench simulates the blocks at each corner through the sign-off netlists, writes the parameter file,
-runs the model through a write and a read, and compares its access with a full transistor read of the macro
-in the same run. The table gives its figures from the CI run of commit 6872428, with the extracted slice
-(the same to the last printed digit as the `signoff sim` runs of the model bench made earlier that day). The model's access is within 0.7% of the transistor read at every
-corner, against the 10% that the specification allows.
+runs the model through a write and a read, and compares its access and split with a full transistor read of
+the macro in the same run. The table gives its figures from the CI run of commit a468634, with the
+extracted slice. The model's access is within 0.69% and its split within 2.93% of the transistor
+read at every corner, against the 10% that the specification allows for access and that we hold the split to.
 
 | Parameter | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
 | T_CONTROL, CLK to WLEN | 0.690 | 1.095 | 0.523 | 0.856 | 0.626 | ns |
 | T_WORDLINE, WLEN to wordline | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 | ns |
-| T_WINDOW, wordline to SAE | 0.741 | 1.196 | 0.533 | 0.930 | 0.672 | ns |
+| T_WINDOW, wordline to SAE | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 | ns |
 | T_SENSE, SAE to sense node | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 | ns |
 | T_OUTPUT, sense node to DOUT | 0.169 | 0.272 | 0.125 | 0.209 | 0.156 | ns |
-| T_OPEN, wordline open time | 0.251 | 0.439 | 0.164 | 0.327 | 0.224 | ns |
+| T_OPEN, wordline open time | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 | ns |
 | I_CELL, cell read current | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | uA |
-| C_BITLINE, selected bitline | 53.6 | 55.3 | 52.0 | 53.7 | 53.7 | fF |
-| Model access | 1.776 | 2.871 | 1.297 | 2.244 | 1.591 | ns |
+| C_BITLINE, selected bitline | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 | fF |
+| V_REFERENCE, reference line fall | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 | mV |
+| MIN_CYCLE, shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 | ns |
+| MIN_HIGH, least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns |
+| MIN_LOW, least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns |
+| Model access | 1.777 | 2.871 | 1.298 | 2.244 | 1.591 | ns |
 | Transistor access | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns |
-| Model against transistor access | 0.37 | 0.48 | 0.16 | 0.69 | 0.34 | % |
-| Split, model equation | 251.4 | 230.8 | 233.2 | 202.9 | 284.5 | mV |
+| Model against transistor access | 0.43 | 0.48 | 0.24 | 0.69 | 0.34 | % |
+| Split, model equation | 205.2 | 189.0 | 188.3 | 164.9 | 233.1 | mV |
 | Split, transistor read | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | mV |
+| Model against transistor split | 1.67 | 1.71 | 2.43 | 2.93 | 1.39 | % |
 
-Note that the model's split reads 19 to 24% above the transistor read, because the other bitline of the
-pair also droops by about 46 mV while the wordline is open, which the equation leaves out. The model's 100 mV
-check is therefore optimistic by that much.
+The split equation now takes off the reference line's droop over the same open time (41 to 46 mV), which
+the first model left out, so that it read 19 to 24% above the transistor read.
 
 ## Results
 
 The rows of the specification are judged by `signoff run signoff/ticsa.toml` in CI. Every figure below
-comes from the `.ci/run` of commit 6872428 (2026-12-25), in which every row was met. The offset rows come
-from the macro's configuration, which runs the extracted slice alone. The run's one failure was a planted
-fault that the build did not apply, which is described in the README.
+comes from the `.ci/run` of commit a468634 (2026-12-25), in which every row was met but the
+fragment's second mismatch sample, which stopped on the time step and is listed as open. The offset bench runs the extracted slice alone.
 
 | Row of the specification | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Checkerboard and inverse at 100 MHz, typical | 0 bits | 0 of 584 | tt | extracted |
-| Checkerboard and inverse at 100 MHz, every corner | 0 bits | 0 of 584 each | every corner | extracted |
-| Checkerboard and inverse at 100 MHz, fixed-seed mismatch | 0 bits | 0 of 584 each | tt, two samples | extracted |
+| Checkerboard and inverse at 100 MHz, typical | 0 bits | 0 of 512 | tt | extracted |
+| Checkerboard and inverse at 100 MHz, every corner | 0 bits | 0 of 512 each | every corner | extracted |
+| Checkerboard and inverse at 100 MHz, fixed-seed mismatch | 0 bits | 0 of 512 each | tt, two samples | extracted |
+| Bit-order words and March fragment at 5 ns, every corner and fixed-seed mismatch | 0 bits | 0 of 72 each | every corner and tt sample 1; sample 2 stopped, open | extracted |
 | Read access | at most 4.0 ns | 2.857 ns | ss | extracted |
 | Read access, stretch | at most 2.5 ns | 1.769 ns | tt | extracted |
 | Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted |
 | Bitline droop in a read | at most 40% of VDD | 20.9% | fs | extracted |
-| Offset sigma, 30 samples | at most 15 mV | 6.29 mV | ff | extracted slice alone |
+| Offset sigma, 30 samples | at most 15 mV | 6.29 mV | ff, sigma of 30 samples | extracted slice alone |
 | Offset sigma, stretch | at most 8 mV | 6.00 mV | tt | extracted slice alone |
 | Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted |
 | Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C | extracted |
 | Model against transistor access | at most 10% | 0.69% | sf | model and extracted |
-| March C- bench around the model, failing cases | 0 | 0 of 17 cases, Icarus and Verilator | | model |
+| Model against transistor split | at most 10% | 2.93% | sf | model and extracted |
+| March C- bench around the model, failing cases | 0 | 0 of 19 cases in Icarus and 17 in Verilator | | model |
 | Unknown controller outputs after reset | 0 | 0 bits | | RTL |
 | Routed controller, router violations | 0 | 0 | slow and fast | routed |
-| Setup slack at 200 MHz, 5% derate | at least 0 ns | 0.270 ns | slow and fast | routed |
+| Setup slack at 200 MHz, 5% derate | at least 0 ns | 0.378 ns | slow and fast | routed |
 | Hold slack, 5% derate | at least 0 ns | 0.046 ns | slow and fast | routed |
 | Drawn column slice area | reported | 163.2 um2 | | layout |
 
