@@ -158,7 +158,7 @@ takes the word. Writes and idle cycles leave DOUT alone. The split is
 
 The first term is the fall of the line that the cell pulls, over the wordline's open time and not the window
 to SAE, because WLEN falls at the SAE tap and SAE follows through the dummy wordline and ISO, so the bitlines
-have stopped long before SAE. The reference line droops too while the wordline is open (41 to 46 mV), and
+have stopped long before SAE. The reference line droops too while the wordline is open (38 to 51 mV over the corners), and
 the second term takes that off.
 
 An input that moves inside its setup or hold window, a CE, WE or address that is not 0 or 1, DIN not 0 or 1

@@ -242,7 +242,7 @@ read at every corner, against the 10% that the specification allows for access a
 | Split, transistor read | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | mV |
 | Model against transistor split | 1.67 | 1.71 | 2.43 | 2.93 | 1.39 | % |
 
-The split equation now takes off the reference line's droop over the same open time (41 to 46 mV), which
+The split equation now takes off the reference line's droop over the same open time (38 to 51 mV), which
 the first model left out, so that it read 19 to 24% above the transistor read.
 
 ## Results
