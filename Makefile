@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists generated layout plot plots cost leakage-sweep regenerate unit sim test crossings selftest flow flow-plot clean
+.PHONY: all netlists generated layout plot plots cost edges-run leakage-sweep regenerate unit sim test crossings selftest flow flow-plot clean
 
 all: netlists generated layout
 
@@ -48,10 +48,15 @@ plots:
 	$(PYTHON) doc/plots.py corners $(RUNS)/ticsa/spec/values.csv doc/crossings.rst doc/access_split.png
 	$(PYTHON) doc/plots.py offset $(RUNS)/ticsa_slice/spec/offset doc/offset.png
 	$(PYTHON) doc/plots.py leakage doc/leakage.png build/leakage_tt/spec/values.csv build/leakage_ff/spec/values.csv
+	$(PYTHON) doc/plots.py edges build/edges_tt/spec/timing/tt/timing.raw doc/edges_tt.png
 
 # runs, CPU minutes and longest run of each bench, and the wall time of each phase, after a .ci/run
 cost:
 	$(PYTHON) doc/cost.py $(RUNS) build/ci_start
+
+# control edges of a write and a read at tt for the datasheet, outside CI (CI runs the timing bench's samples only)
+edges-run: all
+	signoff sim signoff/ticsa.toml timing --corner tt --samples 0 -j 1 --out build/edges_tt
 
 # standby leakage against temperature for the datasheet, outside CI
 leakage-sweep: all
@@ -75,14 +80,16 @@ build/generated/%_stimulus.spice: benches/sequence.py
 # copy the generated files over the committed ones after a change of a generator
 regenerate: generated
 	cp build/generated/ticsa_array.spice spice/
-	cp build/generated/cell_nodes.spice benches/
-	cp $(STIMULI:%=build/generated/%_stimulus.spice) benches/
+	cp build/generated/cell_nodes.spice benches/stimulus/
+	cp $(STIMULI:%=build/generated/%_stimulus.spice) benches/stimulus/
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# one read of the whole macro at typical, about three minutes on one core; the plot needs matplotlib
 sim: all
-	signoff sim signoff/ticsa.toml pattern --corner tt
+	signoff sim signoff/ticsa.toml read --corner tt --samples 0 -j 1 --out build/sim
+	$(PYTHON) doc/plots.py quick build/sim build/sim/read_tt.png
 
 test: all unit
 	@status=0; for config in signoff/*.toml; do \

@@ -94,7 +94,9 @@ def parse_output(text, bench):
                 if "gave no value" in row["rest"] and result["failure"] is None:
                     result["failure"] = row["rest"]
                 elif "gave no value" not in row["rest"]:
-                    result["remarks"].append(f"{row['row']}: {row['rest']}")
+                    # keep what signoff measured, not its advice on the configuration
+                    finding = re.split(r", so |; ", row["rest"])[0]
+                    result["remarks"].append({"row": row["row"], "finding": finding})
             continue
         if not line.startswith(bench + " ") or ": " not in line:
             continue
@@ -361,7 +363,8 @@ def render(entries):
         out.append(f"- {entry['bench']} at {entry['crossing']} failed: {entry['failure']}")
     for entry in entries:
         for remark in entry["remarks"]:
-            out.append(f"- {entry['bench']} at {entry['crossing']}, noted by ``signoff sim``: {remark}.")
+            out.append(f"- {entry['bench']} at {entry['crossing']}: ``signoff sim`` left {remark['row']} unjudged "
+                       f"({remark['finding']}).")
     planned = jobs(BENCHES)
     absent = [(bench, crossing.name) for bench, crossing in planned if (bench, crossing.name) not in by_key]
     for bench, name in absent:

@@ -2,8 +2,8 @@
 .include $ROOT/spice/ticsa_array.spice
 .include $ROOT/spice/ticsa.spice
 .include $ROOT/benches/drivers.spice
-.include $ROOT/benches/current_stimulus.spice
-.include $ROOT/benches/cell_nodes.spice
+.include $ROOT/benches/stimulus/current_stimulus.spice
+.include $ROOT/benches/stimulus/cell_nodes.spice
 
 * the first (idle) cycle is start-up and the nanosecond after the last cycle is margin, so both are left out
 * noopiter goes straight to gmin stepping. From the .ic start the plain Newton solve fails after about 100

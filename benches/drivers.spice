@@ -3,7 +3,11 @@ vbench vbench 0 {vdd}
 vdd vdd 0 {vdd}
 
 * INPUT BUFFERS
-xbclk clk clk_in vbench 0 sg13g2_buf_1
+* rclk slows the clock edge at the CLK pin when swept with --at; ngspice takes no 0 ohm resistor, and 1 ohm
+* against the pin's load of about 50 fF moves the edge by well under a picosecond
+.param rclk=1
+xbclk clk_drive clk_in vbench 0 sg13g2_buf_1
+rclk clk_drive clk {rclk}
 xbce ce ce_in vbench 0 sg13g2_buf_1
 xbwe we we_in vbench 0 sg13g2_buf_1
 xba0 a0 a0_in vbench 0 sg13g2_buf_1

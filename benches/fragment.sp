@@ -2,11 +2,12 @@
 .include $ROOT/spice/ticsa_array.spice
 .include $ROOT/spice/ticsa.spice
 .include $ROOT/benches/drivers.spice
-.include $ROOT/benches/fragment_stimulus.spice
+.include $ROOT/benches/stimulus/fragment_stimulus.spice
 
-* trapezoidal as in the pattern deck, whose tail this sequence was, and the same tighter reltol because at
-* the default the fs run stopped on the time step
-.option method=trap klu noopiter reltol=5e-4
+* Trapezoidal as in the pattern deck, whose tail this sequence was, at the same tighter reltol because at
+* the default the fs run stopped on the time step. A 10 aF shunt on every node lets the second mismatch
+* sample pass the point where it stopped as SAE fired.
+.option method=trap klu noopiter reltol=5e-4 cshunt=1e-17
 .tran 10p {tstop} 0 50p
 
 .control

@@ -1,5 +1,3 @@
-"""Figures of the whole-macro benches, taken from the ASCII raw files that the decks write."""
-
 import argparse
 import os
 import sys
@@ -70,6 +68,14 @@ def read_raw(path):
 
 def signal(waves, name):
     for key in (name, f"v({name})"):
+        if key in waves:
+            return waves[key]
+    raise MeasureError(f"signal {name} missing")
+
+
+def macro_node(waves, name):
+    # as saved inside the macro, or under a bare name
+    for key in (f"v(xdut.{name})", name, f"v({name})"):
         if key in waves:
             return waves[key]
     raise MeasureError(f"signal {name} missing")
@@ -236,12 +242,13 @@ def read_figures(waves, cycles, memory, dout_start):
     half = vdd / 2
     douts = [signal(waves, f"dout{bit}") for bit in range(sequence.BITS)]
     lines = [signal(waves, f"{side}{column}") for column in range(16) for side in ("bl", "blb")]
+    latches = [(macro_node(waves, f"sa{bit}"), macro_node(waves, f"sab{bit}")) for bit in range(sequence.BITS)]
     sense = signal(waves, "sae")
     memory = dict(memory)
 
     clock = signal(waves, "clk")
     held = dout_start
-    access, splits, droops, clock_slews, sense_slews = [], [], [], [], []
+    access, splits, latch_splits, droops, clock_slews, sense_slews = [], [], [], [], [], []
     for cycle, start, stop in zip(cycles, edges, stops):
         if not cycle.enable:
             continue
@@ -265,13 +272,18 @@ def read_figures(waves, cycles, memory, dout_start):
         fire = crossings(time, sense, half, start, stop, rising=True)
         if len(fire) != 1:
             raise MeasureError(f"{len(fire)} SAE edges in the read of word {cycle.address}")
+        # The latch is read as its tail starts to conduct, because by SAE's midpoint it has begun to regenerate.
+        tail_on = first_crossing(time, sense, THRESHOLD_V, start, fire[0] + 1e-12, True, "sae")
         clock_slews.append(rise_time(time, clock, vdd, start - 0.5e-9, stop))
         sense_slews.append(rise_time(time, sense, vdd, start, stop))
         for bit, column in enumerate(macro_columns(cycle.address)):
+            # a stored 1 keeps BL, DL and SA high and pulls BLB, DLB and SAB down
+            sign = 1 if (expected >> bit) & 1 else -1
             true_line = level_at(time, lines[2 * column], fire[0])
             complement = level_at(time, lines[2 * column + 1], fire[0])
-            # a stored 1 keeps BL high and pulls BLB down
-            splits.append(true_line - complement if (expected >> bit) & 1 else complement - true_line)
+            splits.append(sign * (true_line - complement))
+            true_node, complement_node = latches[bit]
+            latch_splits.append(sign * (level_at(time, true_node, tail_on) - level_at(time, complement_node, tail_on)))
         for line in lines:
             droops.append((vdd - window_min(time, line, start, stop)) / vdd)
 
@@ -280,6 +292,7 @@ def read_figures(waves, cycles, memory, dout_start):
     return {
         "access_ns": max(access) * 1e9,
         "split_mv": min(splits) * 1e3,
+        "latch_split_mv": min(latch_splits) * 1e3,
         "droop_pct": max(droops) * 100,
         "clk_slew_ps": max(clock_slews) * 1e12,
         "sae_slew_ps": max(sense_slews) * 1e12,
@@ -376,6 +389,79 @@ def wordline_orders(waves, cycles, precharge_of, wordline_of):
     return margins
 
 
+def settle_margin(time, values, event, start, stop, threshold, above):
+    """Time from a line's last entry into its settled side of threshold until event, negative when it is still
+    outside then; None when it stays settled from start to event."""
+    settled_at_event = (level_at(time, values, event) > threshold) == above
+    if not settled_at_event:
+        later = crossings(time, values, threshold, event, stop, rising=above)
+        return event - (later[0] if later else stop)
+    entries = crossings(time, values, threshold, start, event, rising=above)
+    return event - entries[-1] if entries else None
+
+
+def read_settle_orders(waves, cycles):
+    """Every wordline low before ISO and SAE rise in a read, and every data line near VDD before ISO falls."""
+    time = signal(waves, "time")
+    vdd, edges, stops = cycle_windows(time, waves, cycles)
+    iso, sae = signal(waves, "iso"), signal(waves, "sae")
+    wordlines = [wordline(waves, row) for row in range(16)]
+    data_lines = [macro_node(waves, f"xslice{bit}.{side}") for bit in range(sequence.BITS) for side in ("dl", "dlb")]
+
+    margins = {"wordline_low_before_iso": [], "wordline_low_before_sae": [], "data_line_high_before_iso_falls": []}
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not cycle.enable:
+            continue
+        isolating = first_crossing(time, iso, THRESHOLD_V, start, stop, True, "iso")
+        reopened = first_crossing(time, iso, vdd - THRESHOLD_V, isolating, stop, False, "iso")
+        for line in data_lines:
+            margin = settle_margin(time, line, reopened, start, stop, 0.9 * vdd, above=True)
+            if margin is not None:
+                margins["data_line_high_before_iso_falls"].append(margin)
+        if cycle.write:
+            continue
+
+        fired = first_crossing(time, sae, THRESHOLD_V, start, stop, True, "sae")
+        closed = 0
+        for line in wordlines:
+            for name, event in (("wordline_low_before_iso", isolating), ("wordline_low_before_sae", fired)):
+                margin = settle_margin(time, line, event, start, stop, THRESHOLD_V, above=False)
+                if margin is not None:
+                    margins[name].append(margin)
+                    closed += 1
+        if not closed:
+            raise MeasureError(f"no wordline opened in the read of word {cycle.address}")
+    return margins
+
+
+# WRITE
+def write_margins(waves, cycles):
+    """Time from each written cell's flip (q crossing qb) to its wordline's fall through VDD/2."""
+    time = signal(waves, "time")
+    vdd, edges, stops = cycle_windows(time, waves, cycles)
+    margins = []
+    for cycle, start, stop in zip(cycles, edges, stops):
+        if not (cycle.enable and cycle.write):
+            continue
+        row = cycle.address >> 1
+        closed = crossings(time, wordline(waves, row), vdd / 2, start, stop, rising=False)
+        if not closed:
+            raise MeasureError(f"wordline {row} does not fall in the write of word {cycle.address}")
+        for bit, column in enumerate(macro_columns(cycle.address)):
+            cell = f"xarray.xr{row}c{column}"
+            difference = macro_node(waves, f"{cell}.q") - macro_node(waves, f"{cell}.qb")
+            one = bool((cycle.data >> bit) & 1)
+            flips = crossings(time, difference, 0.0, start, stop, rising=one)
+            if not flips:
+                raise MeasureError(f"cell {cell} never flips in the write of word {cycle.address}")
+            if (level_at(time, difference, stop - SAMPLE_BEFORE_EDGE_NS * 1e-9) > 0) != one:
+                raise MeasureError(f"cell {cell} does not hold the value written to word {cycle.address}")
+            margins.append(closed[-1] - flips[-1])
+    if not margins:
+        raise MeasureError("no write cycle")
+    return margins
+
+
 def order_figures(margins):
     figures = {}
     errors = 0
@@ -434,16 +520,17 @@ def read_bench(waves):
     figures = read_figures(waves, cycles, make_contents(), dout)
     margins = control_orders(waves, cycles, macro_precharge)
     margins["precharge_before_wordline"] = wordline_orders(waves, cycles, macro_precharge, macro_wordline)
+    margins.update(read_settle_orders(waves, cycles))
     figures.update(order_figures(margins))
     figures.update(sense_node_figures(waves, cycles))
+    figures["write_margin_ns"] = min(write_margins(waves, cycles)) * 1e9
     return figures
 
 
 def timing_bench(waves):
     cycles = sequence.timing_cycles()
     figures = check_timing(waves, cycles)
-    # column 0 is selected throughout
-    orders = order_figures(control_orders(waves, cycles, lambda cycle: "pcb0"))
+    orders = order_figures(control_orders(waves, cycles, macro_precharge))
     figures["timing_errors"] += orders.pop("order_errors")
     figures.update(orders)
     return figures

@@ -35,7 +35,7 @@ REPLAYED = ("pcb0", "pcb1", "s0", "s1", "iso", "sae")
 # Lines that return to a rail after every access, the chain's inner nodes among them, and lines that the
 # precharge or the sense amplifier returns to VDD. A line has recovered within a tenth of VDD of its rest level.
 TIMING = "xdut.xtiming"
-RAIL_LINES = tuple(f"{TIMING}.{name}" for name in ("go", "ch2", "ch4", "ch7", "ch9", "ch11", "ch13", "rel", "ch15", "arm",
+RAIL_LINES = tuple(f"{TIMING}.{name}" for name in ("go", "tap2", "tap4", "tap7", "tap9", "tap11", "tap13", "rel", "tap15", "arm",
                                                    "dwlx")) + tuple(f"xdut.{name}" for name in ("acc", "wlen", "iso", "sae", "wde"))
 HIGH_LINES = ((f"{TIMING}.rbl",) + tuple(f"xdut.{side}{column}" for column in range(16) for side in ("bl", "blb"))
               + tuple(f"xdut.xslice{bit}.{name}" for bit in range(sequence.BITS) for name in ("dl", "dlb"))

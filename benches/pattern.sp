@@ -2,7 +2,7 @@
 .include $ROOT/spice/ticsa_array.spice
 .include $ROOT/spice/ticsa.spice
 .include $ROOT/benches/drivers.spice
-.include $ROOT/benches/pattern_stimulus.spice
+.include $ROOT/benches/stimulus/pattern_stimulus.spice
 
 * Trapezoidal with a 200 ps largest step, where the other decks take gear and 50 ps. The rows of this bench
 * count errors only, and the longer step lets the idle part of each 10 ns cycle pass in a quarter of the

@@ -1,7 +1,7 @@
 * Ticsa CLK pin: charge drawn through the pin on each clock edge in idle cycles
 .include $ROOT/spice/ticsa_array.spice
 .include $ROOT/spice/ticsa.spice
-.include $ROOT/benches/pins_stimulus.spice
+.include $ROOT/benches/stimulus/pins_stimulus.spice
 
 vbench vbench 0 {vdd}
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * Ticsa power-up: supplies ramp from 0 V with the clock low, then two words are written and read back
 .include $ROOT/spice/ticsa_array.spice
 .include $ROOT/spice/ticsa.spice
-.include $ROOT/benches/powerup_stimulus.spice
+.include $ROOT/benches/stimulus/powerup_stimulus.spice
 
 * SUPPLIES
 * No node is set by .ic. The operating point is taken with both supplies at 0 V, so every node of the

@@ -1,5 +1,3 @@
-"""Access sequences of the whole-macro benches and the stimulus they type out."""
-
 import argparse
 import random
 import sys
@@ -14,6 +12,11 @@ BITS = 8
 # no node of either moves by 1 uV before that, so their first edge comes early to save simulated time.
 FIRST_EDGES_NS = {"read": 2.0, "timing": 5.0, "fragment": 6.0}
 
+# The leakage deck averages the supply current over 60 to 80 ns with the clock stopped low, then takes one
+# idle edge and averages again with the clock stopped high.
+LEAKAGE_HIGH_EDGE_NS = 82.0
+LEAKAGE_HIGH_SPAN_NS = 40.0
+
 
 @dataclass(frozen=True)
 class Cycle:
@@ -22,6 +25,7 @@ class Cycle:
     write: int
     address: int
     data: int  # write data; for a read, don't care
+    high_ns: float = 0.0  # clock high time, half the period when 0; a clock high to the end stays high
 
 
 def checker_word(address, inverse=False):
@@ -62,8 +66,12 @@ def fragment_cycles():
         cycles.append(Cycle(10.0, 1, 0, address, 0))
 
     # MARCH FRAGMENT AT THE SELF-TEST CLOCK
+    # Word 3 shares the odd columns with word 1 and holds 0xFF, so the read after the write of word 1 pulls the
+    # line that the write left high and needs the other one back from 0 V.
     for address in range(3):
         cycles.append(Cycle(5.0, 1, 1, address, 0x00))
+        if address == 1:
+            cycles.append(Cycle(5.0, 1, 0, 3, 0))
     for address in range(3):
         cycles.append(Cycle(5.0, 1, 0, address, 0))
         cycles.append(Cycle(5.0, 1, 1, address, 0xFF))
@@ -75,8 +83,9 @@ def fragment_cycles():
 
 
 def read_cycles():
-    # word 31 (row 15, odd columns) holds 0x00 and word 30 (row 15, even columns) 0xFF;
-    # every other cell of those columns holds the opposite value, set by .ic
+    # Word 31 (row 15, odd columns) holds 0x00 and word 30 (row 15, even columns) 0xFF. Every other cell of
+    # those columns holds the opposite value by the time they are read. Words 29 and 28 (row 14) start at the
+    # read values, so the writes before each read flip their cells.
     return [
         # registers take A[0] = 0, so the first write changes column
         Cycle(5.0, 0, 0, 0, 0),
@@ -99,15 +108,15 @@ def current_cycles(pairs=4):
 
 
 def timing_cycles():
-    # back-to-back accesses at the self-test clock, every change of mode
+    # back-to-back accesses at the self-test clock, every change of mode, with and without a change of column
     return [
         Cycle(5.0, 1, 0, 0, 0),
-        Cycle(5.0, 1, 1, 0, 0xFF),
-        Cycle(5.0, 1, 0, 0, 0),
+        Cycle(5.0, 1, 1, 1, 0xFF),
+        Cycle(5.0, 1, 0, 1, 0),
         Cycle(5.0, 1, 0, 0, 0),
         Cycle(5.0, 1, 1, 0, 0x00),
-        Cycle(5.0, 1, 1, 0, 0xFF),
-        Cycle(5.0, 0, 0, 0, 0),
+        Cycle(5.0, 1, 1, 1, 0xFF),
+        Cycle(5.0, 0, 0, 1, 0),
         Cycle(10.0, 1, 0, 0, 0),
         Cycle(5.0, 0, 0, 0, 0),
     ]
@@ -136,9 +145,22 @@ def short_cycle_cycles(period_ns=4.936, count=40, seed=17):
 
 
 def read_start():
+    # the array as the reads find it
     contents = {address: 0xFF if address & 1 else 0x00 for address in range(WORDS)}
     contents.update({31: 0x00, 30: 0xFF})
     return contents
+
+
+def read_initial():
+    contents = read_start()
+    contents.update({29: 0x00, 28: 0xFF})
+    return contents
+
+
+def leakage_cycles():
+    # stopped low from the falling edge at 15 ns, then stopped high from the idle edge at 82 ns
+    return [Cycle(LEAKAGE_HIGH_EDGE_NS - FIRST_EDGE_NS, 0, 0, 0, 0, high_ns=5.0),
+            Cycle(LEAKAGE_HIGH_SPAN_NS, 0, 0, 0, 0, high_ns=LEAKAGE_HIGH_SPAN_NS)]
 
 
 def checker_start(inverse):
@@ -150,9 +172,9 @@ SEQUENCES = {
     "pattern": (pattern_cycles, lambda: checker_start(True), 0x00),
     # the array and DOUT as the pattern leaves them, after the inverse pass and its last read of word 28
     "fragment": (fragment_cycles, lambda: checker_start(True), checker_word(28, inverse=True)),
-    "read": (read_cycles, read_start, 0xFF),
+    "read": (read_cycles, read_initial, 0xFF),
     "current": (current_cycles, lambda: checker_start(False), 0x00),
-    "leakage": (lambda: [Cycle(10.0, 0, 0, 0, 0)], lambda: checker_start(False), 0x00),
+    "leakage": (leakage_cycles, lambda: checker_start(False), 0x00),
     "pins": (lambda: [Cycle(10.0, 0, 0, 0, 0), Cycle(10.0, 0, 0, 0, 0)], lambda: checker_start(False), 0x00),
     "timing": (timing_cycles, None, None),
     "powerup": (powerup_cycles, None, None),
@@ -208,9 +230,13 @@ def stimulus(name):
 
     # CLOCK
     clock = [(0.0, "0")]
-    for time, cycle in zip(times, cycles):
-        high = time + cycle.period_ns / 2
-        clock += [(time, "0"), (time + EDGE_NS, "{vdd}"), (high, "{vdd}"), (high + EDGE_NS, "0")]
+    for index, (time, cycle) in enumerate(zip(times, cycles)):
+        clock += [(time, "0"), (time + EDGE_NS, "{vdd}")]
+        high = cycle.high_ns or cycle.period_ns / 2
+        if high < cycle.period_ns:
+            clock += [(time + high, "{vdd}"), (time + high + EDGE_NS, "0")]
+        elif index != len(cycles) - 1:
+            raise ValueError(f"{name}: only the last cycle can hold the clock high")
     lines.append(f"vclk_in clk_in 0 pwl({pwl(clock)})")
 
     # INPUTS

@@ -2,7 +2,7 @@
 .include $ROOT/spice/ticsa_array.spice
 .include $ROOT/spice/ticsa.spice
 .include $ROOT/benches/drivers.spice
-.include $ROOT/benches/short_cycle_stimulus.spice
+.include $ROOT/benches/stimulus/short_cycle_stimulus.spice
 
 * the read bench's solver settings, so that access compares with it
 .option method=gear klu

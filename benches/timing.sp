@@ -1,5 +1,5 @@
 * Ticsa self-timed control at the 5 ns self-test clock, loaded as in the macro
-.include $ROOT/benches/timing_stimulus.spice
+.include $ROOT/benches/stimulus/timing_stimulus.spice
 
 vbench vbench 0 {vdd}
 vdd vdd 0 {vdd}
@@ -8,17 +8,32 @@ vdd vdd 0 {vdd}
 xbclk clk clk_in vbench 0 sg13g2_buf_1
 xbce ce ce_in vbench 0 sg13g2_buf_1
 xbwe we we_in vbench 0 sg13g2_buf_1
+xba0 a0 a0_in vbench 0 sg13g2_buf_1
 xrce cer clk ce vdd vdd 0 sg13g2_dfrbpq_1
 xrwe wer clk we vdd vdd 0 sg13g2_dfrbpq_1
+xra0 ar0 ar0b clk a0 vdd vdd 0 sg13g2_dfrbp_1
 
 xdut clk cer wer acc wlen iso sae wde vdd 0 ticsa_timing
 * Start with the one-shot reset. Left free, the operating point can settle on the latch's balance point,
 * which then sets several ns later and clears only at the first clock edge, so that edge is lost.
 .ic v(xdut.go)=0
 
-* PRECHARGE ENABLES, column 0 selected
-xpc0 pcb0 acc vdd vdd 0 sg13g2_and2_2
-xpc1 pcb1 acc 0 vdd 0 sg13g2_and2_2
+* COLUMN SELECT AND PRECHARGE ENABLES
+* The mux devices sit with every channel terminal at VDD, where the precharged lines hold them.
+xsel0 s0 ar0 vdd 0 sg13g2_inv_8
+xsel1 s1 ar0b vdd 0 sg13g2_inv_8
+xws0 s0 0 cparasitic c=9.2f
+xws1 s1 0 cparasitic c=9.2f
+xmux0 vdd vdd vdd vdd vdd vdd s0 s1 vdd 0 ticsa_colmux
+xmux1 vdd vdd vdd vdd vdd vdd s0 s1 vdd 0 ticsa_colmux
+xmux2 vdd vdd vdd vdd vdd vdd s0 s1 vdd 0 ticsa_colmux
+xmux3 vdd vdd vdd vdd vdd vdd s0 s1 vdd 0 ticsa_colmux
+xmux4 vdd vdd vdd vdd vdd vdd s0 s1 vdd 0 ticsa_colmux
+xmux5 vdd vdd vdd vdd vdd vdd s0 s1 vdd 0 ticsa_colmux
+xmux6 vdd vdd vdd vdd vdd vdd s0 s1 vdd 0 ticsa_colmux
+xmux7 vdd vdd vdd vdd vdd vdd s0 s1 vdd 0 ticsa_colmux
+xpc0 pcb0 acc s0 vdd 0 sg13g2_and2_2
+xpc1 pcb1 acc s1 vdd 0 sg13g2_and2_2
 xwpc0 pcb0 0 cparasitic c=9.2f
 xwpc1 pcb1 0 cparasitic c=9.2f
 xwiso iso 0 cparasitic c=9.2f
@@ -106,13 +121,13 @@ xwq6 q6 0 cparasitic c=10f
 xwq7 q7 0 cparasitic c=10f
 
 .option method=gear klu
-* a 20 ps largest step resolves the orders of the ISO, SAE and WDE edges to within 3 ps of a 10 ps one
+* a 20 ps largest step resolves the orders of the precharge, ISO, SAE and WDE edges to within 4 ps of a 10 ps one
 .tran 10p {tstop} 0 20p
 
 .control
 set num_threads=1
 set filetype=ascii
-save v(clk) v(vdd) v(acc) v(wlen) v(iso) v(sae) v(wde) v(pcb0) v(xdut.rbl)
+save v(clk) v(vdd) v(acc) v(wlen) v(iso) v(sae) v(wde) v(pcb0) v(pcb1) v(xdut.rbl)
 run
 write timing.raw
 .endc

@@ -59,7 +59,7 @@ Findings
 - The cell read current spans 29.0 to 74.0 uA over the ordinary corners.
 - The least margin of the split over 100 mV plus three offset sigmas of the same crossing is 38.9 mV at ff_low (sigma 6.11 mV).
 - The least timing recovery before the next clock edge is 0.811 ns at ss_hot (ss, 1.08 V, 125 C).
-- leakage at ss_rcbest, noted by ``signoff sim``: standby_leakage: ileak_ua is 0.0014846 against at most 10 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["ileak_ua"].
+- leakage at ss_rcbest: ``signoff sim`` left standby_leakage unjudged (ileak_ua is 0.0014846 against at most 10 uA).
 - Every bench ran at every crossing and kept its rows.
 
 Read
@@ -209,7 +209,7 @@ Findings
 - The cell read current spans 29.0 to 74.0 uA over the ordinary corners.
 - The least margin of the split over 100 mV plus three offset sigmas of the same crossing is 0.2 mV at ff_low (sigma 7.72 mV).
 - The least timing recovery before the next clock edge is 1.283 ns at ss_hot (ss, 1.08 V, 125 C).
-- leakage at ss_rcbest, noted by ``signoff sim``: standby_leakage: ileak_ua is 0.0014492 against at most 10 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["ileak_ua"].
+- leakage at ss_rcbest: ``signoff sim`` left standby_leakage unjudged (ileak_ua is 0.0014492 against at most 10 uA).
 - Every bench ran at every crossing and kept its rows.
 
 Read

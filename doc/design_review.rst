@@ -7,8 +7,8 @@ A second review of the plan added the cases C1 to C3, and the review of the per-
 added P1 to P3. Reading the netlists and a read and a write at tt and sf, as at a design review, gave V1 to
 V6 once the first cut worked. The replica-bitline window that V6 brought in was reviewed again by a reviewer
 who saw only the requirements and the changed plan, which gave Q1 to Q5. A review of the landed logic (the
-model, the self-test controller and its flow constraints) gave L1 to L5. Where a case is covered by a bench, the bench is named as it stands in
-``signoff/ticsa.toml``.
+model, the self-test controller and its flow constraints) gave L1 to L5, and a review of the landed circuits
+gave M1 to M7. Where a case is covered by a bench, the bench is named as it stands in ``signoff/ticsa.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ model, the self-test controller and its flow constraints) gave L1 to L5. Where a
      - NMOS-limited split window copying the cell stack. SAE reaches the latch through a dummy wordline, so
        the wordline is low when SAE fires. The first integrated netlists still gave 38.7 to 39.0% at tt,
        ss and fs, so each column now has its own precharge enable and the half-selected column stays
-       clamped (16.8% at ss, the worst corner, in the CI run of commit 12f4f1f).
+       clamped (20.9% at fs, the worst corner, in the CI run of commit a468634).
      - read bench, droop over every bitline of every slice (bitline_droop, every corner)
    * - R3
      - The selected bitline also carries the data line and a latch node (33 to 49 fF). At sf the window gave
@@ -68,7 +68,7 @@ model, the self-test controller and its flow constraints) gave L1 to L5. Where a
        23.5 uA against 57.5 uA of access current (ratio 0.41) in a cell bench run during the first cut and
        not kept in the project.
      - bitcell write bench at sf (row cell_write_sf): both values written, 0.122 ns from the wordline to the
-       flip in the CI run of commit 12f4f1f; pattern bench at sf
+       flip in the CI run of commit a468634; pattern bench at sf
    * - R8
      - Cells left at their metastable point by a failed operating point draw 15 to 20 uA each in the leakage
        bench.
@@ -134,9 +134,9 @@ model, the self-test controller and its flow constraints) gave L1 to L5. Where a
        pins are never measured.
      - serious
      - The flow constrains its ports from the macro's measured pin setup, hold and access at the slow and
-       fast corners, and fails on unconstrained paths. DOUT arrives at 2.857 ns (read bench at ss) and holds
-       until 1.139 ns (model bench at ff), and the macro's inputs need 0.102 ns of setup and 0.122 ns of hold
-       (register deck of the model bench, the worse of ss and ff).
+       fast corners, and fails on unconstrained paths. DOUT arrives at 2.885 ns (read access at ss, 1.08 V,
+       125 C) and holds until 1.139 ns (model bench at ff), and the macro's inputs need 0.110 ns of setup (ss,
+       1.08 V, 125 C) and 0.122 ns of hold (ss, -40 C), from the register deck of the model bench.
      - flow bench (``flow/check.tcl`` runs ``check_setup`` on the routed block and the script fails on any
        unconstrained endpoint; rows flow_setup_slack and flow_hold_slack); model bench (pin setup and hold)
    * - P1
@@ -144,8 +144,8 @@ model, the self-test controller and its flow constraints) gave L1 to L5. Where a
        after about twice RELEASE, 4.2 to 4.8 ns at ss, so a 5 ns clock drops accesses.
      - serious
      - None needed in the plan's circuit. The chain stages are skewed, with a slow set edge and a fast reset
-       edge, so recovery is RELEASE plus a few fast stages. Every control is low 1.87 ns before the next
-       5 ns edge at ss, the worst of 10 mismatch samples (timing bench, CI run of commit 12f4f1f).
+       edge, so recovery is RELEASE plus a few fast stages. Every control is low 1.42 ns before the next
+       5 ns edge at ss, the worst of 10 mismatch samples (timing bench, CI run of commit a468634).
      - pattern bench, March fragment at 5 ns at every corner (C1); timing bench (row timing_mismatch)
    * - P2
      - (review of the per-column precharge) Switching lasts until the chain has recovered, so a pattern run
@@ -291,3 +291,59 @@ model, the self-test controller and its flow constraints) gave L1 to L5. Where a
        crossings has no fast-process crossing with best-case passives, and the SDC says so.
      - ``flow_setup_slack``, ``flow_hold_slack``; ``tests/test_selftest.py`` (SDC against the crossings
        record)
+   * - M1
+     - (review of the circuits) ``read_orders`` bound only at the five corners, and at ff the precharge turned
+       off only 30 ps before WDE and 52 ps before the wordline. No bench checked that every wordline is low
+       before ISO and SAE rise or that the data lines are near VDD before ISO falls, and the timing bench never
+       changed column.
+     - minor
+     - The read bench checks both orders on all 16 wordlines and every slice's data lines, in reads and
+       writes. The orders are also held in the ten mismatch samples at sf and at ff, 1.08 V, 125 C, and at ss,
+       1.08 V, 125 C. The timing bench's column select comes from a registered A[0] through the macro's select
+       drivers and precharge gates, and its sequence changes column into a read and into a write.
+     - ``read_orders``, ``read_orders_mismatch``, ``read_orders_mismatch_crossing``, ``read_orders_slow_hot``;
+       ``timing_mismatch``
+   * - M2
+     - The bitline split overstates what the latch sees: SA minus SAB at SAE is 6 to 8 mV below it.
+     - minor
+     - The read bench prints the sense nodes' own differential as SAE rises (read.latch_split_mv), held to the
+       bitline row's 100 mV at every corner, in both mismatch sets and at ss, 1.08 V, 125 C.
+     - ``latch_split``, ``latch_split_mismatch``, ``latch_split_mismatch_crossing``, ``latch_split_slow_hot``
+   * - M3
+     - The 5 ns fragment never read the opposite line after a write in the same column.
+     - minor
+     - A read of word 3 (0xFF) follows the write of 0x00 to word 1 in the same odd columns, in the first March
+       element, so every existing adjacency is kept. The fragment now checks 80 bits.
+     - ``fragment_corners``, ``fragment_mismatch``
+   * - M4
+     - The only write bench was a stand-in cell with a 1 um driver and a fixed 0.4 ns wordline. The read
+       bench's write flipped no cell, because the written words already held the values written.
+     - minor
+     - The read bench starts the written words with the other value, so each write flips eight cells through
+       the write driver, the mux and the wordline pulse of the timing block. It prints the least time from a
+       cell's flip to its wordline's fall (read.write_margin_ns).
+     - ``write_margin``, ``write_margin_mismatch``, ``write_margin_mismatch_crossing``,
+       ``write_margin_slow_hot``
+   * - M5
+     - The offset bench drove SAE in 100 ps and ISO to SAE in 100 ps, against 160 to 245 ps and 76 to 217 ps in
+       the macro, with no output latch on the sense nodes.
+     - minor
+     - The offset bench takes ISO and SAE from the timing block with its macro loads at each corner and
+       sample, and carries the output latch and its DOUT load. A first pass records the edges, and the search
+       replays them, which gives the same offset to the printed digit as the timing block in every step.
+     - ``offset_sigma``, ``offset_sigma_stretch``, ``slice_offset_sigma``
+   * - M6
+     - The datasheet gave no largest CLK transition.
+     - minor
+     - Read runs with the CLK edge slowed by a resistor after the bench's buffer, at ss and at the two worst
+       crossings. Access, split and droop hold to 2 ns, but the precharge of a newly selected column leads the
+       wordline by less as the edge slows, and at ff, 1.08 V, 125 C that order fails from about 1.35 ns. The
+       datasheet gives 1.0 ns as the largest transition, and CI holds the read at 1.1 to 1.2 ns.
+     - ``clock_edge_*`` rows (edge, orders, access and split at ss, ss at 125 C and ff at 1.08 V)
+   * - M7
+     - Leakage was measured only with the clock stopped low.
+     - minor
+     - The leakage bench also measures it with the clock stopped high, after an idle edge has finished, and
+       takes the larger (5.80 uA low and 5.75 uA high at ff, 1.32 V, 125 C).
+     - ``standby_leakage``
+

@@ -149,49 +149,6 @@ Pattern runs under mismatch stop on the time step
    trap, because its rows count errors only and gear at 5e-4 cost 1.6 times as much (see Simulation cost in
    the README).
 
-Netlists of the redrawn schematics
-   The leaf cells had been typed out by two Python writers as devices joined only by net labels. They are now
-   wired schematics, and the timing block is a top over seven child cells (``ticsa_timing_*``). On 2026-12-25
-   each cell's netlist from ``make`` was compared with the one built from commit b087dd6 in a second clone:
-
-   .. code-block:: sh
-
-      netgen -batch lvs "before/ticsa_X.spice ticsa_X" "build/xschem/ticsa_X.spice ticsa_X" \
-          $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl ticsa_X.out
-
-   Netgen reported "Circuits match uniquely" with no property errors for all nine cells, the timing block
-   flattened over its children. The kit's setup merges parallel devices and ignores ng, so the flattened
-   device lines were also compared as sorted lists of model, w, l, ng and m, which are equal in every cell
-   (152 MOS and 4 cparasitic capacitors in the timing block). The other eight cells keep their instance and
-   net names, so their sorted device lines are equal as text too.
-
-   The benches give the same nominal figures before and after (the nominal run of ``signoff sim`` at each
-   corner):
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Figure
-        - Before (b087dd6)
-        - After
-      * - timing: errors, recovery margin, ISO before SAE, SAE off before ISO, precharge before WDE
-        - 0, 2.5549 ns, 122.3 ps, 228.61 ps, 63.483 ps
-        - 0, 2.5549 ns, 122.3 ps, 228.61 ps, 63.483 ps
-      * - read at tt: access, split, droop, order errors
-        - 1.7694 ns, 208.72 mV, 20.18%, 0
-        - 1.7694 ns, 208.72 mV, 20.18%, 0
-      * - read at sf: access, split, droop, order errors
-        - 2.229 ns, 169.9 mV (CI run of c9fa77c, same circuits, droop and orders not quoted)
-        - 2.2287 ns, 169.90 mV, 17.60%, 0
-
-   The fixed-seed mismatch samples did move. The timing bench's ten samples at tt gave a recovery margin of
-   2.510 to 2.579 ns before and 2.537 to 2.601 ns after, with no timing error in either set. With equal
-   netlists and equal nominal figures, we take this to come from the order in which the draws fall on the
-   devices, which the hierarchy changed. That was not checked further.
-
-   The planted write-enable fault now patches ``ticsa_timing_isosae``. On a patched copy the read bench at tt
-   gave order_errors = 2, with WDE 225 ps ahead of the precharge enable.
-
 Split-window slips that stop the read instead of missing the split row
    A planted fault in ``ticsa_timing_split`` was sought that takes the read bench's split at sf under the
    100 mV row while the reads still work. Each slip below was run with ``signoff sim signoff/ticsa.toml read
@@ -204,15 +161,15 @@ Split-window slips that stop the read instead of missing the split row
         - Split at sf
       * - one replica access device drawn 2 um in place of 0.20 um
         - 151.8 mV
-      * - one held-off access device gated by the replica wordline ch4
+      * - one held-off access device gated by the replica wordline tap4
         - 124.5 mV
       * - the selected mux pair of the replica drawn off, as the half-selected pair
         - 102.5 mV
-      * - two held-off access devices gated by ch4
+      * - two held-off access devices gated by tap4
         - no figure, SAE never rose in the first read
       * - eight read stacks in place of four
         - no figure, SAE never rose in the first read
-      * - the read stacks gated by the SET tap ch2 in place of ch4
+      * - the read stacks gated by the SET tap tap2 in place of tap4
         - no figure, SAE never rose in the first read
 
    In the runs without a figure, bit 0 of word 31 read wrong and the waveform holds no SAE edge in that
@@ -321,43 +278,6 @@ Pattern and fragment runs stopped on the time step again
    first reads from the .ic state within 30 ns, where the pattern deck reaches them after 32 writes, and the
    read deck runs gear at the default reltol, but neither difference was followed up.
 
-Bit order and March fragment moved out of the pattern deck
-   The bit-order words and the March fragment at the 5 ns clock (135 of the pattern's 1,415 ns) now run in a
-   bench of their own, ``fragment``, with a row at every corner and one in the two mismatch samples. Its 5 ns
-   cycles, whose recovery margin is the least of the macro, keep a 50 ps step (now with gear, above), because
-   the 200 ps step of the pattern deck with trap puts the control edges 60 to 90 ps late. The fragment run at tt took 11,389
-   iterations and 9.2 minutes with the machine loaded (``signoff sim signoff/ticsa.toml fragment --corner tt
-   --samples 0``, 2026-12-25), about what the same cycles cost inside the pattern deck at 50 ps, so the move
-   shortens the longest run by about a tenth but saves no CPU time. Its first edge now comes at 6 ns, and it
-   read 0 errors in 72 bits with a worst access of 1.766 ns.
-
-Timing bench at a 20 ps step
-   The timing bench took a 10 ps largest step and runs 50 times in CI. With 20 ps the orders moved by at most
-   3.5 ps and the recovery margin by at most 15 ps, in about half the CPU time (``signoff sim
-   signoff/ticsa.toml timing --corner tt|ss|ff --samples 0`` against the same decks at 10 ps, 2026-12-25):
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - Recovery margin, 10 and 20 ps
-        - ISO before SAE
-        - Precharge before WDE
-      * - tt
-        - 2.5549, 2.5434 ns
-        - 122.30, 121.33 ps
-        - 63.48, 60.48 ps
-      * - ss
-        - 1.4630, 1.4539 ns
-        - 212.79, 212.50 ps
-        - 119.86, 118.01 ps
-      * - ff
-        - 2.9810, 2.9655 ns
-        - 84.29, 82.80 ps
-        - 42.04, 38.55 ps
-
-   The least margin, precharge before WDE at ff, is ten times the move, so the bench now takes 20 ps.
-
 Shortest cycle over the self-test clock at ss, 1.08 V, 125 C
    The model bench first took the shortest cycle as the latest recovery of any line in the full read plus the
    pin setup of the next access. At ss, 1.08 V, 125 C the sense nodes were back within 10% of VDD 4.936 ns
@@ -385,3 +305,65 @@ Self-test bench left the model's violations unchecked
    clock edge (an unknown address and an unknown CE or WE), because the controller's outputs were still x
    there. The bench now resets the controller at 1 ns, before that edge, and fails any clean case whose count
    is not 0.
+
+Fragment's second mismatch sample stopped on the time step
+   Run again from the CI run's deck of a468634, the sample stopped at the same 82.8 ns also with the Sparse
+   solver in place of KLU and with a 1 aF shunt on every node (``cshunt=1e-18``). It ran to the end with a
+   10 aF shunt (12,805 iterations), with 1 aF at the default reltol (11,254), and, with no option changed,
+   once the bench's input buffers were moved behind the macro in the netlist, which changes only the order
+   of the equations. A stop that follows the order of the equations is a numerical one, so we did not look
+   further into the circuit. The fragment deck now takes ``cshunt=1e-17``. Against the node capacitances of
+   the macro (0.5 fF and more) that is under 2%. At tt its nominal run and both samples read 0 errors in 72
+   bits, with a worst access of 1.758, 1.766 and 1.758 ns, against 1.764 ns for the first sample without
+   the shunt (``signoff sim signoff/ticsa.toml fragment --corner tt --samples 2``, 2026-12-25), so the row
+   ``fragment_mismatch`` is no longer listed as open.
+
+CI time still over its aim
+   Whole CI runs take 66 to 74 minutes and about 520 CPU minutes against the 45 minutes and 300 CPU minutes
+   aimed at. After the levers in the design notes (Simulation cost), we tried the convergence tolerances on
+   the first 52 ns of the pattern deck at tt (2026-12-25). A current tolerance of 1e-10 A gave 3,018 Newton
+   iterations and a voltage tolerance of 10 uV 2,972, against 3,020 with the defaults, so neither saves
+   time. The default reltol, 12% cheaper on the fragment's second sample, is not taken, because the
+   time-step stops above come and go with any change to the deck and a stop fails the row. Nine tenths of
+   each run's time is the kit's MOS model, evaluated about 25 ms an iteration for the whole macro, so the CPU
+   time falls only with fewer iterations or fewer simulated devices. ``ci_time`` stays in
+   ``signoff/pending``.
+
+Read bench's write flipped no cell
+   The read bench writes the opposite value into a word of the same columns just before the measured read,
+   as review case R1 asks. Both written words already held the values written to them, so no cell flipped,
+   the write drove its data lines against nothing, and the write's own timing could not be measured. The
+   bench now starts those words with the other value (``read_initial`` in ``benches/sequence.py``), so every
+   write flips eight cells, while the reads find the same contents as before. At tt the access, split and
+   droop stayed within their printed precision, and the model's write energy rose from 2.491 to 2.599 pJ,
+   because it now counts eight cell flips (``signoff sim signoff/ticsa.toml read|model --corner tt``,
+   2026-12-25).
+
+Offset bench gentler than the macro
+   The offset bench drove ISO and SAE from sources with 100 ps edges and left the sense nodes unloaded, where
+   SAE rises in 160 to 245 ps in the macro and the output latch sits on SA and SAB. The bench now takes ISO
+   and SAE from the timing block with its macro loads (the other seven bits lumped into devices seven times
+   as wide), fired once per run, and replays them in every step of its search, with the output latch and its
+   DOUT load on the sense nodes. Keeping the timing block in every step gives the same offset to the printed
+   digit at tt and in samples 1 to 4, and costs 36 to 41 s a run against 12.5 s. The sigma at tt moved from
+   5.997 to 5.900 mV over 30 samples, and the offset with no mismatch from 0.06 to 1.11 mV (``signoff sim
+   signoff/ticsa.toml offset --corner tt``, 2026-12-25). The shift of the mean is likely the latch's held
+   state loading SA and SAB unevenly, which was not isolated. SAE still rises 17 to 21% faster than in the
+   macro, because the lumped load is lighter than eight latches. The slice's own configuration now carries the
+   timing block and the output latch from their schematics for this bench.
+
+Precharge late against the wordline under a slow clock edge
+   With the clock edge slowed by a resistor after the bench's buffer, the precharge of a newly selected column
+   turns off later against the wordline. The column select comes through the A[0] register and the wordline
+   through the one-shot, and we take the register's delay to grow more with the edge, which was not measured
+   apart. At ff, 1.08 V, 125 C the margin is 84 ps with the buffer's own 0.40 ns edge,
+   45 ps at 1.10 ns, and -24 ps at 1.63 ns, where ``read_orders`` counts 2 errors. At ss it reaches 0 at about
+   2.07 ns, and access, split and droop hold at every edge tried up to 2.3 ns (``signoff sim
+   signoff/ticsa.toml read --corner ss|ff --at rclk=...``, 2026-12-25). The datasheet gives 1.0 ns as the
+   largest CLK transition, and the ``clock_edge_*`` rows hold the read at 1.1 to 1.2 ns.
+
+Timing bench figures after the change of column
+   The timing bench now drives the column select through a registered A[0] and the macro's select drivers
+   and mux loads. At tt the least margins moved by at most 1 ps (precharge before WDE 60.48 to 61.29 ps, ISO
+   before SAE 121.33 to 121.11 ps, recovery 2.5434 to 2.539 ns), and a run costs 13% more. Against a 10 ps
+   step the 20 ps step reads the orders within 3.7 ps.

@@ -11,12 +11,13 @@ set chip_budget [expr {0.2 * $clk_period}]
 # slowest of every corner and crossing there. The fastest access there is ff at 1.32 V and -40 C (1.295 ns,
 # against 1.318 ns at 125 C), and DOUT hold is taken at that corner. The record has no crossing of the fast
 # process with best-case passives. DOUT hold and the pin setup and hold come from the model bench
-# (`signoff sim signoff/ticsa.toml model --corner ss|ff`, run on 2026-12-25), and setup and hold are the
-# worse of ss and ff, which is ss for both (ff gave 0.056 and 0.022 ns).
+# (`signoff sim signoff/ticsa.toml model --corner ss|ff`, and `--corner ss --at temp=125`, run on
+# 2026-12-25). Setup and hold are the worst of those runs: setup at ss, 1.08 V, 125 C (0.110 ns, against
+# 0.102 ns at -40 C) and hold at ss, -40 C (0.122 ns, against 0.081 ns at 125 C); ff gave 0.056 and 0.022 ns.
 set macro_access_slow 2.885     ;# CLK rising to DOUT valid, ss, 1.08 V, 125 C
 set macro_dout_hold_fast 1.139  ;# CLK rising to the output latch opening, ff, 1.32 V, -40 C
-set macro_setup 0.102           ;# CE, WE, A, DIN setup to CLK, ss
-set macro_hold 0.122            ;# CE, WE, A, DIN hold after CLK, ss
+set macro_setup 0.110           ;# CE, WE, A, DIN setup to CLK, ss, 1.08 V, 125 C
+set macro_hold 0.122            ;# CE, WE, A, DIN hold after CLK, ss, -40 C
 
 current_design ticsa_bist
 

@@ -23,8 +23,7 @@ xrd7 dr7 CLK DIN7 VDD VDD VSS sg13g2_dfrbpq_1
 * COLUMN SELECT
 * s0 picks the even column of each pair, s1 the odd one. Each carries 16 mux gates of 5 um and 42 um of
 * wire, about 85 fF. They are driven side by side from Q and Q_N, so the newly selected column's enable
-* has settled before ACC rises. In series, s1 settled 0.17 ns after ACC and the precharge of an odd
-* column turned off after its wordline had risen (sf).
+* has settled before ACC rises.
 xsel0 s0 ar0 VDD VSS sg13g2_inv_8
 xsel1 s1 ar0b VDD VSS sg13g2_inv_8
 xws0 s0 VSS cparasitic c=9.2f

@@ -131,7 +131,8 @@ def test_unit_remark_keeps_figure():
     parsed = crossings.parse_output(text, "leakage")
     assert parsed["failure"] is None
     assert parsed["figures"]["ileak_ua"]["least"] == pytest.approx(0.0014492)
-    assert parsed["remarks"] and "printed in uA" in parsed["remarks"][0]
+    assert parsed["remarks"] == [{"row": "standby_leakage",
+                                  "finding": "ileak_ua is 0.0014492 against at most 10 uA"}]
 
 
 def test_sample_without_value_fails():

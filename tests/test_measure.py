@@ -20,7 +20,8 @@ def ramp(time, start, level_from, level_to, width=50e-12):
     return level_from + (level_to - level_from) * share
 
 
-def build_waves(cycles, contents, dout_start, access_ns, wordline_rows=None, moves=None, splits=None, sense_widths=None):
+def build_waves(cycles, contents, dout_start, access_ns, wordline_rows=None, moves=None, splits=None, sense_widths=None,
+                latch_splits=None):
     """Ideal macro waveforms: DOUT of a read settles access_ns[k] after the k-th read's clock edge."""
     times, stop = sequence.edge_times(cycles)
     time = numpy.arange(0.0, stop * 1e-9 + 1e-9, STEP)
@@ -33,6 +34,7 @@ def build_waves(cycles, contents, dout_start, access_ns, wordline_rows=None, mov
     held = dout_start
     douts = [numpy.full_like(time, VDD if (held >> bit) & 1 else 0.0) for bit in range(8)]
     lines = {f"{side}{column}": numpy.full_like(time, VDD) for column in range(16) for side in ("bl", "blb")}
+    latches = {f"{side}{bit}": numpy.full_like(time, VDD) for bit in range(8) for side in ("sa", "sab")}
     wordlines = [numpy.zeros_like(time) for _ in range(16)]
     sense = numpy.zeros_like(time)
     reads = 0
@@ -55,11 +57,14 @@ def build_waves(cycles, contents, dout_start, access_ns, wordline_rows=None, mov
         width = (sense_widths or {}).get(index, 50e-12)
         sense = numpy.maximum(sense, ramp(time, fire, 0, VDD, width) - ramp(time, start + 2e-9, 0, VDD))
         split = (splits or {}).get(index, 0.15)
+        latch_split = (latch_splits or {}).get(index, 0.14)
         for bit in range(8):
             column = 2 * bit + (cycle.address & 1)
             falling = f"blb{column}" if (expected >> bit) & 1 else f"bl{column}"
             dip = ramp(time, start + 0.5e-9, 0, split, 0.3e-9) - ramp(time, start + 1.2e-9, 0, split)
             lines[falling] = lines[falling] - dip
+            node = f"sab{bit}" if (expected >> bit) & 1 else f"sa{bit}"
+            latches[node] = latches[node] - ramp(time, start + 0.5e-9, 0, latch_split, 0.3e-9) + ramp(time, start + 2e-9, 0, latch_split)
             old = VDD if (held >> bit) & 1 else 0.0
             new = VDD if (expected >> bit) & 1 else 0.0
             if old != new:
@@ -73,6 +78,7 @@ def build_waves(cycles, contents, dout_start, access_ns, wordline_rows=None, mov
     for row in range(16):
         waves[f"wl{row}"] = wordlines[row]
     waves.update(lines)
+    waves.update(latches)
     waves["sae"] = sense
     return waves
 
@@ -187,6 +193,7 @@ def test_read_figures_known_answer():
     assert figures["access_ns"] == pytest.approx(1.3, abs=0.02)
     # SAE fires 0.8 ns after the edge, when the ramp has reached 0.3 ns of its 0.3 ns
     assert figures["split_mv"] == pytest.approx(150, abs=2)
+    assert figures["latch_split_mv"] == pytest.approx(140, abs=2)
     assert figures["droop_pct"] == pytest.approx(150 / 1.2 / 10, abs=0.2)
     # 10% to 90% of a 50 ps linear ramp
     assert figures["clk_slew_ps"] == pytest.approx(40, abs=1)
@@ -215,6 +222,52 @@ def test_read_takes_the_smallest_split_and_largest_droop(first, second):
     assert figures["split_mv"] == pytest.approx(120, abs=2)
     assert figures["droop_pct"] == pytest.approx(200 / 1.2 / 10, abs=0.2)
     assert figures["access_ns"] == pytest.approx(1.6, abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(0.110, 0.170), (0.170, 0.110)])
+def test_read_takes_the_smallest_latch_split(first, second):
+    cycles, contents = read_sequence()
+    waves = build_waves(cycles, contents, 0xFF, [1.3, 1.3], latch_splits={1: first, 3: second})
+    figures = measure.read_figures(waves, cycles, contents, 0xFF)
+    assert figures["latch_split_mv"] == pytest.approx(110, abs=2)
+    assert figures["split_mv"] == pytest.approx(150, abs=2)
+
+
+def test_latch_split_is_taken_as_the_tail_turns_on():
+    cycles, contents = read_sequence()
+    # SAE takes 200 ps, so it passes 0.3 V at 0.85 ns and VDD/2 at 0.9 ns; the latch opens up between them
+    waves = build_waves(cycles, contents, 0xFF, [1.3, 1.3], sense_widths={1: 200e-12, 3: 200e-12})
+    edges, _ = sequence.edge_times(cycles)
+    time = waves["time"]
+    for index in (1, 3):
+        begin = (edges[index] + 0.86) * 1e-9
+        waves["sa3"] = waves["sa3"] - ramp(time, begin, 0, 0.3, 20e-12) + ramp(time, begin + 1e-9, 0, 0.3, 20e-12)
+    figures = measure.read_figures(waves, cycles, contents, 0xFF)
+    assert figures["latch_split_mv"] == pytest.approx(140, abs=2)
+
+
+def test_latch_split_of_the_wrong_sign_reads_negative():
+    cycles, contents = read_sequence()
+    waves = build_waves(cycles, contents, 0xFF, [1.3, 1.3])
+    waves["sa5"], waves["sab5"] = waves["sab5"], waves["sa5"]
+    figures = measure.read_figures(waves, cycles, contents, 0xFF)
+    assert figures["latch_split_mv"] == pytest.approx(-140, abs=2)
+
+
+def test_read_without_a_latch_node_fails():
+    cycles, contents = read_sequence()
+    waves = build_waves(cycles, contents, 0xFF, [1.3, 1.3])
+    del waves["sab7"]
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(waves, cycles, contents, 0xFF)
+
+
+def test_latch_nodes_saved_inside_the_macro_are_read():
+    cycles, contents = read_sequence()
+    waves = build_waves(cycles, contents, 0xFF, [1.3, 1.3], latch_splits={1: 0.12})
+    inner = {(f"v(xdut.{name})" if name.startswith("sa") and name != "sae" else name): values
+             for name, values in waves.items()}
+    assert measure.read_figures(inner, cycles, contents, 0xFF)["latch_split_mv"] == pytest.approx(120, abs=2)
 
 
 def test_split_of_the_wrong_sign_reads_negative():
@@ -540,3 +593,343 @@ def test_powerup_read_of_an_unwritten_word_fails():
     skipped = [Cycle(10.0, 0, 0, 0, 0)] + cycles[1:]
     with pytest.raises(measure.MeasureError):
         measure.check_powerup(waves, skipped)
+
+
+# WORDLINES AND DATA LINES AROUND ISO AND SAE
+def settle_waves(cycles, wordline_falls, data_line_rises, iso_falls=None, extra_wordline=None):
+    """Per cycle index: ISO rises at 1.0 ns and SAE at 1.2 ns in reads; the addressed wordline rises at 0.5 ns and
+    falls at wordline_falls[index]; DLB of slice 2 dips at 0.6 ns and comes back at data_line_rises[index]."""
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, (stop + 1.0) * 1e-9, STEP)
+    clock = numpy.zeros_like(time)
+    waves = {"time": time, "vdd": numpy.full_like(time, VDD)}
+    iso, sae = numpy.zeros_like(time), numpy.zeros_like(time)
+    wordlines = [numpy.zeros_like(time) for _ in range(16)]
+    data_lines = {f"xslice{bit}.{side}": numpy.full_like(time, VDD) for bit in range(8) for side in ("dl", "dlb")}
+    for index, (start, cycle) in enumerate(zip(times, cycles)):
+        clock = numpy.maximum(clock, pulse(time, start * 1e-9, (start + cycle.period_ns / 2) * 1e-9))
+        if not cycle.enable:
+            continue
+        at = lambda ns, start=start: (start + ns) * 1e-9
+        iso = numpy.maximum(iso, pulse(time, at(0.6 if cycle.write else 1.0), at((iso_falls or {}).get(index, 3.3))))
+        if not cycle.write:
+            sae = numpy.maximum(sae, pulse(time, at(1.2), at(3.0)))
+        row = cycle.address >> 1
+        wordlines[row] = numpy.maximum(wordlines[row], pulse(time, at(0.5), at(wordline_falls[index])))
+        dip = 0.5 * VDD
+        data_lines["xslice2.dlb"] = (data_lines["xslice2.dlb"] - ramp(time, at(0.6), 0, dip)
+                                     + ramp(time, at(data_line_rises[index]), 0, dip))
+    if extra_wordline:
+        row, rise, fall = extra_wordline
+        wordlines[row] = numpy.maximum(wordlines[row], pulse(time, rise * 1e-9, fall * 1e-9))
+    waves.update({"v(clk)": clock, "iso": iso, "sae": sae})
+    waves.update({f"wl{row}": line for row, line in enumerate(wordlines)})
+    waves.update({f"v(xdut.{name})": line for name, line in data_lines.items()})
+    return waves
+
+
+def settle_sequence():
+    # a read of word 2 (row 1), a write of word 5 (row 2), a read of word 9 (row 4)
+    return [Cycle(5.0, 1, 0, 2, 0), Cycle(5.0, 1, 1, 5, 0xFF), Cycle(5.0, 1, 0, 9, 0), Cycle(5.0, 0, 0, 0, 0)]
+
+
+def test_settle_orders_known_margins():
+    cycles = settle_sequence()
+    waves = settle_waves(cycles, {0: 0.9, 1: 2.0, 2: 0.9}, {0: 2.5, 1: 2.5, 2: 2.5})
+    figures = measure.order_figures(measure.read_settle_orders(waves, cycles))
+    # the wordline passes 0.3 V 37.5 ps into its fall, ISO and SAE 12.5 ps into their rise
+    assert figures["wordline_low_before_iso_ps"] == pytest.approx(100 - 25, abs=3)
+    assert figures["wordline_low_before_sae_ps"] == pytest.approx(300 - 25, abs=3)
+    # DLB passes 0.9 VDD 40 ps into its 50 ps rise from VDD/2, ISO passes VDD - 0.3 V 12.5 ps into its fall
+    assert figures["data_line_high_before_iso_falls_ps"] == pytest.approx(800 - 27.5, abs=3)
+    assert figures["order_errors"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.95, 0.8), (0.8, 0.95)])
+def test_settle_orders_take_the_latest_wordline(first, second):
+    cycles = settle_sequence()
+    waves = settle_waves(cycles, {0: first, 1: 2.0, 2: second}, {0: 2.5, 1: 2.5, 2: 2.5})
+    figures = measure.order_figures(measure.read_settle_orders(waves, cycles))
+    assert figures["wordline_low_before_iso_ps"] == pytest.approx(50 - 25, abs=3)
+    assert figures["order_errors"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(2.9, 2.5), (2.5, 2.9)])
+def test_settle_orders_take_the_latest_data_line(first, second):
+    # the write's data line comes back last in one order, a read's in the other
+    cycles = settle_sequence()
+    waves = settle_waves(cycles, {0: 0.9, 1: 2.0, 2: 0.9}, {0: 2.5, 1: first, 2: second})
+    figures = measure.order_figures(measure.read_settle_orders(waves, cycles))
+    assert figures["data_line_high_before_iso_falls_ps"] == pytest.approx(400 - 27.5, abs=3)
+
+
+def test_wordline_still_open_at_iso_is_an_order_error():
+    cycles = settle_sequence()
+    # the second read's wordline falls 150 ps after ISO and 50 ps after SAE have started to rise
+    waves = settle_waves(cycles, {0: 0.9, 1: 2.0, 2: 1.15}, {0: 2.5, 1: 2.5, 2: 2.5})
+    figures = measure.order_figures(measure.read_settle_orders(waves, cycles))
+    assert figures["wordline_low_before_iso_ps"] == pytest.approx(-150 - 25, abs=3)
+    assert figures["wordline_low_before_sae_ps"] == pytest.approx(50 - 25, abs=3)
+    assert figures["order_errors"] == 1
+
+
+def test_other_wordline_high_at_sense_enable_is_an_order_error():
+    cycles = settle_sequence()
+    edges, _ = sequence.edge_times(cycles)
+    # row 11 is not addressed, but pulses over SAE's rise in the first read
+    waves = settle_waves(cycles, {0: 0.9, 1: 2.0, 2: 0.9}, {0: 2.5, 1: 2.5, 2: 2.5},
+                         extra_wordline=(11, edges[0] + 1.1, edges[0] + 1.4))
+    figures = measure.order_figures(measure.read_settle_orders(waves, cycles))
+    # it rises after ISO, so only the order against SAE breaks
+    assert figures["wordline_low_before_sae_ps"] == pytest.approx(-200 - 25, abs=3)
+    assert figures["wordline_low_before_iso_ps"] == pytest.approx(100 - 25, abs=3)
+    assert figures["order_errors"] == 1
+
+
+def test_data_line_low_when_iso_falls_is_an_order_error():
+    cycles = settle_sequence()
+    # in the write, ISO falls at 2.4 ns while DLB comes back only at 2.5 ns
+    waves = settle_waves(cycles, {0: 0.9, 1: 2.0, 2: 0.9}, {0: 2.5, 1: 2.5, 2: 2.5}, iso_falls={1: 2.4})
+    figures = measure.order_figures(measure.read_settle_orders(waves, cycles))
+    assert figures["data_line_high_before_iso_falls_ps"] == pytest.approx(-100 - 27.5, abs=3)
+    assert figures["order_errors"] == 1
+
+
+@pytest.mark.parametrize("name", ["wl6", "v(xdut.xslice7.dl)", "sae"])
+def test_settle_orders_without_a_line_fail(name):
+    cycles = settle_sequence()
+    waves = settle_waves(cycles, {0: 0.9, 1: 2.0, 2: 0.9}, {0: 2.5, 1: 2.5, 2: 2.5})
+    del waves[name]
+    with pytest.raises(measure.MeasureError):
+        measure.read_settle_orders(waves, cycles)
+
+
+def test_settle_orders_without_any_wordline_fail():
+    cycles = settle_sequence()
+    waves = settle_waves(cycles, {0: 0.9, 1: 2.0, 2: 0.9}, {0: 2.5, 1: 2.5, 2: 2.5})
+    waves["wl4"] = numpy.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_settle_orders(waves, cycles)
+
+
+# WRITE MARGIN
+def write_waves(cycles, flips, closes, contents):
+    """The addressed wordline rises 0.5 ns after each write's edge and falls through VDD/2 at closes[index];
+    each written cell's q and qb cross at flips[index] (a list per bit, None for no flip)."""
+    times, stop = sequence.edge_times(cycles)
+    time = numpy.arange(0.0, (stop + 1.0) * 1e-9, STEP)
+    clock = numpy.zeros_like(time)
+    waves = {"time": time, "vdd": numpy.full_like(time, VDD)}
+    memory = dict(contents)
+    cells = {}
+    for address, word in memory.items():
+        row = address >> 1
+        for bit, column in enumerate(measure.macro_columns(address)):
+            cells[(row, column)] = numpy.full_like(time, VDD if (word >> bit) & 1 else 0.0)
+    wordlines = [numpy.zeros_like(time) for _ in range(16)]
+    for index, (start, cycle) in enumerate(zip(times, cycles)):
+        clock = numpy.maximum(clock, pulse(time, start * 1e-9, (start + cycle.period_ns / 2) * 1e-9))
+        if not cycle.enable:
+            continue
+        row = cycle.address >> 1
+        close = closes.get(index, 2.0)
+        # a 50 ps fall crosses VDD/2 25 ps after it starts
+        wordlines[row] = numpy.maximum(wordlines[row], pulse(time, (start + 0.5) * 1e-9, (start + close) * 1e-9 - 25e-12))
+        if not cycle.write:
+            continue
+        for bit, column in enumerate(measure.macro_columns(cycle.address)):
+            flip = flips[index][bit]
+            if flip is None:
+                continue
+            old = cells[(row, column)][-1]
+            new = VDD if (cycle.data >> bit) & 1 else 0.0
+            cells[(row, column)] = cells[(row, column)] + ramp(time, (start + flip) * 1e-9 - 25e-12, 0, new - old)
+        memory[cycle.address] = cycle.data
+    waves["v(clk)"] = clock
+    waves.update({f"wl{row}": line for row, line in enumerate(wordlines)})
+    for (row, column), q in cells.items():
+        waves[f"v(xdut.xarray.xr{row}c{column}.q)"] = q
+        waves[f"v(xdut.xarray.xr{row}c{column}.qb)"] = VDD - q
+    return waves
+
+
+def write_sequence():
+    cycles = [Cycle(5.0, 1, 1, 29, 0xFF), Cycle(5.0, 1, 0, 31, 0), Cycle(5.0, 1, 1, 28, 0x00), Cycle(5.0, 0, 0, 0, 0)]
+    return cycles, sequence.read_initial()
+
+
+def test_write_margin_known_answer():
+    cycles, contents = write_sequence()
+    waves = write_waves(cycles, {0: [0.8] * 8, 2: [0.8] * 8}, {0: 1.1, 2: 1.1}, contents)
+    assert min(measure.write_margins(waves, cycles)) * 1e9 == pytest.approx(0.3, abs=0.003)
+
+
+@pytest.mark.parametrize("first, second", [(0.95, 0.7), (0.7, 0.95)])
+def test_write_margin_takes_the_latest_flip(first, second):
+    cycles, contents = write_sequence()
+    # one slow cell in each write, bit 6 in the first and bit 1 in the second
+    flips = {0: [0.7] * 6 + [first, 0.7], 2: [0.7, second] + [0.7] * 6}
+    waves = write_waves(cycles, flips, {0: 1.1, 2: 1.2}, contents)
+    margins = measure.write_margins(waves, cycles)
+    assert len(margins) == 16
+    expected = min(1.1 - first, 1.2 - second)
+    assert min(margins) * 1e9 == pytest.approx(expected, abs=0.003)
+
+
+def test_cell_that_flips_after_its_wordline_gives_a_negative_margin():
+    cycles, contents = write_sequence()
+    waves = write_waves(cycles, {0: [0.8] * 7 + [1.3], 2: [0.8] * 8}, {0: 1.1, 2: 1.1}, contents)
+    assert min(measure.write_margins(waves, cycles)) * 1e9 == pytest.approx(-0.2, abs=0.003)
+
+
+def test_cell_that_never_flips_fails():
+    cycles, contents = write_sequence()
+    waves = write_waves(cycles, {0: [0.8] * 8, 2: [0.8] * 3 + [None] + [0.8] * 4}, {0: 1.1, 2: 1.1}, contents)
+    with pytest.raises(measure.MeasureError):
+        measure.write_margins(waves, cycles)
+
+
+def test_cell_that_flips_back_fails():
+    cycles, contents = write_sequence()
+    waves = write_waves(cycles, {0: [0.8] * 8, 2: [0.8] * 8}, {0: 1.1, 2: 1.1}, contents)
+    edges, _ = sequence.edge_times(cycles)
+    # the cell of bit 2 of word 29 (row 14, column 5) returns to 0 at 1.5 ns
+    name = "v(xdut.xarray.xr14c5.q)"
+    time = waves["time"]
+    waves[name] = waves[name] - ramp(time, (edges[0] + 1.5) * 1e-9, 0, VDD)
+    waves["v(xdut.xarray.xr14c5.qb)"] = VDD - waves[name]
+    with pytest.raises(measure.MeasureError):
+        measure.write_margins(waves, cycles)
+
+
+def test_cell_written_the_wrong_way_fails():
+    cycles, contents = write_sequence()
+    waves = write_waves(cycles, {0: [0.8] * 8, 2: [0.8] * 8}, {0: 1.1, 2: 1.1}, contents)
+    # q and qb of column 4 swapped, so that cell of word 28 rises where a 0 is written
+    waves["v(xdut.xarray.xr14c4.q)"], waves["v(xdut.xarray.xr14c4.qb)"] = (
+        waves["v(xdut.xarray.xr14c4.qb)"], waves["v(xdut.xarray.xr14c4.q)"])
+    with pytest.raises(measure.MeasureError):
+        measure.write_margins(waves, cycles)
+
+
+def test_write_margin_without_a_cell_node_fails():
+    cycles, contents = write_sequence()
+    waves = write_waves(cycles, {0: [0.8] * 8, 2: [0.8] * 8}, {0: 1.1, 2: 1.1}, contents)
+    del waves["v(xdut.xarray.xr14c9.qb)"]
+    with pytest.raises(measure.MeasureError):
+        measure.write_margins(waves, cycles)
+
+
+def test_read_deck_writes_flip_every_cell():
+    memory = sequence.read_initial()
+    for cycle in sequence.read_cycles():
+        if cycle.enable and cycle.write:
+            assert memory[cycle.address] ^ cycle.data == 0xFF
+            memory[cycle.address] = cycle.data
+    # the reads find the array as read_start gives it
+    assert memory == sequence.read_start()
+
+
+# TIMING BENCH WITH A CHANGE OF COLUMN
+@pytest.mark.parametrize("late", ["pcb0", "pcb1"])
+def test_timing_orders_follow_the_selected_column(late):
+    # a read of column 0, then writes to columns 1 and 0; only the write whose own enable is late breaks
+    cycles = [Cycle(5.0, 1, 0, 0, 0), Cycle(5.0, 1, 1, 1, 0xFF), Cycle(5.0, 1, 1, 0, 0x00), Cycle(5.0, 0, 0, 0, 0)]
+    write = {"pcb1": 1, "pcb0": 2}[late]
+    enables = {"pcb0": {0: (0.5, 3.0), 2: (0.5, 3.0)}, "pcb1": {1: (0.5, 3.0)}}
+    enables[late][write] = (0.8, 3.0)
+    waves = order_waves(cycles, iso={0: (1.0, 3.3), 1: (0.6, 3.3), 2: (0.6, 3.3)}, sae={0: (1.2, 3.0)},
+                        wde={1: (0.7, 3.0), 2: (0.7, 3.0)}, enables=enables)
+    figures = measure.order_figures(measure.control_orders(waves, cycles, measure.macro_precharge))
+    assert figures["precharge_before_wde_ps"] == pytest.approx(-100 - 25, abs=3)
+    assert figures["order_errors"] == 1
+
+
+def test_timing_sequence_changes_column_into_reads_and_writes():
+    cycles = sequence.timing_cycles()
+    changes = set()
+    column = cycles[0].address & 1
+    for cycle in cycles[1:]:
+        if cycle.enable and (cycle.address & 1) != column:
+            changes.add(cycle.write)
+        column = cycle.address & 1
+    assert changes == {0, 1}
+    a0 = [line for line in sequence.stimulus("timing").splitlines() if line.startswith("va0_in")][0]
+    assert len(pwl_points(a0)) > 1
+
+
+def test_timing_bench_needs_the_precharge_of_the_odd_column():
+    cycles = sequence.timing_cycles()
+    waves = control_waves(cycles, [3.0] * len(cycles))
+    waves["pcb0"] = waves["acc"]
+    with pytest.raises(measure.MeasureError, match="pcb1"):
+        measure.timing_bench(waves)
+
+
+# FRAGMENT
+def test_fragment_reads_the_opposite_value_right_after_a_write_in_its_column():
+    make_cycles, make_contents, _ = sequence.SEQUENCES["fragment"]
+    cycles = make_cycles()
+    memory = make_contents()
+    found = []
+    for before, after in zip(cycles, cycles[1:]):
+        if before.enable and before.write:
+            memory[before.address] = before.data
+            if (after.enable and not after.write and after.period_ns == 5.0
+                    and (after.address & 1) == (before.address & 1) and after.address != before.address
+                    and memory[after.address] ^ before.data == 0xFF):
+                found.append((before.address, after.address))
+    assert found
+
+
+def test_fragment_keeps_its_march_elements():
+    cycles = sequence.fragment_cycles()
+    fast = [(cycle.write, cycle.address, cycle.data if cycle.write else None) for cycle in cycles if cycle.period_ns == 5.0]
+    march = ([(1, address, 0x00) for address in range(3)]
+             + [step for address in range(3) for step in ((0, address, None), (1, address, 0xFF))]
+             + [(0, address, None) for address in range(3)])
+    assert [step for step in fast if step[1] < 3] == march
+
+
+# LEAKAGE
+def meas_windows(deck):
+    windows = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields[:2] == ["meas", "tran"] and "avg" in fields:
+            span = dict(field.split("=") for field in fields if "=" in field)
+            windows[fields[2]] = (float(span["from"].rstrip("n")), float(span["to"].rstrip("n")))
+    return windows
+
+
+def test_leakage_windows_lie_in_settled_clock_phases():
+    with open(os.path.join(HERE, "..", "benches", "leakage.sp")) as handle:
+        windows = meas_windows(handle.read())
+    assert set(windows) == {"ilow", "ihigh"}
+    text = sequence.stimulus("leakage")
+    clock = [line for line in text.splitlines() if line.startswith("vclk_in")][0]
+    body = clock[clock.index("pwl(") + 4:clock.rindex(")")].split()
+    points = [(float(body[index].rstrip("n")), body[index + 1]) for index in range(0, len(body), 2)]
+    stop = float(text.split(".param tstop=")[1].split("n")[0])
+    for name, level in (("ilow", "0"), ("ihigh", "{vdd}")):
+        start, end = windows[name]
+        before = [point for point in points if point[0] <= start]
+        # the last clock edge before the window starts 20 ns or more ahead of it, and none comes inside it
+        assert before[-1][1] == level
+        assert start - before[-2][0] >= 20.0
+        assert all(time >= end for time, _ in points if time > start)
+        assert end <= stop
+    assert windows["ilow"][1] < windows["ihigh"][0]
+
+
+def test_only_the_last_cycle_can_hold_the_clock_high():
+    held = sequence.Cycle(10.0, 0, 0, 0, 0, high_ns=10.0)
+    sequence.SEQUENCES["held_test"] = (lambda: [held, sequence.Cycle(10.0, 0, 0, 0, 0)], None, None)
+    try:
+        with pytest.raises(ValueError):
+            sequence.stimulus("held_test")
+        sequence.SEQUENCES["held_test"] = (lambda: [sequence.Cycle(10.0, 0, 0, 0, 0), held], None, None)
+        clock = [line for line in sequence.stimulus("held_test").splitlines() if line.startswith("vclk_in")][0]
+        assert clock.endswith("20.1000n {vdd})")
+    finally:
+        del sequence.SEQUENCES["held_test"]

@@ -184,9 +184,9 @@ def test_dout_budget_not_below_slowest_access():
 
 def test_dout_hold_not_after_fastest():
     _, earliest = run_flow.input_delays(project_file("flow/ticsa_bist.sdc"), "dout[*]")
-    row = re.search(r"^\| DOUT hold \(ns\) \|(.*)\|$", project_file("README.md"), re.M)
+    row = re.search(r"^\| DOUT hold \(ns\) \|(.*)\|$", project_file("doc/design.md"), re.M)
     assert row is not None
-    holds = [float(cell) for cell in row.group(1).split("|")]
+    holds = [float(cell) for cell in row.group(1).split("|")[:5]]
     assert len(holds) == 5
     fastest = min(access for _, access in run_flow.read_access(project_file("doc/crossings.rst")))
     assert earliest <= min(holds) < fastest

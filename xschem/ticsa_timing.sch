@@ -17,14 +17,14 @@ N 250 10 400 10 {}
 C {lab_pin.sym} 140 10 0 1 {name=l1 sig_type=std_logic lab=go}
 N 600 10 750 10 {}
 N 750 10 900 10 {}
-C {lab_pin.sym} 640 10 0 1 {name=l2 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 640 10 0 1 {name=l2 sig_type=std_logic lab=tap2}
 N 600 30 750 30 {}
 N 750 30 900 30 {}
-C {lab_pin.sym} 640 30 0 1 {name=l3 sig_type=std_logic lab=ch4}
+C {lab_pin.sym} 640 30 0 1 {name=l3 sig_type=std_logic lab=tap4}
 N 1100 30 1250 30 {}
 N 1250 30 1250 10 {}
 N 1250 10 1400 10 {}
-C {lab_pin.sym} 1140 30 0 1 {name=l4 sig_type=std_logic lab=ch7}
+C {lab_pin.sym} 1140 30 0 1 {name=l4 sig_type=std_logic lab=tap7}
 N -100 30 -140 30 {}
 C {lab_pin.sym} -140 30 0 0 {name=l5 sig_type=std_logic lab=rel}
 N 100 30 140 30 {}
@@ -40,15 +40,15 @@ N 1020 80 1020 260 {}
 N 1400 30 1360 30 {}
 C {lab_pin.sym} 1360 30 0 0 {name=l8 sig_type=std_logic lab=SAE}
 N 1600 10 1640 10 {}
-C {lab_pin.sym} 1640 10 0 1 {name=l9 sig_type=std_logic lab=ch9}
+C {lab_pin.sym} 1640 10 0 1 {name=l9 sig_type=std_logic lab=tap9}
 N 1600 30 1640 30 {}
-C {lab_pin.sym} 1640 30 0 1 {name=l10 sig_type=std_logic lab=ch11}
+C {lab_pin.sym} 1640 30 0 1 {name=l10 sig_type=std_logic lab=tap11}
 N 1600 50 1640 50 {}
-C {lab_pin.sym} 1640 50 0 1 {name=l11 sig_type=std_logic lab=ch13}
+C {lab_pin.sym} 1640 50 0 1 {name=l11 sig_type=std_logic lab=tap13}
 N 1600 70 1640 70 {}
 C {lab_pin.sym} 1640 70 0 1 {name=l12 sig_type=std_logic lab=rel}
 N 1600 90 1640 90 {}
-C {lab_pin.sym} 1640 90 0 1 {name=l13 sig_type=std_logic lab=ch15}
+C {lab_pin.sym} 1640 90 0 1 {name=l13 sig_type=std_logic lab=tap15}
 N 1480 -40 1480 -150 {}
 N 1520 140 1520 260 {}
 N 2000 10 1960 10 {}
@@ -56,15 +56,15 @@ C {lab_pin.sym} 1960 10 0 0 {name=l14 sig_type=std_logic lab=WER}
 N 2000 30 1960 30 {}
 C {lab_pin.sym} 1960 30 0 0 {name=l15 sig_type=std_logic lab=CER}
 N 2000 50 1960 50 {}
-C {lab_pin.sym} 1960 50 0 0 {name=l16 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 1960 50 0 0 {name=l16 sig_type=std_logic lab=tap2}
 N 2000 70 1960 70 {}
-C {lab_pin.sym} 1960 70 0 0 {name=l17 sig_type=std_logic lab=ch11}
+C {lab_pin.sym} 1960 70 0 0 {name=l17 sig_type=std_logic lab=tap11}
 N 2000 90 1960 90 {}
-C {lab_pin.sym} 1960 90 0 0 {name=l18 sig_type=std_logic lab=ch4}
+C {lab_pin.sym} 1960 90 0 0 {name=l18 sig_type=std_logic lab=tap4}
 N 2000 110 1960 110 {}
-C {lab_pin.sym} 1960 110 0 0 {name=l19 sig_type=std_logic lab=ch9}
+C {lab_pin.sym} 1960 110 0 0 {name=l19 sig_type=std_logic lab=tap9}
 N 2000 130 1960 130 {}
-C {lab_pin.sym} 1960 130 0 0 {name=l20 sig_type=std_logic lab=ch7}
+C {lab_pin.sym} 1960 130 0 0 {name=l20 sig_type=std_logic lab=tap7}
 N 2200 10 2240 10 {}
 C {lab_pin.sym} 2240 10 0 1 {name=l21 sig_type=std_logic lab=web}
 N 2200 30 2240 30 {}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1640 630 0 1 {name=l29 sig_type=std_logic lab=arm}
 N 1480 560 1480 450 {}
 N 1520 720 1520 900 {}
 N 2000 610 1960 610 {}
-C {lab_pin.sym} 1960 610 0 0 {name=l30 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 1960 610 0 0 {name=l30 sig_type=std_logic lab=tap2}
 N 2000 630 1960 630 {}
 C {lab_pin.sym} 1960 630 0 0 {name=l31 sig_type=std_logic lab=CER}
 N 2000 650 1960 650 {}
@@ -98,13 +98,13 @@ C {lab_pin.sym} 1960 670 0 0 {name=l33 sig_type=std_logic lab=dwlx}
 N 2000 690 1960 690 {}
 C {lab_pin.sym} 1960 690 0 0 {name=l34 sig_type=std_logic lab=arm}
 N 2000 710 1960 710 {}
-C {lab_pin.sym} 1960 710 0 0 {name=l35 sig_type=std_logic lab=ch15}
+C {lab_pin.sym} 1960 710 0 0 {name=l35 sig_type=std_logic lab=tap15}
 N 2000 730 1960 730 {}
 C {lab_pin.sym} 1960 730 0 0 {name=l36 sig_type=std_logic lab=web}
 N 2000 750 1960 750 {}
-C {lab_pin.sym} 1960 750 0 0 {name=l37 sig_type=std_logic lab=ch13}
+C {lab_pin.sym} 1960 750 0 0 {name=l37 sig_type=std_logic lab=tap13}
 N 2000 770 1960 770 {}
-C {lab_pin.sym} 1960 770 0 0 {name=l38 sig_type=std_logic lab=ch11}
+C {lab_pin.sym} 1960 770 0 0 {name=l38 sig_type=std_logic lab=tap11}
 N 2200 610 2240 610 {}
 C {lab_pin.sym} 2240 610 0 1 {name=l39 sig_type=std_logic lab=ISO}
 N 2200 630 2240 630 {}

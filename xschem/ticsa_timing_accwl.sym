@@ -17,20 +17,20 @@ L 7 -100 30 -80 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=CER dir=in}
 T {CER} -75 24 0 0 0.2 0.2 {}
 L 7 -100 50 -80 50 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=ch2 dir=in}
-T {ch2} -75 44 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=tap2 dir=in}
+T {tap2} -75 44 0 0 0.2 0.2 {}
 L 7 -100 70 -80 70 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=ch11 dir=in}
-T {ch11} -75 64 0 0 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=tap11 dir=in}
+T {tap11} -75 64 0 0 0.2 0.2 {}
 L 7 -100 90 -80 90 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=ch4 dir=in}
-T {ch4} -75 84 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=tap4 dir=in}
+T {tap4} -75 84 0 0 0.2 0.2 {}
 L 7 -100 110 -80 110 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=ch9 dir=in}
-T {ch9} -75 104 0 0 0.2 0.2 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=tap9 dir=in}
+T {tap9} -75 104 0 0 0.2 0.2 {}
 L 7 -100 130 -80 130 {}
-B 5 -102.5 127.5 -97.5 132.5 {name=ch7 dir=in}
-T {ch7} -75 124 0 0 0.2 0.2 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=tap7 dir=in}
+T {tap7} -75 124 0 0 0.2 0.2 {}
 L 7 80 10 100 10 {}
 B 5 97.5 7.5 102.5 12.5 {name=web dir=out}
 T {web} 75 4 0 1 0.2 0.2 {}

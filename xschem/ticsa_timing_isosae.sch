@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -280 -40 0 0 {name=p1 lab=ch2}
+C {ipin.sym} -280 -40 0 0 {name=p1 lab=tap2}
 N -280 -40 -200 -40 {}
-C {lab_pin.sym} -200 -40 0 1 {name=l1 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} -200 -40 0 1 {name=l1 sig_type=std_logic lab=tap2}
 C {ipin.sym} -280 0 0 0 {name=p2 lab=CER}
 N -280 0 -200 0 {}
 C {lab_pin.sym} -200 0 0 1 {name=l2 sig_type=std_logic lab=CER}
@@ -19,18 +19,18 @@ C {lab_pin.sym} -200 80 0 1 {name=l4 sig_type=std_logic lab=dwlx}
 C {ipin.sym} -280 120 0 0 {name=p5 lab=arm}
 N -280 120 -200 120 {}
 C {lab_pin.sym} -200 120 0 1 {name=l5 sig_type=std_logic lab=arm}
-C {ipin.sym} -280 160 0 0 {name=p6 lab=ch15}
+C {ipin.sym} -280 160 0 0 {name=p6 lab=tap15}
 N -280 160 -200 160 {}
-C {lab_pin.sym} -200 160 0 1 {name=l6 sig_type=std_logic lab=ch15}
+C {lab_pin.sym} -200 160 0 1 {name=l6 sig_type=std_logic lab=tap15}
 C {ipin.sym} -280 1400 0 0 {name=p7 lab=web}
 N -280 1400 -200 1400 {}
 C {lab_pin.sym} -200 1400 0 1 {name=l7 sig_type=std_logic lab=web}
-C {ipin.sym} -280 1440 0 0 {name=p8 lab=ch13}
+C {ipin.sym} -280 1440 0 0 {name=p8 lab=tap13}
 N -280 1440 -200 1440 {}
-C {lab_pin.sym} -200 1440 0 1 {name=l8 sig_type=std_logic lab=ch13}
-C {ipin.sym} -280 2500 0 0 {name=p9 lab=ch11}
+C {lab_pin.sym} -200 1440 0 1 {name=l8 sig_type=std_logic lab=tap13}
+C {ipin.sym} -280 2500 0 0 {name=p9 lab=tap11}
 N -280 2500 -200 2500 {}
-C {lab_pin.sym} -200 2500 0 1 {name=l9 sig_type=std_logic lab=ch11}
+C {lab_pin.sym} -200 2500 0 1 {name=l9 sig_type=std_logic lab=tap11}
 C {iopin.sym} -280 -400 0 0 {name=p10 lab=VDD}
 N -280 -400 -200 -400 {}
 C {lab_pin.sym} -200 -400 0 1 {name=l10 sig_type=std_logic lab=VDD}
@@ -43,12 +43,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPisogate1 l=0.13u w=1.5u ng=1 m
 C {lab_pin.sym} 20 -100 0 1 {name=l12 sig_type=std_logic lab=VDD}
 N 20 -130 20 -400 {}
 N 20 -70 20 0 {}
-C {lab_pin.sym} -20 -100 0 0 {name=l13 sig_type=std_logic lab=ch15}
+C {lab_pin.sym} -20 -100 0 0 {name=l13 sig_type=std_logic lab=tap15}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -280 0 0 {name=MPisogate2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -280 0 1 {name=l14 sig_type=std_logic lab=VDD}
 N 180 -310 180 -400 {}
 N 180 -250 180 -220 {}
-C {lab_pin.sym} 140 -280 0 0 {name=l15 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 140 -280 0 0 {name=l15 sig_type=std_logic lab=tap2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -280 0 0 {name=MPisogate3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -280 0 1 {name=l16 sig_type=std_logic lab=VDD}
 N 340 -310 340 -400 {}
@@ -75,7 +75,7 @@ N 20 0 800 0 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNisogate1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 100 0 1 {name=l25 sig_type=std_logic lab=VSS}
 N 20 0 20 70 {}
-C {lab_pin.sym} -20 100 0 0 {name=l26 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} -20 100 0 0 {name=l26 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 20 140 0 0 {name=l27 sig_type=std_logic lab=isogate_n0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNisogate2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 180 0 1 {name=l28 sig_type=std_logic lab=VSS}
@@ -103,7 +103,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MNisogate6 l=0.13u w=1.6u ng=1 m=
 C {lab_pin.sym} 20 450 0 1 {name=l39 sig_type=std_logic lab=VSS}
 N 20 400 20 420 {}
 N 20 480 20 560 {}
-C {lab_pin.sym} -20 450 0 0 {name=l40 sig_type=std_logic lab=ch15}
+C {lab_pin.sym} -20 450 0 0 {name=l40 sig_type=std_logic lab=tap15}
 T {ISO gate: 1.6 um read
 branch for a quick ISO,
 write branch 4 high so ISO
@@ -145,7 +145,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 320 1300 0 0 {name=MPsaegate3 l=0.13u w=2u ng=1 m
 C {lab_pin.sym} 340 1300 0 1 {name=l52 sig_type=std_logic lab=VDD}
 N 340 1270 340 1140 {}
 N 340 1330 340 1400 {}
-C {lab_pin.sym} 300 1300 0 0 {name=l53 sig_type=std_logic lab=ch13}
+C {lab_pin.sym} 300 1300 0 0 {name=l53 sig_type=std_logic lab=tap13}
 N 20 1400 380 1400 {}
 C {lab_pin.sym} 380 1400 0 1 {name=l54 sig_type=std_logic lab=saeb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNsaegate1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -161,7 +161,7 @@ N 20 1610 20 1630 {}
 C {lab_pin.sym} 20 1620 0 0 {name=l60 sig_type=std_logic lab=saegate_n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=MNsaegate3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1660 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 1660 0 0 {name=l62 sig_type=std_logic lab=ch13}
+C {lab_pin.sym} -20 1660 0 0 {name=l62 sig_type=std_logic lab=tap13}
 N 20 1690 20 1820 {}
 T {NAND3 on ISO, so SAE always follows ISO. 2.4 um stack for the 18 um
 driver} -60 1840 0 0 0.15 0.15 {}
@@ -203,7 +203,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 320 2400 0 0 {name=MPwdegate3 l=0.13u w=1u ng=1 m
 C {lab_pin.sym} 340 2400 0 1 {name=l74 sig_type=std_logic lab=VDD}
 N 340 2370 340 2240 {}
 N 340 2430 340 2500 {}
-C {lab_pin.sym} 300 2400 0 0 {name=l75 sig_type=std_logic lab=ch11}
+C {lab_pin.sym} 300 2400 0 0 {name=l75 sig_type=std_logic lab=tap11}
 N 20 2500 380 2500 {}
 C {lab_pin.sym} 380 2500 0 1 {name=l76 sig_type=std_logic lab=wdeb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNwdegate1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -219,7 +219,7 @@ N 20 2710 20 2730 {}
 C {lab_pin.sym} 20 2720 0 0 {name=l82 sig_type=std_logic lab=wdegate_n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2760 0 0 {name=MNwdegate3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2760 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 2760 0 0 {name=l84 sig_type=std_logic lab=ch11}
+C {lab_pin.sym} -20 2760 0 0 {name=l84 sig_type=std_logic lab=tap11}
 N 20 2790 20 2920 {}
 T {NAND3 on ISO, so WDE follows ISO} -60 2940 0 0 0.15 0.15 {}
 N 380 2500 940 2500 {}

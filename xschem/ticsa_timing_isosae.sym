@@ -11,8 +11,8 @@ B 4 -80 -20 80 200 {}
 T {@symname} -70 -50 0 0 0.25 0.25 {}
 T {@name} -70 -70 0 0 0.2 0.2 {}
 L 7 -100 10 -80 10 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=ch2 dir=in}
-T {ch2} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=tap2 dir=in}
+T {tap2} -75 4 0 0 0.2 0.2 {}
 L 7 -100 30 -80 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=CER dir=in}
 T {CER} -75 24 0 0 0.2 0.2 {}
@@ -26,17 +26,17 @@ L 7 -100 90 -80 90 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=arm dir=in}
 T {arm} -75 84 0 0 0.2 0.2 {}
 L 7 -100 110 -80 110 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=ch15 dir=in}
-T {ch15} -75 104 0 0 0.2 0.2 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=tap15 dir=in}
+T {tap15} -75 104 0 0 0.2 0.2 {}
 L 7 -100 130 -80 130 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=web dir=in}
 T {web} -75 124 0 0 0.2 0.2 {}
 L 7 -100 150 -80 150 {}
-B 5 -102.5 147.5 -97.5 152.5 {name=ch13 dir=in}
-T {ch13} -75 144 0 0 0.2 0.2 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=tap13 dir=in}
+T {tap13} -75 144 0 0 0.2 0.2 {}
 L 7 -100 170 -80 170 {}
-B 5 -102.5 167.5 -97.5 172.5 {name=ch11 dir=in}
-T {ch11} -75 164 0 0 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=tap11 dir=in}
+T {tap11} -75 164 0 0 0.2 0.2 {}
 L 7 80 10 100 10 {}
 B 5 97.5 7.5 102.5 12.5 {name=ISO dir=out}
 T {ISO} 75 4 0 1 0.2 0.2 {}

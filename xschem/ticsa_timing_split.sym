@@ -11,17 +11,17 @@ B 4 -80 -20 80 60 {}
 T {@symname} -70 -50 0 0 0.25 0.25 {}
 T {@name} -70 -70 0 0 0.2 0.2 {}
 L 7 -100 10 -80 10 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=ch2 dir=in}
-T {ch2} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=tap2 dir=in}
+T {tap2} -75 4 0 0 0.2 0.2 {}
 L 7 -100 30 -80 30 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=ch4 dir=in}
-T {ch4} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=tap4 dir=in}
+T {tap4} -75 24 0 0 0.2 0.2 {}
 L 7 80 10 100 10 {}
 B 5 97.5 7.5 102.5 12.5 {name=rbl dir=out}
 T {rbl} 75 4 0 1 0.2 0.2 {}
 L 7 80 30 100 30 {}
-B 5 97.5 27.5 102.5 32.5 {name=ch7 dir=out}
-T {ch7} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=tap7 dir=out}
+T {tap7} 75 24 0 1 0.2 0.2 {}
 L 7 -20 -40 -20 -20 {}
 B 5 -22.5 -42.5 -17.5 -37.5 {name=VDD dir=inout}
 T {VDD} -16 -38 0 0 0.2 0.2 {}

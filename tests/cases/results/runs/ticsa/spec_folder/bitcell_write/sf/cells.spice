@@ -1,0 +1,2 @@
+.subckt ticsa_bitcell bl blb wl
+.ends

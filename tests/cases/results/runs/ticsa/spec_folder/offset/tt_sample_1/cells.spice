@@ -1,0 +1,2 @@
+.subckt ticsa_slice bl blb
+.ends

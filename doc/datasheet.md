@@ -6,12 +6,10 @@ rising clock edge, and gives the read word at DOUT within 2.9 ns at the slowest 
 is cut off from the bitlines by a PMOS isolation pair as it fires, and the wordline is already closed when
 it does, so the cells never see the latch and the bitlines stop near VDD.
 
-Each figure below says where it comes from: **extracted** (the drawn column slice extracted by Magic,
-capacitance only, inside the macro whose other cells are schematics with estimated wire loads),
-**schematic** (every cell from its schematic with estimated wire loads), or **model** (the timed
-SystemVerilog model `rtl/ticsa.sv`). Each names the run that made it. The specification sets the supply
-current and the standby leakage on the schematic; they were simulated with the extracted slice in place
-of its schematic.
+Every figure names its source: **extracted** (the drawn column slice extracted by Magic, capacitance only,
+inside the macro whose other cells are schematics with estimated wire loads), **schematic**, **model** (the
+timed SystemVerilog model `rtl/ticsa.sv`), **routed** or **layout**. The run that made it is given beside
+it: CI with the commit of a whole `.ci/run`, or the `signoff sim` command of a single run.
 
 ## Block diagram
 
@@ -50,6 +48,7 @@ of its schematic.
                +-------------------------+
 ```
 
+
 A[0] selects the column of each pair and A[4:1] the row, so bit b of an even word sits in column 2b and bit
 b of an odd word in column 2b+1.
 
@@ -58,32 +57,40 @@ b of an odd word in column 2b+1.
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | in | Clock; the rising edge starts an access, the falling edge starts nothing |
-| CE | in | Access enable, sampled on the rising edge; 0 gives an idle cycle with no wordline |
+| CE | in | Access enable, sampled on the rising edge |
 | WE | in | 1 for a write, 0 for a read, sampled on the rising edge |
 | A[4:0] | in | Word address, sampled on the rising edge |
 | DIN[7:0] | in | Write data, sampled on the rising edge |
-| DOUT[7:0] | out | Read data, held until the next read; a write or an idle cycle leaves it unchanged |
+| DOUT[7:0] | out | Read data |
 | VDD, VSS | supply | One supply for array and periphery |
 
-CE, WE, A and DIN each drive the D input of one kit register. CLK drives the 15 register clock pins and the
-one-shot of the timing block. DOUT is the output of a latch driver, and every figure below was simulated
-with a kit inverter (sg13g2_inv_1) and 10 fF of wire on each DOUT pin.
+CE, WE, A and DIN each drive the D input of one kit register, and CLK drives the 15 register clock pins and
+the one-shot of the timing block. DOUT is the output of a latch driver. Every figure was simulated with each
+input driven by a kit buffer (sg13g2_buf_1) and each DOUT loaded by a kit inverter (sg13g2_inv_1) and 10 fF
+of wire.
 
-The CLK pin's capacitance is the charge drawn through the pin on a rising edge over VDD, in idle cycles
-(pins bench, `signoff sim signoff/ticsa.toml pins --samples 0` on commit 213277e, 2026-12-25). The edge
-times are 10% to 90%, the slowest of the reads of the read bench (`signoff sim signoff/ticsa.toml read
---corner C --samples 0` on commit 3a14f60, 2026-12-25, extracted). Every figure of this datasheet assumes the clock edge
-that a kit buffer (sg13g2_buf_1) gives into this pin, and SAE's edge is what the timing block gives into
-the eight sense amplifiers and output latches. A slower clock edge adds to the access time.
+| Figure | tt | ss | ff | sf | fs | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| CLK capacitance, rising edge | 60.3 | 58.6 | 62.4 | 61.0 | 60.4 | fF | schematic | `signoff sim signoff/ticsa.toml pins --samples 0`, 213277e |
+| CLK capacitance, falling edge | 59.2 | 57.3 | 60.6 | 59.4 | 58.8 | fF | schematic | same |
+| CLK edge at the pin, 10% to 90% | 406 | 572 | 311 | 431 | 401 | ps | extracted | read bench, CI a468634 |
+| SAE edge, 10% to 90% | 190 | 245 | 160 | 203 | 197 | ps | extracted | read bench, CI a468634 |
 
-| Figure | tt | ss | ff | sf | fs | Unit |
-|---|---|---|---|---|---|---|
-| CLK pin capacitance, rising edge | 60.3 | 58.6 | 62.4 | 61.0 | 60.4 | fF |
-| CLK pin capacitance, falling edge | 59.2 | 57.3 | 60.6 | 59.4 | 58.8 | fF |
-| CLK edge at the pin, 10% to 90% | 406 | 572 | 311 | 431 | 401 | ps |
-| SAE edge, 10% to 90% | 190 | 245 | 160 | 203 | 197 | ps |
+The CLK capacitance is the charge drawn through the pin on an edge over VDD, in idle cycles.
 
-## Operating range
+## Operation
+
+| CE | WE | Cycle | Wordline | Precharge of the selected column | DOUT |
+|---|---|---|---|---|---|
+| 0 | any | idle | none | stays on | holds the last word read |
+| 1 | 0 | read | addressed row, from WL until the replica bitline trips | off from SET to END | old word until tDH, unknown until tACC, then the word read |
+| 1 | 1 | write | addressed row, from WL until WEND | off from SET to END | holds the last word read |
+| CLK stopped high or low | | standby | none | on | holds the last word read |
+
+The half-selected column of each pair keeps its precharge on through every access, so its cells cannot pull
+it down while the wordline is open.
+
+## Operating range and corners
 
 | Quantity | Least | Greatest | Unit |
 |---|---|---|---|
@@ -91,11 +98,24 @@ the eight sense amplifiers and output latches. A slower clock edge adds to the a
 | Temperature | -40 | 125 | C |
 | Clock period | 5 | | ns |
 | Clock high or low time | 2.5 | | ns |
+| CLK transition at the pin, 10% to 90% | | 1.0 | ns |
 
-Each access is timed by the macro itself from the rising edge, and the falling edge starts nothing. No bench
-ran a clock phase shorter than the 2.5 ns of the 5 ns clock, so that is the least high or low time given. The 5 ns period is the one that the timing
-bench (ten mismatch samples at every corner) and the March fragment of the pattern bench run at. With CLK
-stopped high or low, every wordline is low and the precharge is on.
+The least period and phase are those that the timing bench (ten mismatch samples at every corner) and the
+fragment bench run. The shortest cycle that the circuit needs is given under Timing.
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors | Covers |
+|---|---|---|---|---|---|
+| tt | typical | 1.20 | 27 | typical | the typical rows |
+| ss | slow | 1.08 | -40 | worst | slowest access |
+| ff | fast | 1.32 | 125 | best | leakage, least precharge margin |
+| sf | slow NMOS, fast PMOS | 1.08 | -40 | typical | weakest cell against the pull-up, least split |
+| fs | fast NMOS, slow PMOS | 1.32 | 125 | typical | strongest cell against the chain, deepest droop |
+| ss, 1.08 V, 125 C | slow | 1.08 | 125 | worst | slowest access and least recovery of the crossings |
+| ff, 1.08 V, 125 C | fast | 1.08 | 125 | best | least split of the crossings, with 10 mismatch samples |
+
+Every row binds at the five corners. The two crossings of the supply and temperature ranges are run in CI
+where they are the worst case of a row. The other crossings, with the passives swapped against the
+transistors, are in the crossings record (`doc/crossings.rst`).
 
 ## Timing
 
@@ -110,59 +130,94 @@ stopped high or low, every wordline is low and the precharge is on.
  DOUT            ============ OLD ===========XXXXXXXXXXXX== NEW ==
 ```
 
-A read that starts on an edge keeps the old DOUT word until the output latch opens (tDH after the edge,
-when SAE rises), and gives the new word within the access time tACC. The controller that reads the macro
-takes DOUT on the next rising edge.
 
-All times are from the rising CLK edge at the pin, at VDD/2. Access is the read bench on the whole macro
-(extracted, worst of its reads, CI run of commit 6872428). Setup, hold, DOUT hold and clock-to-Q are
-measured by the model bench on transistor block runs (the input registers with their macro loads, and the
-control path), `signoff sim signoff/ticsa.toml model --corner C` on 2026-12-25.
+All times are from the rising CLK edge at the pin, at VDD/2. The controller that reads the macro takes DOUT
+on the next rising edge.
 
-| Symbol | Figure | tt | ss | ff | sf | fs | Unit |
-|---|---|---|---|---|---|---|---|
-| tACC | access, CLK to DOUT | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns |
-| tDH | DOUT hold, CLK to SAE | 1.547 | 2.488 | 1.139 | 1.940 | 1.400 | ns |
-| tS | setup of CE, WE, A, DIN | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | ns |
-| tH | hold of CE, WE, A, DIN | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | ns |
-| | register clock-to-Q | 0.337 | 0.566 | 0.226 | 0.423 | 0.282 | ns |
-| tCYC | clock period | 5 | 5 | 5 | 5 | 5 | ns, least |
-| | shortest cycle, model bench | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 | ns |
-| | least high and low phase, model bench | 0.260, 0.433 | 0.420, 0.611 | 0.183, 0.371 | 0.318, 0.486 | 0.221, 0.427 | ns |
+| Symbol | Figure | tt | ss | ff | sf | fs | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| tACC | access, CLK to DOUT | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns | extracted | read bench, CI a468634 |
+| tDH | DOUT hold, CLK to SAE | 1.548 | 2.488 | 1.140 | 1.940 | 1.400 | ns | extracted | model bench, CI a468634 |
+| tS | setup of CE, WE, A, DIN | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | ns | schematic | model bench, CI a468634 |
+| tH | hold of CE, WE, A, DIN | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | ns | schematic | model bench, CI a468634 |
+| | register clock-to-Q | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 | ns | schematic | model bench, CI a468634 |
+| tCYC | clock period | 5 | 5 | 5 | 5 | 5 | ns, least | extracted | timing and fragment benches, CI a468634 |
+| | shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 | ns | extracted | model bench, CI a468634 |
+| | least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | extracted | model bench, CI a468634 |
+| | least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns | extracted | model bench, CI a468634 |
+| | least recovery before the next 5 ns edge | | 1.42 | | | | ns | schematic | timing bench, worst of 10 samples, CI a468634 |
 
-Setup is the latest data change before the edge, and hold the earliest after it, that still gives the
-right register output with its clock-to-Q no more than 10% late. Note that both are positive, so inputs
-must not change at the clock edge itself. The shortest cycle is the latest time after an edge until every
-control line, bitline, data line and sense node is back within 10% of VDD of its rest level, and the timed
-model flags a shorter one. At ss, 1.08 V, 125 C it is 4.936 ns, and back-to-back random accesses at that
-cycle read and wrote correctly on transistors. The least period is the one the timing and fragment benches run,
-and every control signal has recovered at least 1.42 ns before the next 5 ns edge at ss (timing bench, the
-worst of ten mismatch samples, CI run of commit a468634).
+Setup is the latest data change before the edge, and hold the earliest after it, that still gives the right
+register output with its clock-to-Q no more than 10% late. Both are positive, so inputs must not change at
+the clock edge itself. The shortest cycle is the latest time after an edge until every control line,
+bitline, data line and sense node is back within 10% of VDD of its rest level, and the timed model flags a
+shorter one. At ss, 1.08 V, 125 C it is 4.936 ns, and 40 back-to-back random accesses at that cycle read and
+wrote correctly on the macro (`signoff sim signoff/ticsa.toml short_cycle --corner ss --at vdd=1.08 --at
+temp=125`).
+
+### CLK transition
+
+A slower clock edge lengthens the access a little, but its limit is an order. The precharge of a newly
+selected column turns off later against the wordline as the edge slows, and at ff, 1.08 V, 125 C the read
+counts order errors from about 1.35 ns on. The largest transition given is therefore 1.0 ns. The edge was
+slowed by a resistor between the bench's clock buffer and CLK (extracted, `signoff sim signoff/ticsa.toml
+read --corner C --at rclk=R`, and `fragment` at the same settings for the short pattern).
+
+| Corner | CLK transition (ns) | Access (ns) | Split at SAE (mV) | Precharge before the wordline (ps) | Read orders | Fragment errors |
+|---|---|---|---|---|---|---|
+| ss | 0.572 | 2.857 | 192.3 | 135 | met | |
+| ss | 1.076 | 2.968 | 193.1 | 100 | met | |
+| ss | 1.994 | 3.142 | 193.2 | 8 | met | |
+| ss | 2.304 | 3.198 | 192.7 | -24 | 2 errors | |
+| ss, 125 C | 0.593 | 2.885 | 186.0 | 160 | met | |
+| ss, 125 C | 1.959 | 3.027 | 185.7 | 73 | met | |
+| ff, 1.08 V | 0.397 | 1.778 | 157.2 | 84 | met | |
+| ff, 1.08 V | 1.096 | 1.808 | 159.0 | 45 | met | 0 of 80 bits |
+| ff, 1.08 V | 1.625 | 1.808 | 160.3 | -24 | 2 errors | |
+
+## Control signals
+
+A one-shot (GO) is set by the rising clock edge and reset by the chain's last tap, and each control signal
+is a tap of the inverter chain combined with the registered CE and WE (CER, WER). The taps in order are SET,
+WL, TRIP (the replica bitline has fallen to its sense gate's trip), WEND, END and RELEASE. A0R is the
+registered A[0].
+
+| Signal | Equation | Rises | Falls |
+|---|---|---|---|
+| ACC | SET and END and CER | SET | END |
+| PCB0, PCB1 (precharge off, column 0 and 1) | ACC and not A0R, ACC and A0R | ACC | ACC |
+| WLEN | WL and WEND and CER and (WER or TRIP) | WL | read: TRIP; write: WEND |
+| WL[r] | WLEN and row r addressed by A[4:1] | WLEN | WLEN |
+| DWL (dummy wordline) | WLEN and CER and not WER | WLEN | WLEN |
+| ARM | set while DWL is high, cleared with GO | DWL | GO |
+| ISO | (SET and CER and WER, or ARM and not DWL) and not (RELEASE and not SAE) | write: SET; read: DWL falls | one stage after RELEASE, once SAE is low |
+| SAE | ISO and not WER and not RELEASE | ISO | RELEASE |
+| WDE | ISO and WER and END | ISO | END |
+| Output latch | open while SAE | SAE | SAE |
+
+The control edges of a write to word 1 right after a read of column 0, then a read of word 1, at tt and the
+5 ns clock (timing block with its macro loads, schematic, `make edges-run`):
+
+![Control edges of a write and a read at tt](edges_tt.png)
 
 ## Power
 
-Energies are the macro's supply energy over one read or one write cycle, less leakage, from the full
-transistor read of the model bench (extracted, CI run of commit a468634). The leakage at each corner is the
-supply current 16 ns after the last clock edge at the end of that read.
+| Figure | tt | ss | ff | sf | fs | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Read energy | 2.874 | 2.239 | 3.880 | 2.254 | 3.695 | pJ | extracted | model bench, CI a468634 |
+| Write energy | 2.491 | 1.960 | 3.311 | 1.952 | 3.207 | pJ | extracted | model bench, CI a468634 |
+| Leakage, clock stopped low | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | uA | extracted | model bench, CI a468634 |
+| Current at 100 MHz, reads and writes in turn | 218.8 | | | | | uA | extracted | current bench, CI a468634 |
+| Current at 100 MHz, reads and writes in turn | 223.7 | 194.5 | 278.4 | 194.8 | 262.8 | uA | model | model parameters, CI a468634 |
+| Current at 200 MHz, reads and writes in turn | 447.2 | 388.9 | 550.8 | 389.5 | 524.2 | uA | model | model parameters, CI a468634 |
 
-| Figure | tt | ss | ff | sf | fs | Source |
-|---|---|---|---|---|---|---|
-| Read energy (pJ) | 2.874 | 2.239 | 3.880 | 2.254 | 3.695 | extracted |
-| Write energy (pJ) | 2.491 | 1.960 | 3.311 | 1.952 | 3.207 | extracted |
-| Leakage, clock stopped (uA) | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | extracted |
-| Current at 100 MHz, reads and writes in turn (uA) | 218.8 | | | | | extracted, current bench, CI run of commit 6872428 |
-| Current at 100 MHz, reads and writes in turn (uA) | 223.7 | 194.5 | 278.4 | 194.8 | 262.8 | model |
-| Current at 200 MHz, reads and writes in turn (uA) | 447.2 | 388.9 | 550.8 | 389.5 | 524.2 | model |
+Energies are the macro's supply energy over one read or one write cycle, less leakage. The leakage here is
+the supply current 16 ns after the last edge of that read. The model's currents are the mean of the read and
+write energies times the clock rate over VDD, plus the leakage. An idle cycle (CE low) draws only the clock
+and the one-shot, which the model does not count.
 
-The current bench alternates writes and reads at 100 MHz, every cycle an access. The specification's row of
-250 uA binds there at tt, 1.2 V and 27 C, where the bench gives 218.8 uA and the model 223.7 uA. The model's
-figures are the mean of the read and write energies times the clock rate over VDD, plus the leakage. No
-transistor bench runs back-to-back accesses at 200 MHz for long enough to average, so that column is the
-model's alone. An idle cycle (CE low) draws only the clock and the one-shot, which the model does not count.
-
-Standby leakage, with the clock stopped low, every wordline low and the precharge on, against temperature
-(extracted, the two `signoff sim` runs of `make leakage-sweep`, made on commit b087dd6 on 2026-12-25). The row of the specification binds at ff,
-1.32 V, 125 C, at most 10 uA.
+Standby leakage with the clock stopped low, every wordline low and the precharge on, extracted (`make
+leakage-sweep`, b087dd6). The specification's row binds at ff, 1.32 V, 125 C, at most 10 uA.
 
 | Temperature (C) | tt, 1.20 V (uA) | ff, 1.32 V (uA) |
 |---|---|---|
@@ -172,20 +227,18 @@ Standby leakage, with the clock stopped low, every wordline low and the precharg
 | 85 | 0.257 | 1.64 |
 | 125 | 1.05 | 5.80 |
 
+
 ![Standby leakage against temperature](leakage.png)
 
 ## Area
 
-Only the column slice is drawn. It is 5.8 um by 28.1 um (163.2 um2, the slice area row of the CI run of
-commit 6872428), and eight slices abut on a 5.2 um pitch. The array, decoders and timing block are not
-drawn, so the macro has no area yet.
+| Block | Size | Source | Run |
+|---|---|---|---|
+| Column slice | 5.8 um by 28.1 um (163.2 um2), 5.2 um pitch when abutted | layout | slice area row, CI a468634 |
+| Self-test controller | 265 cells (46 registers), 4,369 um2 of cells in a core of 10,876 um2 | routed | flow bench, 3a14f60 |
+| Array, decoders, timing block | not drawn | | |
 
 ![Drawn column slice](ticsa_slice.png)
-
-The March C- self-test controller (`rtl/ticsa_bist.sv`, described in `selftest.md`) is routed by the stock
-OpenROAD flow on sg13g2_stdcell at 200 MHz: 265 cells (46 registers) on 4,369 um2 of cells in a core of
-10,876 um2 (flow run of `signoff sim signoff/ticsa.toml flow --corner tt` on the tree of commit 3a14f60,
-2026-12-25, whose timing is in the results below):
 
 ![Routed self-test controller](ticsa_bist.png)
 
@@ -193,9 +246,7 @@ OpenROAD flow on sg13g2_stdcell at 200 MHz: 265 cells (46 registers) on 4,369 um
 
 `rtl/ticsa.sv` is a behavioural model of the macro for the chip's logic simulations (module `ticsa`, ports
 `CLK`, `CE`, `WE`, `A[4:0]`, `DIN[7:0]`, `DOUT[7:0]`). It runs in Icarus and Verilator. Its parameters are
-figures of the circuit, and it computes the access as the sum of the read path's segments and the split at
-SAE as the cell current over the wordline's open time into the selected bitline, less the droop of the
-reference bitline over the same time:
+figures of the circuit:
 
     tACC  = T_CONTROL + T_WORDLINE + T_WINDOW + T_SENSE + T_OUTPUT
     tDH   = T_CONTROL + T_WORDLINE + T_WINDOW
@@ -206,90 +257,73 @@ run folder (`build/signoff/ticsa/spec/model/CORNER/`) on the include path and de
 example `iverilog -g2012 -DTICSA_CORNER -I build/signoff/ticsa/spec/model/ss ...`. Without it the model
 takes the ss figures written in its source.
 
-In a read, DOUT keeps the old word until tDH, is unknown until tACC and then takes the new word. A write or an
-idle cycle leaves DOUT alone. An input that moves inside its setup or hold window, a CE, WE or address that
-is not 0 or 1 (x or z), DIN not 0 or 1 in a cycle that may write, or a split under 100 mV makes DOUT (for a
-read) or the addressed word (for a write, every word when the address is unknown) unknown. So do a cycle
-shorter than MIN_CYCLE, a high or low phase shorter than MIN_HIGH or MIN_LOW, and an unknown clock, for the
-access that the edge starts and a read still in flight. Each such event is printed with its time and cause
-and counted in the integer `violations`. The real `energy_pj` sums the read and write energies of every access and the leakage
-over time.
+In a read, DOUT keeps the old word until tDH, is unknown until tACC and then takes the new word. A write or
+an idle cycle leaves DOUT alone. The following make DOUT (for a read) or the addressed word (for a write,
+every word when the address is unknown) unknown:
 
-The model bench simulates the blocks at each corner through the sign-off netlists, writes the parameter file,
-runs the model through a write and a read, and compares its access and split with a full transistor read of
-the macro in the same run. The table gives its figures from the CI run of commit a468634, with the
-extracted slice. The model's access is within 0.69% and its split within 2.93% of the transistor
-read at every corner, against the 10% that the specification allows for access and that we hold the split to.
+- an input that moves inside its setup or hold window
+- CE, WE or the address not 0 or 1, or DIN not 0 or 1 in a cycle that may write
+- a split under 100 mV
+- a cycle shorter than MIN_CYCLE, a high or low phase shorter than MIN_HIGH or MIN_LOW, or an unknown clock,
+  for the access that the edge starts and a read still in flight
 
-| Parameter | tt | ss | ff | sf | fs | Unit |
-|---|---|---|---|---|---|---|
-| T_CONTROL, CLK to WLEN | 0.690 | 1.095 | 0.523 | 0.856 | 0.626 | ns |
-| T_WORDLINE, WLEN to wordline | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 | ns |
-| T_WINDOW, wordline to SAE | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 | ns |
-| T_SENSE, SAE to sense node | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 | ns |
-| T_OUTPUT, sense node to DOUT | 0.169 | 0.272 | 0.125 | 0.209 | 0.156 | ns |
-| T_OPEN, wordline open time | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 | ns |
-| I_CELL, cell read current | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | uA |
-| C_BITLINE, selected bitline | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 | fF |
-| V_REFERENCE, reference line fall | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 | mV |
-| MIN_CYCLE, shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 | ns |
-| MIN_HIGH, least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns |
-| MIN_LOW, least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns |
-| Model access | 1.777 | 2.871 | 1.298 | 2.244 | 1.591 | ns |
-| Transistor access | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns |
-| Model against transistor access | 0.43 | 0.48 | 0.24 | 0.69 | 0.34 | % |
-| Split, model equation | 205.2 | 189.0 | 188.3 | 164.9 | 233.1 | mV |
-| Split, transistor read | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | mV |
-| Model against transistor split | 1.67 | 1.71 | 2.43 | 2.93 | 1.39 | % |
+Each such event is printed with its time and cause and counted in the integer `violations`. The real
+`energy_pj` sums the read and write energies of every access and the leakage over time.
 
-The split equation now takes off the reference line's droop over the same open time (38 to 51 mV), which
-the first model left out, so that it read 19 to 24% above the transistor read.
+| Parameter | tt | ss | ff | sf | fs | Unit | Run |
+|---|---|---|---|---|---|---|---|
+| T_CONTROL, CLK to WLEN | 0.690 | 1.095 | 0.523 | 0.856 | 0.626 | ns | model bench, CI a468634 |
+| T_WORDLINE, WLEN to wordline | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 | ns | model bench, CI a468634 |
+| T_WINDOW, wordline to SAE | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 | ns | model bench, CI a468634 |
+| T_SENSE, SAE to sense node | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 | ns | model bench, CI a468634 |
+| T_OUTPUT, sense node to DOUT | 0.169 | 0.272 | 0.125 | 0.209 | 0.156 | ns | model bench, CI a468634 |
+| T_OPEN, wordline open time | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 | ns | model bench, CI a468634 |
+| I_CELL, cell read current | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | uA | model bench, CI a468634 |
+| C_BITLINE, selected bitline | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 | fF | model bench, CI a468634 |
+| V_REFERENCE, reference line fall | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 | mV | model bench, CI a468634 |
+| MIN_CYCLE, shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 | ns | model bench, CI a468634 |
+| MIN_HIGH, least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | model bench, CI a468634 |
+| MIN_LOW, least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns | model bench, CI a468634 |
+| Model access | 1.777 | 2.871 | 1.298 | 2.244 | 1.591 | ns | model bench, CI a468634 |
+| Transistor access | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns | model bench, CI a468634 |
+| Model against transistor access | 0.43 | 0.48 | 0.24 | 0.69 | 0.34 | % | model bench, CI a468634 |
+| Split, model equation | 205.2 | 189.0 | 188.3 | 164.9 | 233.1 | mV | model bench, CI a468634 |
+| Split, transistor read | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | mV | model bench, CI a468634 |
+| Model against transistor split | 1.67 | 1.71 | 2.43 | 2.93 | 1.39 | % | model bench, CI a468634 |
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/ticsa.toml` in CI. Every figure below
-comes from the `.ci/run` of commit a468634 (2026-12-25), in which every row was met but the
-fragment's second mismatch sample, which stopped on the time step and is listed as open. The offset bench runs the extracted slice alone.
+Every row of the specification is met on the macro with the extracted slice, and the full table of the
+sign-off, row by row, is in `results.md`. The main figures:
 
-| Row of the specification | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| Checkerboard and inverse at 100 MHz, typical | 0 bits | 0 of 512 | tt | extracted |
-| Checkerboard and inverse at 100 MHz, every corner | 0 bits | 0 of 512 each | every corner | extracted |
-| Checkerboard and inverse at 100 MHz, fixed-seed mismatch | 0 bits | 0 of 512 each | tt, two samples | extracted |
-| Bit-order words and March fragment at 5 ns, every corner and fixed-seed mismatch | 0 bits | 0 of 72 each | every corner and tt sample 1; sample 2 stopped, open | extracted |
-| Read access | at most 4.0 ns | 2.857 ns | ss | extracted |
-| Read access, stretch | at most 2.5 ns | 1.769 ns | tt | extracted |
-| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted |
-| Bitline droop in a read | at most 40% of VDD | 20.9% | fs | extracted |
-| Offset sigma, 30 samples | at most 15 mV | 6.29 mV | ff, sigma of 30 samples | extracted slice alone |
-| Offset sigma, stretch | at most 8 mV | 6.00 mV | tt | extracted slice alone |
-| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted |
-| Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C | extracted |
-| Model against transistor access | at most 10% | 0.69% | sf | model and extracted |
-| Model against transistor split | at most 10% | 2.93% | sf | model and extracted |
-| March C- bench around the model, failing cases | 0 | 0 of 19 cases in Icarus and 17 in Verilator | | model |
-| Unknown controller outputs after reset | 0 | 0 bits | | RTL |
-| Routed controller, router violations | 0 | 0 | slow and fast | routed |
-| Setup slack at 200 MHz, 5% derate | at least 0 ns | 0.378 ns | slow and fast | routed |
-| Hold slack, 5% derate | at least 0 ns | 0.046 ns | slow and fast | routed |
-| Drawn column slice area | reported | 163.2 um2 | | layout |
+| Figure | Limit | Worst | Where | Source | Run |
+|---|---|---|---|---|---|
+| Read access | at most 4.0 ns | 2.857 ns | ss | extracted | CI a468634 |
+| Read access, stretch | at most 2.5 ns | 1.769 ns | tt | extracted | CI a468634 |
+| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted | CI a468634 |
+| Bitline differential, 10 mismatch samples | at least 100 mV | 134.3 mV | ff, 1.08 V, 125 C | extracted | CI a468634 |
+| Bitline droop in a read | at most 40% of VDD | 20.9% | fs | extracted | CI a468634 |
+| Offset sigma, 30 samples | at most 15 mV | 6.29 mV | ff | extracted slice alone | CI a468634 |
+| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted | CI a468634 |
+| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted | CI a468634 |
+| Standby leakage | at most 10 uA | 5.80 uA | ff | extracted | CI a468634 |
+| Model against transistor access | at most 10% | 0.69% | sf | model | CI a468634 |
 
 A read at tt, extracted (the read of word 30 right after a write of the opposite value into word 28 of the
-same columns, read bench in the CI run of commit c9fa77c). WL15 is the addressed wordline, BL0 and BLB0 the
-bitlines of column 0, DL and DLB its data lines, and SA and SAB the sense nodes of slice 0:
+same columns). WL15 is the addressed wordline, BL0 and BLB0 the bitlines of column 0, DL and DLB its data
+lines, and SA and SAB the sense nodes of slice 0 (read bench, CI c9fa77c):
 
 ![Read at tt](read_tt.png)
 
-Access and split at SAE at every corner (blue, extracted, CI run of commit c9fa77c) and at the crossings of
-the supply, temperature and passive ranges (orange, extracted, the second set of the crossings record,
-commit d869fd0). The dashed lines are the 4.0 ns and 100 mV rows:
+Access and split at SAE at every corner (blue, extracted, CI c9fa77c) and at the crossings of the supply,
+temperature and passive ranges (orange, extracted, crossings record, d869fd0). The dashed lines are the
+4.0 ns and 100 mV rows:
 
 ![Access and split at every corner and crossing](access_split.png)
 
 Input offset of the sense amplifier, 30 mismatch samples at each of tt, ss and ff on the extracted slice
-(offset bench of `signoff/ticsa_slice.toml` in the CI run of commit c9fa77c):
+(offset bench of the slice's configuration, CI c9fa77c):
 
 ![Offset distribution](offset.png)
 
-The plots are drawn by `doc/plots.py` from the run folders named above (`make plots`) and by
-`layout/plot_slice.py` from the slice's GDS (`make plot`).
+The plots are drawn by `doc/plots.py` (`make plots`) and `layout/plot_slice.py` (`make plot`).

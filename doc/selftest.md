@@ -108,15 +108,16 @@ fastest point of the second. The slowest access in the corner crossings record (
 set) is 2.885 ns at ss, 1.08 V and 125 C, against 2.857 ns at the ss corner (-40 C). The fastest there is the ff
 corner (1.32 V, -40 C, 1.295 ns, against 1.318 ns at 125 C), and DOUT hold is taken at that corner. The record
 has no crossing of the fast process with best-case passives. DOUT hold and the pin setup and hold come from the
-model bench (`signoff sim signoff/ticsa.toml model --corner ss` and `--corner ff`, 2026-12-25). Setup and hold
-take the worse of ss and ff, which is ss for both (ff gave 0.056 and 0.022 ns). A unit test checks that DOUT's
+model bench (`signoff sim signoff/ticsa.toml model --corner ss`, `--corner ff` and `--corner ss --at temp=125`,
+2026-12-25). Setup and hold take the worst of those runs: setup at ss, 1.08 V, 125 C (0.110 ns, against 0.102 ns
+at -40 C) and hold at ss, -40 C (0.122 ns, against 0.081 ns at 125 C). A unit test checks that DOUT's
 input delay is not below the slowest access of the crossings record and that its hold is not after the least
 DOUT hold of the model figures.
 
 | Ports | Max | Min | Source |
 |---|---|---|---|
 | dout (input) | 2.885 ns | 1.139 ns | access at ss, 1.08 V, 125 C, DOUT hold (output latch closed until SAE) at ff |
-| ce, we, addr, din (output) | 0.102 ns | -0.122 ns | pin setup and hold at ss |
+| ce, we, addr, din (output) | 0.110 ns | -0.122 ns | pin setup at ss, 1.08 V, 125 C, and hold at ss, -40 C |
 | start, rst_n (input) | 1.0 ns | 0 | a fifth of the period |
 | done, fail, fail_addr, fail_data, fail_expected (output) | 1.0 ns | 0 | a fifth of the period |
 
