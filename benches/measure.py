@@ -523,8 +523,22 @@ def read_bench(waves):
     margins.update(read_settle_orders(waves, cycles))
     figures.update(order_figures(margins))
     figures.update(sense_node_figures(waves, cycles))
-    figures["write_margin_ns"] = min(write_margins(waves, cycles)) * 1e9
+    written, failure = write_figure(waves, cycles)
+    if failure:
+        print(f"measure error: {failure}; write_margin_ns is not given", file=sys.stderr)
+    figures.update(written)
     return figures
+
+
+def write_figure(waves, cycles):
+    """The least write margin, or no figure and the reason when a write failed.
+
+    A failed write leaves only its own figure out, so that its rows fail while the read's figures stand.
+    """
+    try:
+        return {"write_margin_ns": min(write_margins(waves, cycles)) * 1e9}, None
+    except MeasureError as error:
+        return {}, str(error)
 
 
 def timing_bench(waves):

@@ -51,7 +51,7 @@ XCiso iso vss cparasitic C=9.2f
 XCsae sae vss cparasitic C=9.2f
 XCwde wde vss cparasitic C=9.2f
 XCwlen wlen vss cparasitic C=12.8f
-.ic v(xtiming.go)=0
+.ic v(xtiming.go)=0 v(sa_others)={vdd} v(sab_others)={vdd}
 
 * WLEN LOAD
 * enable inputs of the 16 row NANDs
@@ -94,11 +94,14 @@ Vwde wde 0 0
 
 .endif
 
-.option method=gear reltol=1e-4
+* noopiter and KLU, as in the macro decks: in five of 30 samples at ss the operating point of the edge pass
+* failed with Sparse and the plain Newton solve
+.option method=gear reltol=1e-4 klu noopiter
 
 .control
 set num_threads=1
-let failures = 0
+* no offset is printed until the edge pass has brought SAE up
+let failures = 1
 
 * EDGES
 * The pass stops once SAE is full, before RELEASE can take it down again. ngspice may log that stop as
@@ -128,9 +131,10 @@ setplot const
 let start = tran1.iso_start - 100e-12
 let stop_search = tran1.sae_high - start + 0.9e-9
 let last = length(tran1.time) - 1
-if tran1.v(sae)[last] < full_mark
+if tran1.v(sae)[last] >= full_mark
+  let failures = 0
+else
   echo "SAE never came up in the edge pass"
-  let failures = 1
 end
 let first = 0
 while tran1.time[first] < start
@@ -173,6 +177,9 @@ save v(sa) v(sab)
 let lower = -0.06
 let upper = 0.06
 let step = 0
+if failures > 0
+  let step = 10
+end
 while step < 10
   let split = (lower + upper)/2
   let drop_bl = 0
@@ -212,7 +219,7 @@ if failures = 0
   let offset_mv = 1000*(lower + upper)/2
   print offset_mv
 else
-  echo "offset search incomplete, $&failures runs unresolved"
+  echo "no offset: the edge pass failed or $&failures search runs stopped short"
 end
 .endc
 

@@ -367,3 +367,14 @@ Timing bench figures after the change of column
    and mux loads. At tt the least margins moved by at most 1 ps (precharge before WDE 60.48 to 61.29 ps, ISO
    before SAE 121.33 to 121.11 ps, recovery 2.5434 to 2.539 ns), and a run costs 13% more. Against a 10 ps
    step the 20 ps step reads the orders within 3.7 ps.
+
+Offset printed after a failed edge pass
+   In the first whole CI run with the offset bench under the timing block's edges, the edge pass of five of
+   the 30 samples at ss found no operating point (gmin and source stepping failed, every node NaN), and
+   the deck still printed an offset for them (0.06 mV), because its check of SAE read a vector that the
+   failed pass never made, and ngspice skips an ``if`` whose condition cannot be evaluated. The deck now
+   starts with one failure and clears it only once the pass has brought SAE up, and skips the search
+   otherwise. The operating point is found with the latch of the other seven bits set by .ic and with KLU
+   and noopiter as in the macro decks: sample 14, which printed 0.06 mV, reads 0.996 mV, and all 30 samples
+   at ss give an offset, with a sigma of 5.73 mV (``signoff sim signoff/ticsa.toml offset --corner ss``,
+   2026-12-25). The .ic alone still left sample 5 without an operating point.

@@ -789,6 +789,16 @@ def test_cell_that_never_flips_fails():
         measure.write_margins(waves, cycles)
 
 
+def test_failed_write_leaves_only_its_figure_out():
+    cycles, contents = write_sequence()
+    waves = write_waves(cycles, {0: [0.8] * 8, 2: [0.8] * 3 + [None] + [0.8] * 4}, {0: 1.1, 2: 1.1}, contents)
+    figures, failure = measure.write_figure(waves, cycles)
+    assert figures == {} and "never flips" in failure
+    waves = write_waves(cycles, {0: [0.8] * 8, 2: [0.8] * 8}, {0: 1.1, 2: 1.1}, contents)
+    figures, failure = measure.write_figure(waves, cycles)
+    assert failure is None and figures["write_margin_ns"] == pytest.approx(0.3, abs=0.003)
+
+
 def test_cell_that_flips_back_fails():
     cycles, contents = write_sequence()
     waves = write_waves(cycles, {0: [0.8] * 8, 2: [0.8] * 8}, {0: 1.1, 2: 1.1}, contents)

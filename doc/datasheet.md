@@ -48,7 +48,6 @@ it: CI with the commit of a whole `.ci/run`, or the `signoff sim` command of a s
                +-------------------------+
 ```
 
-
 A[0] selects the column of each pair and A[4:1] the row, so bit b of an even word sits in column 2b and bit
 b of an odd word in column 2b+1.
 
@@ -113,7 +112,7 @@ fragment bench run. The shortest cycle that the circuit needs is given under Tim
 | ss, 1.08 V, 125 C | slow | 1.08 | 125 | worst | slowest access and least recovery of the crossings |
 | ff, 1.08 V, 125 C | fast | 1.08 | 125 | best | least split of the crossings, with 10 mismatch samples |
 
-Every row binds at the five corners. The two crossings of the supply and temperature ranges are run in CI
+Each row binds at the five corners unless the specification sets it at one. The two crossings of the supply and temperature ranges are run in CI
 where they are the worst case of a row. The other crossings, with the passives swapped against the
 transistors, are in the crossings record (`doc/crossings.rst`).
 
@@ -129,7 +128,6 @@ transistors, are in the crossings record (`doc/crossings.rst`).
                          |<------------ tACC ---------->|
  DOUT            ============ OLD ===========XXXXXXXXXXXX== NEW ==
 ```
-
 
 All times are from the rising CLK edge at the pin, at VDD/2. The controller that reads the macro takes DOUT
 on the next rising edge.
@@ -163,17 +161,22 @@ counts order errors from about 1.35 ns on. The largest transition given is there
 slowed by a resistor between the bench's clock buffer and CLK (extracted, `signoff sim signoff/ticsa.toml
 read --corner C --at rclk=R`, and `fragment` at the same settings for the short pattern).
 
-| Corner | CLK transition (ns) | Access (ns) | Split at SAE (mV) | Precharge before the wordline (ps) | Read orders | Fragment errors |
-|---|---|---|---|---|---|---|
-| ss | 0.572 | 2.857 | 192.3 | 135 | met | |
-| ss | 1.076 | 2.968 | 193.1 | 100 | met | |
-| ss | 1.994 | 3.142 | 193.2 | 8 | met | |
-| ss | 2.304 | 3.198 | 192.7 | -24 | 2 errors | |
-| ss, 125 C | 0.593 | 2.885 | 186.0 | 160 | met | |
-| ss, 125 C | 1.959 | 3.027 | 185.7 | 73 | met | |
-| ff, 1.08 V | 0.397 | 1.778 | 157.2 | 84 | met | |
-| ff, 1.08 V | 1.096 | 1.808 | 159.0 | 45 | met | 0 of 80 bits |
-| ff, 1.08 V | 1.625 | 1.808 | 160.3 | -24 | 2 errors | |
+| Corner | CLK transition (ns) | Access (ns) | Split at SAE (mV) | Precharge before the wordline (ps) | Read orders |
+|---|---|---|---|---|---|
+| ss | 0.572 | 2.857 | 192.3 | 135 | met |
+| ss | 1.076 | 2.968 | 193.1 | 100 | met |
+| ss | 1.994 | 3.142 | 193.2 | 8 | met |
+| ss | 2.304 | 3.198 | 192.7 | -24 | 2 errors |
+| ss, 125 C | 0.593 | 2.885 | 186.0 | 160 | met |
+| ss, 125 C | 1.959 | 3.027 | 185.7 | 73 | met |
+| ff, 1.08 V | 0.397 | 1.778 | 157.2 | 84 | met |
+| ff, 1.08 V | 1.096 | 1.808 | 159.0 | 45 | met |
+| ff, 1.08 V | 1.625 | 1.808 | 160.3 | -24 | 2 errors |
+
+With the same 6 kohm, whose edge is 1.10 ns at ff, 1.08 V and about 1.2 ns at ss, the fragment (bit-order
+words at 100 MHz, then a March C- fragment at the 5 ns clock) read 0 errors in 80 bits at ss, at ss, 125 C
+and at ff, 1.08 V, with a worst access of 2.964, 2.935 and 1.811 ns (`signoff sim signoff/ticsa.toml
+fragment --corner C --at rclk=6000`).
 
 ## Control signals
 
@@ -207,6 +210,7 @@ The control edges of a write to word 1 right after a read of column 0, then a re
 | Read energy | 2.874 | 2.239 | 3.880 | 2.254 | 3.695 | pJ | extracted | model bench, CI a468634 |
 | Write energy | 2.491 | 1.960 | 3.311 | 1.952 | 3.207 | pJ | extracted | model bench, CI a468634 |
 | Leakage, clock stopped low | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | uA | extracted | model bench, CI a468634 |
+| Standby leakage at 1.32 V, 125 C, clock stopped low and high | | | 5.80, 5.75 | | | uA | extracted | leakage bench, CI a468634 |
 | Current at 100 MHz, reads and writes in turn | 218.8 | | | | | uA | extracted | current bench, CI a468634 |
 | Current at 100 MHz, reads and writes in turn | 223.7 | 194.5 | 278.4 | 194.8 | 262.8 | uA | model | model parameters, CI a468634 |
 | Current at 200 MHz, reads and writes in turn | 447.2 | 388.9 | 550.8 | 389.5 | 524.2 | uA | model | model parameters, CI a468634 |
@@ -226,7 +230,6 @@ leakage-sweep`, b087dd6). The specification's row binds at ff, 1.32 V, 125 C, at
 | 27 | 0.045 | 0.242 |
 | 85 | 0.257 | 1.64 |
 | 125 | 1.05 | 5.80 |
-
 
 ![Standby leakage against temperature](leakage.png)
 
@@ -308,6 +311,8 @@ sign-off, row by row, is in `results.md`. The main figures:
 | Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted | CI a468634 |
 | Standby leakage | at most 10 uA | 5.80 uA | ff | extracted | CI a468634 |
 | Model against transistor access | at most 10% | 0.69% | sf | model | CI a468634 |
+| Sense nodes' own differential at SAE | at least 100 mV | | | extracted | |
+| Written cell flipped before its wordline falls | more than 0 ns | | | extracted | |
 
 A read at tt, extracted (the read of word 30 right after a write of the opposite value into word 28 of the
 same columns). WL15 is the addressed wordline, BL0 and BLB0 the bitlines of column 0, DL and DLB its data
