@@ -378,3 +378,10 @@ Offset printed after a failed edge pass
    and noopiter as in the macro decks: sample 14, which printed 0.06 mV, reads 0.996 mV, and all 30 samples
    at ss give an offset, with a sigma of 5.73 mV (``signoff sim signoff/ticsa.toml offset --corner ss``,
    2026-12-25). The .ic alone still left sample 5 without an operating point.
+
+Slice configuration failed with schematic cells in its offset bench
+   The offset bench under the timing block's edges brought the timing block and the output latch into the
+   slice's own configuration, which is of kind analog, and signoff fails a row met there on cells that have
+   no layout. The slice's configuration keeps the earlier deck, with ideal ISO and SAE edges on the
+   extracted slice alone (``benches/offset_slice.sp``), and the macro's configuration holds the offset rows
+   under the macro's own edges and latch.

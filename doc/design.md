@@ -22,14 +22,16 @@ returns at END, SAE falls at RELEASE, and ISO falls only once SAE is below the t
 
 The following orders must hold at every corner and mismatch sample:
 
-- registered CE, WE, DIN and A are stable before ACC rises, and the column select before the precharge
-  enables follow ACC
-- the selected column's precharge is off before any wordline rises, and every wordline is low before it
-  turns back on
-- ISO is up before WDE and before SAE
-- the output latch has captured before SAE falls, and the data lines are near VDD before ISO falls
-- the sense nodes are back near VDD and the chain has recovered before the next rising edge, also with the
-  5 ns clock of the self-test
+| Order | Checked by |
+|---|---|
+| Registered CE, WE, DIN and A stable before ACC rises, and the column select before the precharge enables follow ACC | pin setup and hold of the model bench; timing bench, with a change of column |
+| The selected column's precharge off before any wordline rises and before WDE | read bench (`read_orders` and its mismatch, crossing and slow-clock rows); timing bench |
+| Every wordline low before ISO and SAE rise | read bench |
+| ISO up before SAE (WDE is gated by ISO) | read bench; timing bench |
+| SAE off before ISO falls | read bench; timing bench |
+| The data lines back near VDD before ISO falls | read bench |
+| Written cell flipped before its wordline falls | read bench (`write_margin` rows) |
+| The sense nodes back near VDD and the chain recovered before the next rising edge, also at the 5 ns clock | timing bench (`timing_mismatch`); model bench (shortest cycle) |
 
 The control signals as equations of the chain's taps are given in the datasheet (Control signals).
 
@@ -216,6 +218,8 @@ figures before and after.
 | Pattern runs first and alone on their cores | all | already so, the locked rows come first | | |
 | Saving only the nodes that the measures read | all | already so in every deck | | |
 | Looser tolerances (reltol 2e-3 or 5e-3, trtol 20) | pattern | 2,516 iterations in 52 ns | 2,053 to 2,227 | not taken, wordline edges 270 to 320 ps late |
+| Current tolerance 1e-10 A, voltage tolerance 10 uV | pattern | 3,020 iterations in 52 ns at tt | 3,018 and 2,972 | not taken, no saving |
+| Default reltol, with a 1 aF shunt on every node | fragment | 12,805 iterations, second sample at tt (reltol 5e-4, 10 aF) | 11,254 (12% fewer) | not taken, because time-step stops come and go with any change of the deck |
 
 ### Bit order and March fragment moved out of the pattern deck
 
