@@ -279,9 +279,13 @@ def configuration_section(name, runs, root, signoff_folder):
     for row, entry in rows:
         source = row_source(entry, configuration, os.path.join(run, "spec")) if entry.get("figure") else "none"
         status = shown_status(row["Status"])
+        item = texts.get(entry["name"], {})
+        # signoff can fail a row whose figure is met, for example one met on cells that a drawn block lacks
+        failed = is_met(row["Status"]) and item.get("status", "pass") != "pass"
+        if failed:
+            status = f"{item['status']}, although {status}"
         body.append([row[column] for column in COLUMNS[:-1]] + [status, source])
-        if not is_met(row["Status"]):
-            item = texts.get(entry["name"], {})
+        if failed or not is_met(row["Status"]):
             open_items.append((name, "spec", entry["name"], status, item.get("pending") or item.get("text", "")))
     lines += table_lines(COLUMNS + ["Source"], body)
 

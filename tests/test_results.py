@@ -80,6 +80,18 @@ def test_open_items(case):
     assert not any("access_time" in line for line in items)
 
 
+def test_row_met_but_failed_is_open(case):
+    replace_in(case / "runs" / "ticsa_slice" / "report.json",
+               '{"name": "slice_offset_sigma", "status": "pass", "text": "5.997452 mV (at most 15) at tt"}',
+               '{"name": "slice_offset_sigma", "status": "fail", "text": "ticsa_timing has no layout yet; met"}')
+    page = page_of(case)
+    assert ("| Sense amplifier input offset sigma of the extracted slice, no trim | at most 15 | 5.9975 | mV "
+            "| tt, sigma of 30 samples | 5.9975 | 5.9975 | fail, although met | extracted slice |") in page.splitlines()
+    items = page[page.index("## Open items"):].splitlines()
+    assert ("| ticsa_slice:spec:slice_offset_sigma | fail, although met | not pending: ticsa_timing has no layout yet; "
+            "met |") in items
+
+
 def test_verdicts(case):
     page = page_of(case)
     assert "The configuration `signoff/ticsa.toml` ended SIGNOFF FAIL." in page

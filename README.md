@@ -68,17 +68,17 @@ The main figures, worst over the five corners. Every row of the specification an
 
 | Figure | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access, CLK to DOUT | at most 4.0 ns | 2.857 ns | ss | extracted slice in the macro | CI, a468634 |
-| Read access at typical (stretch) | at most 2.5 ns | 1.769 ns | tt | extracted slice in the macro | CI, a468634 |
-| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted slice in the macro | CI, a468634 |
-| Bitline differential, 10 mismatch samples | at least 100 mV | 134.3 mV | ff, 1.08 V, 125 C | extracted slice in the macro | CI, a468634 |
-| Bitline droop in a read | at most 40% of VDD | 20.9% | fs | extracted slice in the macro | CI, a468634 |
-| Sense amplifier offset sigma, 30 samples | at most 15 mV | 6.29 mV | ff | extracted slice | CI, a468634 |
-| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted slice in the macro | CI, a468634 |
-| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted slice in the macro | CI, a468634 |
-| Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C | extracted slice in the macro | CI, a468634 |
-| Timed model against transistor access | at most 10% | 0.69% | sf | model | CI, a468634 |
-| Self-test controller, setup and hold slack at 200 MHz | at least 0 ns | 0.378, 0.046 ns | slow, fast | routed | CI, a468634 |
+| Read access, CLK to DOUT | at most 4.0 ns | 2.857 ns | ss | extracted slice in the macro | CI ea3239c |
+| Read access at typical (stretch) | at most 2.5 ns | 1.769 ns | tt | extracted slice in the macro | CI ea3239c |
+| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted slice in the macro | CI ea3239c |
+| Bitline differential, 10 mismatch samples | at least 100 mV | 134.3 mV | ff, 1.08 V, 125 C | extracted slice in the macro | CI ea3239c |
+| Bitline droop in a read | at most 40% of VDD | 20.8% | fs | extracted slice in the macro | CI ea3239c |
+| Sense amplifier offset sigma, 30 samples | at most 15 mV | 6.34 mV | ff | extracted slice, timing block's edges | CI ea3239c |
+| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted slice in the macro | CI ea3239c |
+| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted slice in the macro | CI ea3239c |
+| Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C, clock stopped low or high | extracted slice in the macro | CI ea3239c |
+| Timed model against transistor access | at most 10% | 0.63% | sf | model | CI ea3239c |
+| Self-test controller, setup and hold slack at 200 MHz | at least 0 ns | 0.378, 0.046 ns | slow, fast | routed | CI ea3239c |
 
 ## Simulation cost
 
@@ -89,39 +89,43 @@ The model bench runs two decks side by side for part of its time, so its figure 
 | Bench | Runs | CPU minutes | Longest run (min) |
 |---|---|---|---|
 | bitcell_write (ticsa) | 1 | 0.0 | 0.0 |
-| current (ticsa) | 1 | 4.0 | 4.0 |
-| flow (ticsa) | 1 | 2.3 | 2.3 |
-| fragment (ticsa) | 7 | 47.6 | 8.5 |
-| leakage (ticsa) | 1 | 1.0 | 1.0 |
-| model (ticsa) | 5 | 17.6 | 3.9 |
-| offset (ticsa) | 150 | 13.2 | 0.1 |
-| pattern (ticsa) | 7 | 278.0 | 41.4 |
-| powerup (ticsa) | 5 | 22.1 | 4.6 |
-| read (ticsa) | 25 | 78.6 | 6.1 |
-| selftest (ticsa) | 1 | 0.3 | 0.3 |
-| timing (ticsa) | 50 | 89.2 | 2.4 |
+| current (ticsa) | 1 | 5.5 | 5.5 |
+| flow (ticsa) | 1 | 2.7 | 2.7 |
+| fragment (ticsa) | 7 | 51.3 | 8.6 |
+| leakage (ticsa) | 1 | 2.2 | 2.2 |
+| model (ticsa) | 5 | 21.5 | 4.5 |
+| offset (ticsa) | 150 | 28.9 | 0.3 |
+| pattern (ticsa) | 7 | 263.0 | 39.0 |
+| powerup (ticsa) | 5 | 11.0 | 2.3 |
+| read (ticsa) | 29 | 79.0 | 3.5 |
+| selftest (ticsa) | 1 | 0.5 | 0.5 |
+| timing (ticsa) | 50 | 70.0 | 1.7 |
 | kit_rules (ticsa_slice) | 1 | 0.0 | 0.0 |
 | kit_rules_pair (ticsa_slice) | 1 | 0.0 | 0.0 |
-| offset (ticsa_slice) | 90 | 7.7 | 0.2 |
-| read (fault array_bitline_wire_tenfold) | 1 | 2.6 | 2.6 |
+| offset (ticsa_slice) | 90 | 16.6 | 0.4 |
+| read (fault array_bitline_wire_tenfold) | 1 | 2.5 | 2.5 |
 | selftest (fault compare_one_cycle_early) | 1 | 0.2 | 0.2 |
-| read (fault write_enable_on_set_tap) | 1 | 2.4 | 2.4 |
-| all runs | | 566.7 | |
+| read (fault write_enable_on_set_tap) | 1 | 2.2 | 2.2 |
+| all runs | | 557.2 | |
 
-| Phase | Wall minutes |
-|---|---|
-| build and unit tests | 0.3 |
-| macro rows | 70.2 |
-| macro faults | 2.7 |
-| slice configuration | 1.1 |
-| whole run | 74.2 |
+| Phase | Wall minutes | Run |
+|---|---|---|
+| build and unit tests | 0.3 | CI ea3239c, started 2026-12-25 21:53 UTC |
+| macro rows | 67.9 | CI ea3239c, started 2026-12-25 21:53 UTC |
+| macro faults | 2.6 | CI ea3239c, started 2026-12-25 21:53 UTC |
+| slice configuration | 2.2 | CI ea3239c, started 2026-12-25 21:53 UTC |
+| whole run | 73.0 | CI ea3239c, started 2026-12-25 21:53 UTC |
 
-The table is from the `.ci/run` of commit a468634 on a clean clone on this machine's 8 cores, which took
-74.2 minutes and 523 CPU minutes (user time of every process, from the shell's `times`). The seven pattern
-runs start first and hold seven cores for about 40 minutes each, and every run is CPU-bound, so the wall time
-follows the total CPU time. Both are over the 45 minutes and 300 CPU minutes aimed at, and `ci_time` stands
-in `signoff/pending`. The kit's MOS model takes over 90% of every run's analysis time. The levers that we
-measured, with their savings, are in the design notes (Simulation cost).
+The run was made on a clean clone with `../shared` beside it and an empty HOME, alone on this machine's 8
+cores, and took 73 minutes of wall time and 555 CPU minutes (user time of every process, from
+the shell's `times`). The seven pattern runs start first and hold seven cores for about 40 minutes each, and
+every run is CPU-bound, so the wall time follows the total CPU time. Both are over the 45 minutes and 300 CPU
+minutes aimed at, and `ci_time` stands in `signoff/pending`. In this run the macro's configuration gave
+SIGNOFF PASS. The slice's own configuration failed its offset rows, because its bench then carried the
+timing block and output latch from their schematics; with its earlier deck restored (commit f678d5f),
+`signoff run signoff/ticsa_slice.toml` gave SIGNOFF PASS on its own. The kit's MOS model takes over 90% of every
+run's analysis time. The levers that we measured, with their savings, are in the design notes (Simulation
+cost).
 
 ## Running and testing
 

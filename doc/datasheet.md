@@ -72,8 +72,8 @@ of wire.
 |---|---|---|---|---|---|---|---|---|
 | CLK capacitance, rising edge | 60.3 | 58.6 | 62.4 | 61.0 | 60.4 | fF | schematic | `signoff sim signoff/ticsa.toml pins --samples 0`, 213277e |
 | CLK capacitance, falling edge | 59.2 | 57.3 | 60.6 | 59.4 | 58.8 | fF | schematic | same |
-| CLK edge at the pin, 10% to 90% | 406 | 572 | 311 | 431 | 401 | ps | extracted | read bench, CI a468634 |
-| SAE edge, 10% to 90% | 190 | 245 | 160 | 203 | 197 | ps | extracted | read bench, CI a468634 |
+| CLK edge at the pin, 10% to 90% | 406 | 572 | 311 | 431 | 401 | ps | extracted | read bench, CI ea3239c |
+| SAE edge, 10% to 90% | 190 | 245 | 160 | 203 | 197 | ps | extracted | read bench, CI ea3239c |
 
 The CLK capacitance is the charge drawn through the pin on an edge over VDD, in idle cycles.
 
@@ -134,16 +134,16 @@ on the next rising edge.
 
 | Symbol | Figure | tt | ss | ff | sf | fs | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tACC | access, CLK to DOUT | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns | extracted | read bench, CI a468634 |
-| tDH | DOUT hold, CLK to SAE | 1.548 | 2.488 | 1.140 | 1.940 | 1.400 | ns | extracted | model bench, CI a468634 |
-| tS | setup of CE, WE, A, DIN | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | ns | schematic | model bench, CI a468634 |
-| tH | hold of CE, WE, A, DIN | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | ns | schematic | model bench, CI a468634 |
-| | register clock-to-Q | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 | ns | schematic | model bench, CI a468634 |
+| tACC | access, CLK to DOUT | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns | extracted | read bench, CI ea3239c |
+| tDH | DOUT hold, CLK to SAE | 1.548 | 2.488 | 1.140 | 1.939 | 1.401 | ns | extracted | model bench, CI ea3239c |
+| tS | setup of CE, WE, A, DIN | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | ns | schematic | model bench, CI ea3239c |
+| tH | hold of CE, WE, A, DIN | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | ns | schematic | model bench, CI ea3239c |
+| | register clock-to-Q | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 | ns | schematic | model bench, CI ea3239c |
 | tCYC | clock period | 5 | 5 | 5 | 5 | 5 | ns, least | extracted | timing and fragment benches, CI a468634 |
-| | shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 | ns | extracted | model bench, CI a468634 |
-| | least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | extracted | model bench, CI a468634 |
-| | least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns | extracted | model bench, CI a468634 |
-| | least recovery before the next 5 ns edge | | 1.42 | | | | ns | schematic | timing bench, worst of 10 samples, CI a468634 |
+| | shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.882 | ns | extracted | model bench, CI ea3239c |
+| | least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | extracted | model bench, CI ea3239c |
+| | least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns | extracted | model bench, CI ea3239c |
+| | least recovery before the next 5 ns edge | | 1.37 | | | | ns | schematic | timing bench, worst of 10 samples, CI ea3239c |
 
 Setup is the latest data change before the edge, and hold the earliest after it, that still gives the right
 register output with its clock-to-Q no more than 10% late. Both are positive, so inputs must not change at
@@ -207,13 +207,13 @@ The control edges of a write to word 1 right after a read of column 0, then a re
 
 | Figure | tt | ss | ff | sf | fs | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Read energy | 2.874 | 2.239 | 3.880 | 2.254 | 3.695 | pJ | extracted | model bench, CI a468634 |
-| Write energy | 2.491 | 1.960 | 3.311 | 1.952 | 3.207 | pJ | extracted | model bench, CI a468634 |
-| Leakage, clock stopped low | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | uA | extracted | model bench, CI a468634 |
-| Standby leakage at 1.32 V, 125 C, clock stopped low and high | | | 5.80, 5.75 | | | uA | extracted | leakage bench, CI a468634 |
-| Current at 100 MHz, reads and writes in turn | 218.8 | | | | | uA | extracted | current bench, CI a468634 |
-| Current at 100 MHz, reads and writes in turn | 223.7 | 194.5 | 278.4 | 194.8 | 262.8 | uA | model | model parameters, CI a468634 |
-| Current at 200 MHz, reads and writes in turn | 447.2 | 388.9 | 550.8 | 389.5 | 524.2 | uA | model | model parameters, CI a468634 |
+| Read energy | 2.874 | 2.239 | 3.880 | 2.254 | 3.694 | pJ | extracted | model bench, CI ea3239c |
+| Write energy | 2.599 | 2.054 | 3.431 | 2.048 | 3.325 | pJ | extracted | model bench, CI ea3239c |
+| Leakage, clock stopped low | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | uA | extracted | model bench, CI ea3239c |
+| Standby leakage at 1.32 V, 125 C, clock stopped low and high |  |  | 5.80, 5.75 |  |  | uA | extracted | leakage bench, CI ea3239c |
+| Current at 100 MHz, reads and writes in turn | 218.8 | | | | | uA | extracted | current bench, CI ea3239c |
+| Current at 100 MHz, reads and writes in turn | 228.2 | 198.8 | 283.0 | 199.3 | 267.3 | uA | model | model parameters, CI ea3239c |
+| Current at 200 MHz, reads and writes in turn | 456.2 | 397.5 | 559.9 | 398.4 | 533.2 | uA | model | model parameters, CI ea3239c |
 
 Energies are the macro's supply energy over one read or one write cycle, less leakage. The leakage here is
 the supply current 16 ns after the last edge of that read. The model's currents are the mean of the read and
@@ -275,24 +275,24 @@ Each such event is printed with its time and cause and counted in the integer `v
 
 | Parameter | tt | ss | ff | sf | fs | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| T_CONTROL, CLK to WLEN | 0.690 | 1.095 | 0.523 | 0.856 | 0.626 | ns | model bench, CI a468634 |
-| T_WORDLINE, WLEN to wordline | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 | ns | model bench, CI a468634 |
-| T_WINDOW, wordline to SAE | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 | ns | model bench, CI a468634 |
-| T_SENSE, SAE to sense node | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 | ns | model bench, CI a468634 |
-| T_OUTPUT, sense node to DOUT | 0.169 | 0.272 | 0.125 | 0.209 | 0.156 | ns | model bench, CI a468634 |
-| T_OPEN, wordline open time | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 | ns | model bench, CI a468634 |
-| I_CELL, cell read current | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | uA | model bench, CI a468634 |
-| C_BITLINE, selected bitline | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 | fF | model bench, CI a468634 |
-| V_REFERENCE, reference line fall | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 | mV | model bench, CI a468634 |
-| MIN_CYCLE, shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 | ns | model bench, CI a468634 |
-| MIN_HIGH, least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | model bench, CI a468634 |
-| MIN_LOW, least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns | model bench, CI a468634 |
-| Model access | 1.777 | 2.871 | 1.298 | 2.244 | 1.591 | ns | model bench, CI a468634 |
-| Transistor access | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns | model bench, CI a468634 |
-| Model against transistor access | 0.43 | 0.48 | 0.24 | 0.69 | 0.34 | % | model bench, CI a468634 |
-| Split, model equation | 205.2 | 189.0 | 188.3 | 164.9 | 233.1 | mV | model bench, CI a468634 |
-| Split, transistor read | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | mV | model bench, CI a468634 |
-| Model against transistor split | 1.67 | 1.71 | 2.43 | 2.93 | 1.39 | % | model bench, CI a468634 |
+| T_CONTROL, CLK to WLEN | 0.690 | 1.095 | 0.523 | 0.855 | 0.626 | ns | model bench, CI ea3239c |
+| T_WORDLINE, WLEN to wordline | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 | ns | model bench, CI ea3239c |
+| T_WINDOW, wordline to SAE | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 | ns | model bench, CI ea3239c |
+| T_SENSE, SAE to sense node | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 | ns | model bench, CI ea3239c |
+| T_OUTPUT, sense node to DOUT | 0.169 | 0.272 | 0.124 | 0.209 | 0.156 | ns | model bench, CI ea3239c |
+| T_OPEN, wordline open time | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 | ns | model bench, CI ea3239c |
+| I_CELL, cell read current | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | uA | model bench, CI ea3239c |
+| C_BITLINE, selected bitline | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 | fF | model bench, CI ea3239c |
+| V_REFERENCE, reference line fall | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 | mV | model bench, CI ea3239c |
+| MIN_CYCLE, shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.882 | ns | model bench, CI ea3239c |
+| MIN_HIGH, least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | model bench, CI ea3239c |
+| MIN_LOW, least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns | model bench, CI ea3239c |
+| Model access | 1.777 | 2.871 | 1.298 | 2.243 | 1.592 | ns | model bench, CI ea3239c |
+| Transistor access | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns | model bench, CI ea3239c |
+| Model against transistor access | at most 10% | 0.63% | sf | model | CI ea3239c |
+| Split, model equation | 205.2 | 189.0 | 188.3 | 165.0 | 233.1 | mV | model bench, CI ea3239c |
+| Split, transistor read | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | mV | model bench, CI ea3239c |
+| Model against transistor split | 1.67 | 1.71 | 2.43 | 2.89 | 1.37 | % | model bench, CI ea3239c |
 
 ## Results
 
@@ -301,18 +301,18 @@ sign-off, row by row, is in `results.md`. The main figures:
 
 | Figure | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access | at most 4.0 ns | 2.857 ns | ss | extracted | CI a468634 |
-| Read access, stretch | at most 2.5 ns | 1.769 ns | tt | extracted | CI a468634 |
-| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted | CI a468634 |
-| Bitline differential, 10 mismatch samples | at least 100 mV | 134.3 mV | ff, 1.08 V, 125 C | extracted | CI a468634 |
-| Bitline droop in a read | at most 40% of VDD | 20.9% | fs | extracted | CI a468634 |
-| Offset sigma, 30 samples | at most 15 mV | 6.29 mV | ff | extracted slice alone | CI a468634 |
-| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted | CI a468634 |
-| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted | CI a468634 |
-| Standby leakage | at most 10 uA | 5.80 uA | ff | extracted | CI a468634 |
+| Read access | at most 4.0 ns | 2.857 ns | ss | extracted | CI ea3239c |
+| Read access, stretch | at most 2.5 ns | 1.769 ns | tt | extracted | CI ea3239c |
+| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted | CI ea3239c |
+| Bitline differential, 10 mismatch samples | at least 100 mV | 134.3 mV | ff, 1.08 V, 125 C | extracted | CI ea3239c |
+| Bitline droop in a read | at most 40% of VDD | 20.8% | fs | extracted | CI ea3239c |
+| Offset sigma, 30 samples | at most 15 mV | 6.34 mV | ff | extracted slice, timing block's edges | CI ea3239c |
+| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted | CI ea3239c |
+| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted | CI ea3239c |
+| Standby leakage | at most 10 uA | 5.80 uA | ff, clock stopped low or high | extracted | CI ea3239c |
 | Model against transistor access | at most 10% | 0.69% | sf | model | CI a468634 |
-| Sense nodes' own differential at SAE | at least 100 mV | | | extracted | |
-| Written cell flipped before its wordline falls | more than 0 ns | | | extracted | |
+| Sense nodes' own differential at SAE | at least 100 mV | 127.1 mV | ff, 1.08 V, 125 C sample | extracted | CI ea3239c |
+| Written cell flipped before its wordline falls | more than 0 ns | 0.248 ns | sf sample | extracted | CI ea3239c |
 
 A read at tt, extracted (the read of word 30 right after a write of the opposite value into word 28 of the
 same columns). WL15 is the addressed wordline, BL0 and BLB0 the bitlines of column 0, DL and DLB its data

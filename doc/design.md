@@ -87,33 +87,33 @@ the model's access and split from that run. Both are compared with the full read
 
 | Figure | tt | ss | ff | sf | fs | Run |
 |---|---|---|---|---|---|---|
-| Model against transistor access (%) | 0.430 | 0.478 | 0.236 | 0.686 | 0.342 | model bench, CI a468634 |
-| Model against transistor split (%) | 1.67 | 1.71 | 2.43 | 2.93 | 1.39 | model bench, CI a468634 |
-| Model access (ns) | 1.777 | 2.871 | 1.298 | 2.244 | 1.591 | model bench, CI a468634 |
-| Transistor access (ns) | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | model bench, CI a468634 |
-| Model split (mV) | 205.2 | 189.0 | 188.3 | 164.9 | 233.1 | model bench, CI a468634 |
-| Transistor split (mV) | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | model bench, CI a468634 |
-| CLK to WLEN (ns) | 0.690 | 1.095 | 0.523 | 0.856 | 0.626 | model bench, CI a468634 |
-| WLEN to wordline (ns) | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 | model bench, CI a468634 |
-| Wordline to SAE (ns) | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 | model bench, CI a468634 |
-| SAE to sense node (ns) | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 | model bench, CI a468634 |
-| Sense node to DOUT (ns) | 0.169 | 0.272 | 0.125 | 0.209 | 0.156 | model bench, CI a468634 |
-| DOUT hold (ns) | 1.548 | 2.488 | 1.140 | 1.940 | 1.400 | model bench, CI a468634 |
-| Cell read current (uA) | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | model bench, CI a468634 |
-| Selected bitline (fF) | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 | model bench, CI a468634 |
-| Reference fall (mV) | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 | model bench, CI a468634 |
-| Wordline pulse at VDD/2 (ns) | 0.301 | 0.524 | 0.196 | 0.391 | 0.263 | model bench, CI a468634 |
-| Open time (ns) | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 | model bench, CI a468634 |
-| Split, sense deck (mV) | 207.3 | 191.2 | 190.7 | 168.2 | 232.9 | model bench, CI a468634 |
-| Read energy (pJ) | 2.874 | 2.239 | 3.880 | 2.254 | 3.695 | model bench, CI a468634 |
-| Write energy (pJ) | 2.491 | 1.960 | 3.311 | 1.952 | 3.207 | model bench, CI a468634 |
-| Leakage (uA) | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | model bench, CI a468634 |
-| Pin setup (ns) | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | model bench, CI a468634 |
-| Pin hold (ns) | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | model bench, CI a468634 |
-| Register clock-to-Q (ns) | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 | model bench, CI a468634 |
-| Shortest cycle (ns) | 2.988 | 4.364 | 2.411 | 3.443 | 2.884 | model bench, CI a468634 |
-| Least high phase (ns) | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | model bench, CI a468634 |
-| Least low phase (ns) | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | model bench, CI a468634 |
+| Model against transistor access (%) | 0.429 | 0.477 | 0.233 | 0.631 | 0.399 | model bench, CI ea3239c |
+| Model against transistor split (%) | 1.67 | 1.71 | 2.43 | 2.89 | 1.37 | model bench, CI ea3239c |
+| Model access (ns) | 1.777 | 2.871 | 1.298 | 2.243 | 1.592 | model bench, CI ea3239c |
+| Transistor access (ns) | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | model bench, CI ea3239c |
+| Model split (mV) | 205.2 | 189.0 | 188.3 | 165.0 | 233.1 | model bench, CI ea3239c |
+| Transistor split (mV) | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | model bench, CI ea3239c |
+| CLK to WLEN (ns) | 0.690 | 1.095 | 0.523 | 0.855 | 0.626 | model bench, CI ea3239c |
+| WLEN to wordline (ns) | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 | model bench, CI ea3239c |
+| Wordline to SAE (ns) | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 | model bench, CI ea3239c |
+| SAE to sense node (ns) | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 | model bench, CI ea3239c |
+| Sense node to DOUT (ns) | 0.169 | 0.272 | 0.124 | 0.209 | 0.156 | model bench, CI ea3239c |
+| DOUT hold (ns) | 1.548 | 2.488 | 1.140 | 1.939 | 1.401 | model bench, CI ea3239c |
+| Cell read current (uA) | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | model bench, CI ea3239c |
+| Selected bitline (fF) | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 | model bench, CI ea3239c |
+| Reference fall (mV) | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 | model bench, CI ea3239c |
+| Wordline pulse at VDD/2 (ns) | 0.301 | 0.524 | 0.196 | 0.391 | 0.262 | model bench, CI ea3239c |
+| Open time (ns) | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 | model bench, CI ea3239c |
+| Split, sense deck (mV) | 207.3 | 191.2 | 190.7 | 168.2 | 232.9 | model bench, CI ea3239c |
+| Read energy (pJ) | 2.874 | 2.239 | 3.880 | 2.254 | 3.694 | model bench, CI ea3239c |
+| Write energy (pJ) | 2.599 | 2.054 | 3.431 | 2.048 | 3.325 | model bench, CI ea3239c |
+| Leakage (uA) | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | model bench, CI ea3239c |
+| Pin setup (ns) | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | model bench, CI ea3239c |
+| Pin hold (ns) | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | model bench, CI ea3239c |
+| Register clock-to-Q (ns) | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 | model bench, CI ea3239c |
+| Shortest cycle (ns) | 2.988 | 4.364 | 2.411 | 3.443 | 2.882 | model bench, CI ea3239c |
+| Least high phase (ns) | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | model bench, CI ea3239c |
+| Least low phase (ns) | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | model bench, CI ea3239c |
 | Shortest cycle at ss, 1.08 V, 125 C (ns) | | 4.936 | | | | `signoff sim signoff/ticsa.toml model --corner ss --at temp=125` |
 
 At that crossing, 40 back-to-back random reads and writes (seed 17) at 4.936 ns read 0 errors in 136 bits,
