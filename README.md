@@ -122,8 +122,8 @@ the shell's `times`). The seven pattern runs start first and hold seven cores fo
 every run is CPU-bound, so the wall time follows the total CPU time. Both are over the 45 minutes and 300 CPU
 minutes aimed at, and `ci_time` stands in `signoff/pending`. In this run the macro's configuration gave
 SIGNOFF PASS. The slice's own configuration failed its offset rows, because its bench then carried the
-timing block and output latch from their schematics; with its earlier deck restored (commit f678d5f),
-`signoff run signoff/ticsa_slice.toml` gave SIGNOFF PASS on its own. The kit's MOS model takes over 90% of every
+timing block and output latch from their schematics. With its earlier deck restored, `signoff run
+signoff/ticsa_slice.toml` gave SIGNOFF PASS on its own. The kit's MOS model takes over 90% of every
 run's analysis time. The levers that we measured, with their savings, are in the design notes (Simulation
 cost).
 
