@@ -316,11 +316,11 @@ sign-off, row by row, is in `results.md`. The main figures:
 
 A read at tt, extracted (the read of word 30 right after a write of the opposite value into word 28 of the
 same columns). WL15 is the addressed wordline, BL0 and BLB0 the bitlines of column 0, DL and DLB its data
-lines, and SA and SAB the sense nodes of slice 0 (read bench, CI c9fa77c):
+lines, and SA and SAB the sense nodes of slice 0 (read bench, CI ea3239c):
 
 ![Read at tt](read_tt.png)
 
-Access and split at SAE at every corner (blue, extracted, CI c9fa77c) and at the crossings of the supply,
+Access and split at SAE at every corner (blue, extracted, CI ea3239c) and at the crossings of the supply,
 temperature and passive ranges (orange, extracted, crossings record, d869fd0). The dashed lines are the
 4.0 ns and 100 mV rows:
 
