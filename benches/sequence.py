@@ -108,7 +108,8 @@ def current_cycles(pairs=4):
 
 
 def timing_cycles():
-    # back-to-back accesses at the self-test clock, every change of mode, with and without a change of column
+    # back-to-back accesses at the self-test clock, every change of mode, with a change of column into a read
+    # and into a write and the same column from a read into a write and from a write into a read
     return [
         Cycle(5.0, 1, 0, 0, 0),
         Cycle(5.0, 1, 1, 1, 0xFF),

@@ -300,7 +300,9 @@ gave M1 to M7. Where a case is covered by a bench, the bench is named as it stan
      - The read bench checks both orders on all 16 wordlines and every slice's data lines, in reads and
        writes. The orders are also held in the ten mismatch samples at sf and at ff, 1.08 V, 125 C, and at ss,
        1.08 V, 125 C. The timing bench's column select comes from a registered A[0] through the macro's select
-       drivers and precharge gates, and its sequence changes column into a read and into a write.
+       drivers and precharge gates, and its sequence changes column into a read and into a write. The
+       least margins in the CI run of ea3239c stay thin at ff: precharge before WDE 30 ps (read bench) and
+       31 ps under mismatch (timing bench), ISO before SAE 77 ps, every wordline low before ISO 120 ps.
      - ``read_orders``, ``read_orders_mismatch``, ``read_orders_mismatch_crossing``, ``read_orders_slow_hot``;
        ``timing_mismatch``
    * - M2
