@@ -1,7 +1,8 @@
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := pattern fragment read current leakage timing powerup pins short_cycle
-GENERATED := build/generated/ticsa_array.spice build/generated/cell_nodes.spice \
+GENERATED := build/generated/ticsa_array.spice build/generated/ticsa_array_core.spice \
+	build/generated/cell_nodes.spice \
 	$(STIMULI:%=build/generated/%_stimulus.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -25,7 +26,8 @@ build/xschem/ticsa_timing.spice: $(wildcard xschem/ticsa_timing_*.sch xschem/tic
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ticsa_slice.gds build/layout/ticsa_slice_pair.gds
+layout: build/layout/ticsa_slice.gds build/layout/ticsa_slice_pair.gds build/layout/ticsa_bitcell.gds \
+	build/layout/ticsa_array_core.gds build/layout/ticsa_junction.gds
 
 # Magic writes the slice and its device cells into its working folder
 build/layout/ticsa_slice.gds: layout/ticsa_slice.tcl
@@ -37,9 +39,29 @@ build/layout/ticsa_slice_pair.gds: layout/ticsa_slice_pair.tcl build/layout/tics
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ticsa_slice_pair.tcl >magic_pair.log 2>&1
 	@test -s $@
 
+build/layout/ticsa_bitcell.gds: layout/ticsa_bitcell.tcl
+	@mkdir -p $(dir $@)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ticsa_bitcell.tcl >magic_bitcell.log 2>&1
+	@test -s $@
+
+build/layout/ticsa_array_edge_bottom.gds: layout/ticsa_array_edge.tcl build/layout/ticsa_bitcell.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ticsa_array_edge.tcl >magic_edge.log 2>&1
+	@test -s $@ && test -s build/layout/ticsa_array_edge_top.gds
+
+build/layout/ticsa_array_core.gds: layout/ticsa_array.tcl layout/ticsa_array_tiling.tcl build/layout/ticsa_array_edge_bottom.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ticsa_array.tcl >magic_array.log 2>&1
+	@test -s $@
+
+build/layout/ticsa_junction.gds: layout/ticsa_junction.tcl layout/ticsa_array_tiling.tcl \
+	build/layout/ticsa_array_edge_bottom.gds build/layout/ticsa_slice_pair.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ticsa_junction.tcl >magic_junction.log 2>&1
+	@test -s $@
+
 # the picture is committed, so this target is run by hand after a layout change
-plot: build/layout/ticsa_slice.gds
-	$(PYTHON_EXE) layout/plot_slice.py build/layout/ticsa_slice.gds doc/ticsa_slice.png
+plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ticsa_slice.gds doc/ticsa_slice.png 560 2600
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ticsa_bitcell.gds doc/ticsa_bitcell.png 600 620
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ticsa_junction.gds doc/ticsa_array_corner.png 900 900 --box -1.5 22.5 10.7 34.7
 
 # the datasheet's plots are committed; RUNS is the signoff run folder of a whole CI run
 RUNS ?= build/signoff
@@ -69,6 +91,10 @@ build/generated/ticsa_array.spice: spice/gen_array.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) spice/gen_array.py > $@
 
+build/generated/ticsa_array_core.spice: spice/gen_array.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) spice/gen_array.py core > $@
+
 build/generated/cell_nodes.spice: benches/sequence.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) benches/sequence.py cells > $@
@@ -79,7 +105,7 @@ build/generated/%_stimulus.spice: benches/sequence.py
 
 # copy the generated files over the committed ones after a change of a generator
 regenerate: generated
-	cp build/generated/ticsa_array.spice spice/
+	cp build/generated/ticsa_array.spice build/generated/ticsa_array_core.spice spice/
 	cp build/generated/cell_nodes.spice benches/stimulus/
 	cp $(STIMULI:%=build/generated/%_stimulus.spice) benches/stimulus/
 

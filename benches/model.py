@@ -19,9 +19,10 @@ NGSPICE_MINUTES = 20
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
                         r"unable to open|is not a valid .* line|undefined parameter|too (few|many) parameters", re.I | re.M)
 
-# Wire load of the macro netlist's bitlines, read from the array
+# Bitline loads of the macro netlist that the extracted cells leave out, read from the array
 ARRAY_NETLIST = ROOT / "spice" / "ticsa_array.spice"
-BITLINE_WIRE = re.compile(r"^XCBL(B?)(\d+) BL\1\2 VSS cparasitic C=(\S+)f$", re.M)
+NEIGHBOUR_COUPLING = re.compile(r"^CN(\d+) BLB(\d+) BL(\d+) (\S+)f$", re.M)
+EDGE_WIRE = re.compile(r"^CE(B?)(\d+) BL\1\2 VSS (\S+)f$", re.M)
 
 # CONTROL LINES
 # The control segments and the lines that the sense deck replays come from the first read of the full read.
@@ -66,18 +67,27 @@ class BenchError(Exception):
     pass
 
 
-def bitline_wire_ff(text):
-    """The wire load of the array's bitlines, which must be equal on all 32 lines."""
-    found = BITLINE_WIRE.findall(text)
-    if len(found) != 32:
-        raise BenchError(f"{len(found)} bitline wire loads in the array netlist, expected 32")
+def equal_loads(found, count, name):
+    if len(found) != count:
+        raise BenchError(f"{len(found)} {name} in the array netlist, expected {count}")
     try:
-        values = {float(value) for _, _, value in found}
+        values = {float(value) for value in found}
     except ValueError as error:
-        raise BenchError(f"bitline wire load not a number: {error}") from None
+        raise BenchError(f"{name}: not a number: {error}") from None
     if len(values) != 1:
-        raise BenchError(f"bitline wire loads differ: {sorted(values)}")
+        raise BenchError(f"{name} differ: {sorted(values)}")
     return values.pop()
+
+
+def array_loads_ff(text):
+    """Neighbour coupling and edge-row wire of the array's bitlines, each equal on every line."""
+    coupling = NEIGHBOUR_COUPLING.findall(text)
+    for index, complement, bitline, _ in coupling:
+        if not int(index) == int(complement) == int(bitline) - 1:
+            raise BenchError(f"coupling CN{index} joins BLB{complement} to BL{bitline}, not to the next column")
+    coupling_ff = equal_loads([value for *_, value in coupling], 15, "neighbour couplings")
+    edge_ff = equal_loads([value for *_, value in EDGE_WIRE.findall(text)], 32, "edge-row wire loads")
+    return coupling_ff, edge_ff
 
 
 # MEASUREMENTS
@@ -436,7 +446,7 @@ def sense_deck(corner, waves, read, clock, span=REPLAY_SPAN_NS):
 
     contents = sequence.read_start()
     stored = contents[read.address] & 1
-    wire = bitline_wire_ff(ARRAY_NETLIST.read_text())
+    coupling, edge = array_loads_ff(ARRAY_NETLIST.read_text())
     for slice_index, flipped in enumerate((0, 1)):
         prefix = f"k{slice_index}"
         lines.append(f"* SLICE {slice_index}, COLUMN PAIR AND OUTPUT")
@@ -444,9 +454,12 @@ def sense_deck(corner, waves, read, clock, span=REPLAY_SPAN_NS):
             gate = wordline if other == row else "0"
             for column in (0, 1):
                 lines.append(f"x{prefix}r{other}c{column} {prefix}bl{column} {prefix}blb{column} {gate} vdd 0 ticsa_bitcell")
+        # The cells carry their own wire. The neighbours outside the pair are taken as quiet lines.
+        lines += [f"c{prefix}n {prefix}blb0 {prefix}bl1 {coupling}f",
+                  f"c{prefix}n0 {prefix}bl0 0 {coupling}f", f"c{prefix}n1 {prefix}blb1 0 {coupling}f"]
         for column in (0, 1):
-            lines.append(f"x{prefix}cbl{column} {prefix}bl{column} 0 cparasitic c={wire}f")
-            lines.append(f"x{prefix}cblb{column} {prefix}blb{column} 0 cparasitic c={wire}f")
+            lines.append(f"c{prefix}e{column} {prefix}bl{column} 0 {edge}f")
+            lines.append(f"c{prefix}eb{column} {prefix}blb{column} 0 {edge}f")
         lines += [
             f"x{prefix}slice {prefix}bl0 {prefix}blb0 {prefix}bl1 {prefix}blb1 pcb0 pcb1 s0 s1 iso sae 0 0 "
             f"{prefix}sa {prefix}sab vdd 0 ticsa_slice",

@@ -211,8 +211,10 @@ def initial_conditions(contents, dout):
         row = address >> 1
         for bit in range(BITS):
             column = 2 * bit + (address & 1)
-            high, low = ("{vdd}", "0") if (word >> bit) & 1 else ("0", "{vdd}")
-            lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={high} v(xdut.xarray.xr{row}c{column}.qb)={low}")
+            # QB follows from Q in the operating point. Each .ic node adds a search of the whole matrix to
+            # every iteration of the operating point, so each cell holds one node.
+            level = "{vdd}" if (word >> bit) & 1 else "0"
+            lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={level}")
     for bit in range(BITS):
         high, low = ("{vdd}", "0") if (dout >> bit) & 1 else ("0", "{vdd}")
         lines.append(f".ic v(xdut.xout{bit}.q)={high} v(xdut.xout{bit}.qb)={low}")

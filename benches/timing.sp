@@ -58,7 +58,8 @@ xwl12 vdd 0 wlen wl12 vdd 0 ticsa_wldriver
 xwl13 0 0 wlen wl13 vdd 0 ticsa_wldriver
 xwl14 0 0 wlen wl14 vdd 0 ticsa_wldriver
 xwl15 0 0 wlen wl15 vdd 0 ticsa_wldriver
-xcwl0 wl0 0 cparasitic c=17.5f
+* 32 access gates and the wire of 16 extracted cells
+cwl0 wl0 0 23.1f
 
 * SENSE AND WRITE LOADS, one slice of each kind per bit
 xsa0 dl0 dlb0 iso sae sa0 sab0 vdd 0 ticsa_senseamp

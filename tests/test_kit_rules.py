@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -223,3 +224,95 @@ def test_netlist_names_top_cell(tmp_path):
     assert run("--netlist", good, path).returncode == 0
     assert run("--netlist", other, path).returncode != 0
     assert run("--netlist", tmp_path / "absent.spice", path).returncode != 0
+
+
+# GROWTH
+def test_growth_matches_minkowski_sum():
+    sys.path.insert(0, os.path.dirname(SCRIPT))
+    try:
+        import kit_rules
+    finally:
+        sys.path.pop(0)
+    shapes = db.Region(db.Polygon([db.Point(0, 0), db.Point(4000, 0), db.Point(4000, 1000), db.Point(1000, 1000),
+                                   db.Point(1000, 3000), db.Point(0, 3000)]))
+    shapes.insert(db.Polygon([db.Point(6000, 0), db.Point(9000, 500), db.Point(7000, 2500)]))
+    shapes.insert(db.Box(0, 5000, 2000, 5600))
+    for distance in (3, 480, 1500):
+        own = kit_rules.grown(shapes, distance)
+        reference = shapes.minkowski_sum(kit_rules.disk(distance)).merged()
+        assert (own ^ reference).area() <= 1e-4 * reference.area()
+        assert own.area() > shapes.area()
+
+
+# LU.a
+def well_layout(tmp_path, wells, ties, pplus_areas):
+    shapes = [(NWELL, box) for box in wells]
+    for box in ties:
+        shapes += nplus(*box)
+    for box in pplus_areas:
+        shapes += tie(*box)
+    # a substrate tie and a Metal1 line far below keep the other rules quiet
+    shapes += tie(0, -30, 1, -29) + [(METAL1, (0, -30, 0.2, -29))]
+    return write_gds(tmp_path / "lua.gds", shapes)
+
+
+def test_lua_known_distance(tmp_path):
+    # well tie edge at x = 2, far edge of the P+ area at x = 14.5
+    path = well_layout(tmp_path, [(0, 0, 30, 5)], [(1, 1, 2, 4)], [(6, 2, 14.5, 3)])
+    result = run(path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["lua_worst_um"] == pytest.approx(12.5, abs=0.002)
+    assert values["lua_violations"] == 0
+    assert values["violations"] == 0
+
+
+@pytest.mark.parametrize("far_edge, violations", [(21.99, 0), (22.01, 1)])
+def test_lua_limit(tmp_path, far_edge, violations):
+    path = well_layout(tmp_path, [(0, 0, 30, 5)], [(1, 1, 2, 4)], [(19, 2, far_edge, 3)])
+    values = figures(run(path).stdout)
+    assert values["lua_worst_um"] == pytest.approx(far_edge - 2, abs=0.002)
+    assert values["lua_violations"] == violations
+    assert values["violations"] == violations
+
+
+@pytest.mark.parametrize("left, right", [(8, 14), (14, 8)])
+def test_lua_worst_either_side(tmp_path, left, right):
+    path = well_layout(tmp_path, [(-20, 0, 20, 5)], [(0, 1, 1, 4)], [(-left, 2, -1, 3), (2, 2, 1 + right, 3)])
+    assert figures(run(path).stdout)["lua_worst_um"] == pytest.approx(14, abs=0.002)
+
+
+def test_lua_path_inside_well(tmp_path):
+    # U-shaped well: 10 um straight from the tie, 41.07 um along the well round both inner corners
+    wells = [(0, 0, 2, 20), (0, 0, 12, 2), (10, 0, 12, 20)]
+    path = well_layout(tmp_path, wells, [(0.5, 18, 1.5, 19)], [(10.5, 18, 11.5, 19)])
+    values = figures(run(path).stdout)
+    along = math.hypot(0.5, 16) + 8 + math.hypot(1.5, 17)
+    assert values["lua_worst_um"] == pytest.approx(along, abs=0.05)
+    assert values["lua_violations"] == 1
+
+
+def test_lua_tie_in_other_well(tmp_path):
+    # the tie at x = 4 lies in its own well, so the P+ area 2 um away has none
+    path = well_layout(tmp_path, [(0, 0, 3, 5), (3.7, 0, 10, 5)], [(4, 1, 5, 4)], [(1, 2, 2, 3)])
+    result = run(path)
+    assert "without a tie" in result.stdout
+    values = figures(result.stdout)
+    assert "lua_worst_um" not in values
+    assert values["lua_violations"] == 1
+    assert values["violations"] == 1
+
+
+def test_lua_no_well_tie(tmp_path):
+    path = well_layout(tmp_path, [(0, 0, 10, 5)], [], [(1, 2, 2, 3), (5, 2, 6, 3)])
+    result = run(path)
+    assert "no well tie" in result.stdout
+    assert figures(result.stdout)["lua_violations"] == 2
+
+
+def test_lua_substrate_pplus_not_judged(tmp_path):
+    # P+ outside every well is a substrate tie, which LU.a leaves alone
+    path = well_layout(tmp_path, [(0, 0, 5, 5)], [(1, 1, 2, 4)], [(40, 2, 41, 3)])
+    result = run(path)
+    assert "LU.a: no P+ active in an N-well" in result.stdout
+    assert figures(result.stdout)["lua_violations"] == 0

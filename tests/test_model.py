@@ -275,31 +275,37 @@ def test_register_results():
     assert all(delay is None for delay, _ in late)
 
 
-# ARRAY WIRE LOAD
-def array_text(values):
-    lines = []
-    for column, value in enumerate(values):
-        lines.append(f"XCBL{column} BL{column} VSS cparasitic C={value}f")
-        lines.append(f"XCBLB{column} BLB{column} VSS cparasitic C={value}f")
+# ARRAY LOADS
+def array_text(couplings, edges):
+    lines = [f"CN{column} BLB{column} BL{column + 1} {value}f" for column, value in enumerate(couplings)]
+    for column, value in enumerate(edges):
+        lines.append(f"CE{column} BL{column} VSS {value}f")
+        lines.append(f"CEB{column} BLB{column} VSS {value}f")
     return "\n".join(lines) + "\n"
 
 
-def test_bitline_wire_known_answer():
-    assert model.bitline_wire_ff(array_text(["14.40"] * 16)) == pytest.approx(14.4)
+def test_array_loads_known_answer():
+    assert model.array_loads_ff(array_text(["0.990"] * 15, ["0.300"] * 16)) == pytest.approx((0.99, 0.3))
     with open(os.path.join(HERE, "..", "spice", "ticsa_array.spice")) as handle:
-        assert model.bitline_wire_ff(handle.read()) == pytest.approx(14.4)
+        coupling, edge = model.array_loads_ff(handle.read())
+    assert 0.5 < coupling < 2 and 0 < edge < 2
 
 
-@pytest.mark.parametrize("values", [["14.40"] * 15 + ["28.80"], ["28.80"] + ["14.40"] * 15])
-def test_unequal_bitline_wires_fail(values):
+@pytest.mark.parametrize("couplings, edges", [
+    (["0.990"] * 14 + ["1.980"], ["0.300"] * 16), (["1.980"] + ["0.990"] * 14, ["0.300"] * 16),
+    (["0.990"] * 15, ["0.300"] * 15 + ["0.600"]), (["0.990"] * 15, ["0.600"] + ["0.300"] * 15)])
+def test_unequal_array_loads_fail(couplings, edges):
     with pytest.raises(model.BenchError):
-        model.bitline_wire_ff(array_text(values))
+        model.array_loads_ff(array_text(couplings, edges))
 
 
-@pytest.mark.parametrize("text", ["", array_text(["14.40"] * 15), array_text(["14.4x"] * 16)])
-def test_missing_or_garbled_bitline_wire_fails(text):
+@pytest.mark.parametrize("text", [
+    "", array_text(["0.990"] * 14, ["0.300"] * 16), array_text(["0.990"] * 15, ["0.300"] * 15),
+    array_text(["0.99x"] * 15, ["0.300"] * 16), array_text(["0.990"] * 15, ["0.3x0"] * 16),
+    array_text(["0.990"] * 15, ["0.300"] * 16).replace("CN3 BLB3 BL4", "CN3 BLB3 BL5")])
+def test_missing_or_garbled_array_loads_fail(text):
     with pytest.raises(model.BenchError):
-        model.bitline_wire_ff(text)
+        model.array_loads_ff(text)
 
 
 # REGISTER SEARCH

@@ -84,12 +84,12 @@ N 980 120 980 60 {}
 C {lab_pin.sym} 980 120 0 1 {name=l30 sig_type=std_logic lab=VSS}
 N 980 180 980 420 {}
 C {lab_pin.sym} 940 150 0 0 {name=l31 sig_type=std_logic lab=dwl}
-C {sg13g2_pr/cap_cpara.sym} 1100 150 0 0 {name=Cdwl model=cparasitic C=9.15f spiceprefix=X}
+C {capa.sym} 1100 150 0 0 {name=Cdwl m=1 value=14.75f}
 N 1100 120 1100 0 {}
 N 1100 180 1100 420 {}
 T {one row of access gates
-lumped, 32 x 0.20/0.13,
-and the wordline wire} 760 250 0 0 0.15 0.15 {}
+lumped, 32 x 0.20/0.13, and the
+wordline wire of 16 extracted cells} 760 250 0 0 0.15 0.15 {}
 N 1100 0 1240 0 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=MPdwlsense l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -100 0 1 {name=l32 sig_type=std_logic lab=VDD}

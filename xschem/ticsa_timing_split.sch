@@ -30,7 +30,7 @@ C {lab_pin.sym} 220 -150 0 1 {name=l6 sig_type=std_logic lab=VDD}
 N 220 -180 220 -400 {}
 N 220 -120 220 0 {}
 C {lab_pin.sym} 180 -150 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 400 150 0 0 {name=Crbl model=cparasitic C=14.4f spiceprefix=X}
+C {capa.sym} 400 150 0 0 {name=Crbl m=1 value=10.25f}
 N 400 120 400 0 {}
 N 400 180 400 400 {}
 T {pull-up as in the
@@ -39,7 +39,12 @@ from SET, restores after
 reset} -60 -300 0 0 0.15 0.15 {}
 T {equalizer,
 off} 240 -90 0 0 0.15 0.15 {}
-T {bitline wire} 420 190 0 0 0.15 0.15 {}
+T {bitline wire of the drawn column:
+16 extracted cells and the
+neighbour coupling. Plain, like
+the extracted wire, so it stays
+with the column at every
+capacitance corner} 420 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MNaccess0 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 230 0 0 {name=MNdrive0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -191,19 +196,17 @@ C {lab_pin.sym} 4380 100 0 0 {name=l66 sig_type=std_logic lab=VSS}
 N 4220 -250 4620 -250 {}
 N 4620 -250 4620 -180 {}
 C {lab_pin.sym} 4580 -150 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4800 150 0 0 {name=Crbldl model=cparasitic C=6.6f spiceprefix=X}
+C {capa.sym} 4800 150 0 0 {name=Crbldl m=1 value=6.6f}
 N 4620 -250 4800 -250 {}
 N 4800 -250 4800 120 {}
 N 4800 180 4800 400 {}
-C {sg13g2_pr/cap_cpara.sym} 4620 150 0 0 {name=Crblsa model=cparasitic C=6.4f spiceprefix=X}
+C {capa.sym} 4620 150 0 0 {name=Crblsa m=1 value=6.4f}
 N 4620 -120 4620 120 {}
 N 4620 180 4620 400 {}
 C {lab_pin.sym} 4620 0 0 1 {name=l68 sig_type=std_logic lab=rbl_sa}
 T {half-selected mux pair and write pass gate off,
 isolation PMOS on, data line and sense node wire
-as extracted. With the sense gate the replica is
-49.7 fF against 49.2 fF for the selected bitline
-at tt} 4160 420 0 0 0.15 0.15 {}
+as extracted from the slice} 4160 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -100 0 0 {name=MPtap6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 -100 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5000 100 0 0 {name=MNtap6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

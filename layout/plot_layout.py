@@ -1,5 +1,5 @@
+import argparse
 import os
-import sys
 
 import klayout.db as db
 import klayout.lay as lay
@@ -12,7 +12,7 @@ SHOWN = {
 }
 
 
-def draw(gds, png, shown, width, height, labels=True):
+def draw(gds, png, shown, width, height, labels=True, box=None):
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
     view = lay.LayoutView()
@@ -34,13 +34,24 @@ def draw(gds, png, shown, width, height, labels=True):
         node.visible = node.name in shown
         layers.next()
 
-    view.zoom_fit()
+    if box:
+        view.zoom_box(db.DBox(*box))
+    else:
+        view.zoom_fit()
     # The PNGs in doc/ are generated here and never edited by hand.
     view.save_image(png, width, height)
 
 
 def main():
-    draw(sys.argv[1], sys.argv[2], SHOWN, 560, 2600)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("width", type=int)
+    parser.add_argument("height", type=int)
+    parser.add_argument("--box", type=float, nargs=4, metavar=("LEFT", "BOTTOM", "RIGHT", "TOP"),
+                        help="part of the layout to show, in um")
+    args = parser.parse_args()
+    draw(args.gds, args.png, SHOWN, args.width, args.height, box=args.box)
 
 
 if __name__ == "__main__":
