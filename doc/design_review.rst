@@ -8,7 +8,7 @@ added P1 to P3. Reading the netlists and a read and a write at tt and sf, as at 
 V6 once the first cut worked. The replica-bitline window that V6 brought in was reviewed again by a reviewer
 who saw only the requirements and the changed plan, which gave Q1 to Q5. A review of the landed logic (the
 model, the self-test controller and its flow constraints) gave L1 to L5, and a review of the landed circuits
-gave M1 to M7. Where a case is covered by a bench, the bench is named as it stands in ``signoff/ticsa.toml``.
+gave M1 to M7. The plan for the drawn bitcell and array was reviewed before it was drawn, which gave A1 to A6. Where a case is covered by a bench, the bench is named as it stands in ``signoff/ticsa.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -348,4 +348,46 @@ gave M1 to M7. Where a case is covered by a bench, the bench is named as it stan
      - The leakage bench also measures it with the clock stopped high, after an idle edge has finished, and
        takes the larger (5.80 uA low and 5.75 uA high at ff, 1.32 V, 125 C).
      - ``standby_leakage``
-
+   * - A1
+     - A cell without its own ties fails LU.a and LU.b alone, its PMOS bodies sit on an untied well in LVS,
+       and in a mirrored array each row pair has its own well strip, which end taps 20.8 um away cannot tie.
+     - serious
+     - Every cell carries an N-tie under its VDD rail and a P-tie strapped to the pull-down sources. The kit-rule script
+       measures the well-tie distance (LU.a) as well as the substrate-tie distance (LU.b).
+     - DRC and LVS of ``ticsa_bitcell`` and ``ticsa_array_core``; ``kit_rules_array`` (0.555 um worst well-tie
+       distance)
+   * - A2
+     - The array cannot abut the slice in either row orientation: a VDD rail meets PCB0 within M1.b, and a
+       bitline-contact edge puts N+ into the slice's N-well. DRC of either side alone never sees the junction.
+     - serious
+     - Both ends of the array are VDD edges, closed by drawn edge rows (0.17 um at the slices, 0.39 um at the
+       top). Two slices under their four columns are drawn as ``ticsa_junction``, and the edge rows' bitline
+       wire (0.001 fF) is in the array netlist.
+     - DRC and LVS of ``ticsa_junction``; ``kit_rules_junction``; fault ``edge_row_bitline_gap`` (LVS of the
+       junction)
+   * - A3
+     - The planted fault that moved a model figure patched the estimated bitline wire, which goes, and the
+       model bench read exactly those 32 capacitors.
+     - serious
+     - The fault types the neighbour coupling in aF, and the read's split at sf falls to 7.7 mV. The model bench
+       takes the cells as extracted and adds only the neighbour coupling and edge-row wire that it reads from
+       the array netlist.
+     - fault ``neighbour_coupling_in_attofarads`` (``bitline_split_sf``); ``model_agreement``
+   * - A4
+     - The replica and dummy wordline followed the capacitance corner while extracted wire does not.
+     - moderate
+     - The replica bitline, data line and sense node and the dummy wordline are plain capacitors equal to the
+       extracted wire (10.25, 6.6, 6.4 and 14.75 fF).
+     - ``bitline_split`` at every corner, the mismatch and crossing rows
+   * - A5
+     - The per-cell extraction cannot see the coupling between neighbouring columns, nor the edge rows.
+     - moderate
+     - The array netlist adds 0.983 fF between BLB of each column and BL of the next, from the extraction of
+       the drawn array. The bitcell configuration prints the per-cell sum (9.29 fF) against the tiled array's
+       worst bitline (7.79 fF, coupling included), so the macro's bitlines are heavier than drawn by about 2.5 fF.
+     - ``array_bitline_wire`` (``array_loads`` bench)
+   * - A6
+     - A Metal1 VSS rail on the bitline-contact edge would cross the BL and BLB landings.
+     - minor
+     - VSS runs on Metal3 along that edge.
+     - DRC and LVS of ``ticsa_bitcell``

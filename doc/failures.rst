@@ -385,3 +385,71 @@ Slice configuration failed with schematic cells in its offset bench
    no layout. The slice's configuration keeps the earlier deck, with ideal ISO and SAE edges on the
    extracted slice alone (``benches/offset_slice.sp``), and the macro's configuration holds the offset rows
    under the macro's own edges and latch.
+
+Drawn cell's rule slips
+   The first cuts of the drawn cell failed the kit's DRC on four rules, each mended in the script: the
+   N-well's lower edge was a fixed number and missed NW.c once the PMOS row moved, so it now follows the
+   row; the cross-couple poly pad was narrower than the pull-up gate above it (Gat.c) and was widened; a pad
+   enclosed its contact by 0.06 um against 0.07 (Cnt.d); and the array's supply buses ended flush with their
+   Via2 (V2.c1) and were extended by 0.15 um. The hold deck first printed ``held = 1.25``, because an
+   ngspice expression of the form ``a - b > c`` is not a 0 or 1; it now sets the flag in ``if`` blocks, and a
+   failed supply measure leaves a value that fails the row.
+
+Array supply rails not joined
+   In the first tiling each pair of rows had its own VDD rail and each shared bitline edge its own VSS line,
+   and no metal joined them, so LVS of the array found 8 VDD nets. Two Metal2 buses left of column 0 now
+   join every rail, and in the junction they meet the slices' VDD and VSS rails.
+
+Wordline wire over its budget
+   The cell alone carries 0.922 fF of wordline wire and the tiled array 0.776 fF a cell on its outer rows,
+   against 0.6 fF planned. About half is the poly and the Metal3 strap over the substrate and beside the VSS
+   line. With the strap at 0.41 um the cell alone read 1.30 fF, at 0.8 um (taken) 0.922 fF, and with the
+   strap on Metal4 the tiled row read 11.65 fF against 12.15 fF. The row ``array_wordline_wire`` is listed
+   as open. The macro simulates every cell as extracted alone, so its wordlines carry 14.75 fF of wire
+   against the 9.15 fF estimate before.
+
+Edge row at the bitline-contact edge
+   With odd rows flipped, both ends of the array were bitline-contact edges, and an edge row there needed
+   about 0.55 um to keep N+ from the slice's N-well and to tie the substrate. Flipping the even rows instead
+   puts the VDD rail and well at both ends. The bottom edge row is then 0.17 um tall, the least that keeps
+   row 0's VDD rail 0.18 um (M1.b) from the slice's PCB0 line: a build at 0.16 um gave one M1.b error. The
+   flip moved the strong wordline-to-wordline coupling (1.63 fF) to the other row pairs.
+
+Well-tie measurement slow and unsafe
+   The first LU.a measurement grew each P+ area with KLayout's Minkowski sum and took 37 s on the array,
+   then 81 s, and a later version of its own convex sum looped on a rounded shape that was not strictly
+   convex and ran out of memory. The script now grows boxes exactly and other shapes through their strictly
+   convex hull (2 s on the array, within 0.02% of KLayout's area), grows ties in 0.5 um steps, below the
+   0.62 um well spacing, so that a growth cannot jump into the next well, and counts a tie only in its own
+   well. Its tests caught the jump and a call to a method that KLayout does not have.
+
+Planted circuit fault on a load that went
+   The fault that moved a model figure typed the array's bitline wire estimate tenfold, and those estimates
+   went with the drawn cell, so its patch could no longer apply. Typing the replica's bitline wire as a tenth
+   (1.025 fF) took the split at sf only from 157.2 to 114.8 mV, which the 100 mV row still passes. The fault
+   now types the neighbour coupling of the array netlist in aF (983 in place of 0.983 fF): the split at sf
+   falls to 7.7 mV (``signoff sim signoff/ticsa.toml read --corner sf`` on a patched copy, 2026-12-26).
+
+Split lower on the extracted array
+   With every cell extracted, the selected bitline reads 42.9 fF against 49.2 fF with the estimated wire, and
+   the half-selected one 19.2 against 23.3 fF (``bitline_cap`` at tt). The replica's wire follows the
+   column's as extracted (16 cells and the neighbour coupling, 10.25 fF in place of 14.4 fF), so the window
+   shortens with the column, while the part of the read that does not scale with the bitline stays, and the
+   wordline now rises into 14.75 fF of wire against 9.15 fF. The split at SAE
+   fell from 208.7 to 190.4 mV at tt and from 169.9 to 157.2 mV at sf, and the access moved from 1.769 to
+   1.755 ns at tt. The model bench reads the same: open time 0.251 to 0.221 ns and bitline 53.6 to 49.0 fF at
+   tt (``signoff sim signoff/ticsa.toml read|model``, 2026-12-26). The replica is now 45.5 fF against the
+   column's 42.9 fF at tt, where it was 49.7 against 49.2 fF, and we kept it so, because matching it exactly
+   would take the split at sf under the 150 mV planned.
+
+CI time, fourth attempt
+   On 2026-12-26 we tried three more levers. The default reltol with a 10 aF shunt on every node, as the
+   fragment takes, stopped the pattern's first mismatch sample at tt on the time step at 735.5 ns (trouble
+   with the bench's clock buffer, as before), after 84,680 iterations, so it is not taken. Transparent huge
+   pages for ngspice's heap (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``) gave 2 to 5% with two runs on the
+   machine and nothing with six. A profile of a read run showed that its operating point costs 180 ms an
+   iteration against 22 ms in the transient, because ngspice searches the whole matrix for each .ic node in
+   every iteration of it, and the decks held 545 nodes. Holding only Q of each cell (289 nodes) cut that
+   operating point from 38.5 to 25.6 s, and every figure of the read at ss, 1.08 V, 125 C came out the same;
+   the decks now do so. Replacing the cells' .ic by .nodeset lost a stored bit, because gmin stepping runs
+   after the nodesets are released. ``ci_time`` stays open.
