@@ -6,7 +6,9 @@
 
 * noopiter goes straight to gmin stepping. From the .ic start the plain Newton solve fails after about 100
 * full iterations, and gmin stepping finds the same operating point with or without it.
-.option method=gear klu noopiter
+* The 10 aF shunt on every node is the fragment deck's remedy for a time-step stop that follows the order of
+* the equations: one mismatch sample at ff, 1.08 V, 125 C stopped at 18.8 ns without it.
+.option method=gear klu noopiter cshunt=1e-17
 .tran 10p {tstop} 0 50p
 
 .control

@@ -453,3 +453,13 @@ CI time, fourth attempt
    operating point from 38.5 to 25.6 s, and every figure of the read at ss, 1.08 V, 125 C came out the same;
    the decks now do so. Replacing the cells' .ic by .nodeset lost a stored bit, because gmin stepping runs
    after the nodesets are released. ``ci_time`` stays open.
+
+Read deck stopped on the time step under mismatch
+   In the whole .ci/run of 7ade4e5 the read of mismatch sample 6 at ff, 1.08 V, 125 C stopped at 18.8 ns with
+   "timestep too small" at the internal node of the bench's clock buffer, so five mismatch rows at that
+   crossing had no value and the macro's configuration failed. Every pattern run and every other read ran
+   to its end. From that run's deck the same point passed with a 10 aF shunt on every node, with reltol=5e-4
+   and with a 10 ohm clock resistor in place of 1 ohm, which again marks a numerical stop. The read deck now
+   takes the fragment deck's 10 aF shunt. The sample then reads a split of 136.5 mV, and at tt the access moves
+   from 1.7551 to 1.7569 ns, the split from 190.35 to 190.51 mV and the least order margin (precharge before
+   WDE) from 58.5 to 59.2 ps (the CI run's tt deck with and without the shunt, 2026-12-26).

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
-from plot_slice import draw  # noqa: E402
+from plot_layout import draw  # noqa: E402
 
 SHOWN = {
     "Activ.drawing", "GatPoly.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing",

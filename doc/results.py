@@ -15,7 +15,7 @@ VERDICTS = ("PASS", "OPEN", "FAIL", "ERROR")
 CHECK_STATUSES = ("pass", "fail", "error", "open", "n/a")
 ITEM_STATUSES = ("pass", "fail", "error")
 SIZES = ("area_um2", "width_um", "height_um")
-TITLES = {"ticsa": "the macro", "ticsa_slice": "the drawn column slice"}
+TITLES = {"ticsa": "the macro", "ticsa_slice": "the drawn column slice", "ticsa_bitcell": "the drawn bitcell and array"}
 
 # Script benches cannot be told apart by their netlist, so each one is named here.
 COMMAND_SOURCES = {
@@ -24,6 +24,9 @@ COMMAND_SOURCES = {
     "flow": "flow",
     "kit_rules": "layout",
     "kit_rules_pair": "layout",
+    "kit_rules_array": "layout",
+    "kit_rules_junction": "layout",
+    "array_loads": "extracted layout",
 }
 
 SOURCE_RULE = (
@@ -31,8 +34,8 @@ SOURCE_RULE = (
     "cell's size comes from the layout. A row of a script bench comes from what that script runs: the timed "
     "model (model), the self-test controller in Icarus (RTL), the OpenROAD flow (flow) or the drawn layout "
     "(layout). A row of a SPICE deck comes from the netlist that signoff gave that deck in the run. It is "
-    "\"extracted slice in the whole macro\" where that netlist holds a drawn cell, extracted, beside other "
-    "cells of the project from their schematics, \"extracted slice\" where the drawn cell stands alone, and "
+    "\"extracted CELLS in the whole macro\" where that netlist holds the drawn CELLS, extracted, beside other "
+    "cells of the project from their schematics, \"extracted CELLS\" where the drawn cells stand alone, and "
     "\"schematic\" where it holds no drawn cell."
 )
 
@@ -103,9 +106,10 @@ def row_source(row, configuration, spec_folder):
     drawn = held & drawn_cells(configuration)
     if not drawn:
         return "schematic"
+    names = " and ".join(sorted(drawn))
     if held & (project_cells(configuration) - drawn):
-        return "extracted slice in the whole macro"
-    return "extracted slice"
+        return f"extracted {names} in the whole macro"
+    return f"extracted {names}"
 
 
 # TABLE

@@ -52,13 +52,13 @@ def test_page_names_its_run(case):
 
 
 @pytest.mark.parametrize("line", [
-    "| Read access, clock edge to valid data | at most 4 | 2.8573 | ns | ss | 1.295 | 2.8573 | met on the schematic | extracted slice in the whole macro |",
-    r"| Sense amplifier input offset, sigma \| no trim | at most 15 | 6.2934 | mV | ff, sigma of 30 samples | 5.8732 | 6.2934 | met | extracted slice |",
+    "| Read access, clock edge to valid data | at most 4 | 2.8573 | ns | ss | 1.295 | 2.8573 | met on the schematic | extracted ticsa_slice in the whole macro |",
+    r"| Sense amplifier input offset, sigma \| no trim | at most 15 | 6.2934 | mV | ff, sigma of 30 samples | 5.8732 | 6.2934 | met | extracted ticsa_slice |",
     "| Timed model against transistor access time | at most 10 | 0.68605 | % | sf | 0.23553 | 0.68605 | met on the schematic | model |",
     "| Drawn column slice, reported and not bound | no limit | 163.21 | um2 | the bounding box of ticsa_slice | 163.21 | 163.21 | measured (stretch) | layout |",
     "| Bitcell alone with its bitline load writes both values | at least 1 | 1 |  | sf | 1 | 1 | met on the schematic | schematic |",
     "| Substrate-tie distance (LU.b) of the slice, own script | at most 0 | 0 |  | tt | 0 | 0 | met | layout |",
-    "| Sense amplifier input offset sigma of the extracted slice, no trim | at most 15 | 5.9975 | mV | tt, sigma of 30 samples | 5.9975 | 5.9975 | met | extracted slice |",
+    "| Sense amplifier input offset sigma of the extracted slice, no trim | at most 15 | 5.9975 | mV | tt, sigma of 30 samples | 5.9975 | 5.9975 | met | extracted ticsa_slice |",
 ])
 def test_known_rows(case, line):
     assert line in page_of(case).splitlines()
@@ -67,7 +67,7 @@ def test_known_rows(case, line):
 def test_row_not_met_is_kept_and_open(case):
     lines = page_of(case).splitlines()
     assert ("| Bitline differential at sense enable | at least 100 | 92.5 | mV | sf | 92.5 | 229.87 "
-            "| not met on the schematic | extracted slice in the whole macro |") in lines
+            "| not met on the schematic | extracted ticsa_slice in the whole macro |") in lines
     assert "| ticsa:spec:bitline_split | not met on the schematic | not pending: 92.5 mV (at least 100) at sf |" in lines
 
 
@@ -86,7 +86,7 @@ def test_row_met_but_failed_is_open(case):
                '{"name": "slice_offset_sigma", "status": "fail", "text": "ticsa_timing has no layout yet; met"}')
     page = page_of(case)
     assert ("| Sense amplifier input offset sigma of the extracted slice, no trim | at most 15 | 5.9975 | mV "
-            "| tt, sigma of 30 samples | 5.9975 | 5.9975 | fail, although met | extracted slice |") in page.splitlines()
+            "| tt, sigma of 30 samples | 5.9975 | 5.9975 | fail, although met | extracted ticsa_slice |") in page.splitlines()
     items = page[page.index("## Open items"):].splitlines()
     assert ("| ticsa_slice:spec:slice_offset_sigma | fail, although met | not pending: ticsa_timing has no layout yet; "
             "met |") in items

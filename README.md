@@ -8,6 +8,10 @@ The sense amplifier is isolated from the bitlines. A PMOS isolation pair cuts th
 NMOS tail off from the data lines as the latch fires, so the cells never see the latch, and the wordline has
 already closed when it fires, so the bitlines stop near VDD.
 
+The column slices and the bitcell are drawn in Magic, and the 16 x 16 array is tiled from the cell with its
+edge rows and checked against two slices. Every macro bench simulates the slices and all 256 cells as
+extracted from their layouts, and the rest of the macro from its schematics.
+
 The integrator's documents are the datasheet (`doc/datasheet.md`) and the note on the March C- self-test
 controller (`doc/selftest.md`). The design notes (`doc/design.md`) cover the circuit, the drawn slice, the
 timed model's characterisation and the benches. The full sign-off results are in `doc/results.md`.
@@ -33,7 +37,7 @@ timed model's characterisation and the benches. The full sign-off results are in
   ISO SAE WDE  +----------+     |            |
      |              | WL[15:0]  |            |
      |         +-------------------------+   |
-     |         | 16 x 16 6T array        |   |
+     |         | 16 x 16 6T array, drawn |   |
      |         | bit b: columns 2b, 2b+1 |   |
      |         +-------------------------+   |
      |              | BL/BLB x 16            |
@@ -68,15 +72,15 @@ The main figures, worst over the five corners. Every row of the specification an
 
 | Figure | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access, CLK to DOUT | at most 4.0 ns | 2.857 ns | ss | extracted slice in the macro | CI ea3239c |
-| Read access at typical (stretch) | at most 2.5 ns | 1.769 ns | tt | extracted slice in the macro | CI ea3239c |
-| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted slice in the macro | CI ea3239c |
-| Bitline differential, 10 mismatch samples | at least 100 mV | 134.3 mV | ff, 1.08 V, 125 C | extracted slice in the macro | CI ea3239c |
-| Bitline droop in a read | at most 40% of VDD | 20.8% | fs | extracted slice in the macro | CI ea3239c |
+| Read access, CLK to DOUT | at most 4.0 ns | 2.857 ns | ss | extracted slice and cells in the macro | CI ea3239c |
+| Read access at typical (stretch) | at most 2.5 ns | 1.769 ns | tt | extracted slice and cells in the macro | CI ea3239c |
+| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted slice and cells in the macro | CI ea3239c |
+| Bitline differential, 10 mismatch samples | at least 100 mV | 134.3 mV | ff, 1.08 V, 125 C | extracted slice and cells in the macro | CI ea3239c |
+| Bitline droop in a read | at most 40% of VDD | 20.8% | fs | extracted slice and cells in the macro | CI ea3239c |
 | Sense amplifier offset sigma, 30 samples | at most 15 mV | 6.34 mV | ff | extracted slice, timing block's edges | CI ea3239c |
-| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted slice in the macro | CI ea3239c |
-| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted slice in the macro | CI ea3239c |
-| Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C, clock stopped low or high | extracted slice in the macro | CI ea3239c |
+| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted slice and cells in the macro | CI ea3239c |
+| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted slice and cells in the macro | CI ea3239c |
+| Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C, clock stopped low or high | extracted slice and cells in the macro | CI ea3239c |
 | Timed model against transistor access | at most 10% | 0.63% | sf | model | CI ea3239c |
 | Self-test controller, setup and hold slack at 200 MHz | at least 0 ns | 0.378, 0.046 ns | slow, fast | routed | CI ea3239c |
 
@@ -131,7 +135,7 @@ cost).
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists, the generated stimulus and the slice layout into `build/` |
+| `make` | Builds the netlists, the generated stimulus and the layouts (slice, bitcell, array, junction) into `build/` |
 | `make sim` | Runs one read of the macro at typical (about 3 minutes on one core), prints the access, the split at SAE and the words read, and draws the read into `build/sim/read_tt.png` |
 | `make test` | What CI runs: the build, the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make unit` | The unit tests alone (`python3 -m pytest -q tests`) |
@@ -139,7 +143,7 @@ cost).
 | `make flow` | The OpenROAD flow of the self-test controller into `build/flow` |
 | `make crossings` | The shortest bench of each block at the crossings of the supply, temperature and passive ranges, written to `doc/crossings.rst` (about an hour of CPU, outside CI) |
 | `make leakage-sweep` | Standby leakage at tt and ff from -40 to 125 C (outside CI) |
-| `make plots`, `make plot` | The datasheet's plots from a run folder, and the slice picture from its GDS |
+| `make plots`, `make plot` | The datasheet's plots from a run folder, and the layout pictures from their GDS |
 | `make cost` | The cost table above, from the run folders of the last `.ci/run` |
 | `python3 doc/results.py RUNS --commit HASH --date DATE` | Writes `doc/results.md`, the full sign-off table with the source of each row and the open items, from the run folder of a whole `.ci/run` on that commit |
 
@@ -153,7 +157,7 @@ reason, every figure not met and every part not built yet, and CI prints it.
 | `signoff` | The project's sign-off: runs every bench at every corner and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with the kit's OSDI models | Every transistor bench |
 | xschem | Netlists of the leaf cells |
-| Magic and netgen | Layout, extraction, DRC and LVS of the column slice |
+| Magic and netgen | Layout, extraction, DRC and LVS of the column slice, the bitcell, the array and the junction |
 | Python 3 with numpy, pytest and the `klayout` module | Measurements, generators, kit-rule script, unit tests |
 | Icarus Verilog and Verilator | The timed model and the self-test controller's testbenches |
 | Yosys and OpenROAD (the kit's stock flow) | The self-test controller's flow |
@@ -164,11 +168,11 @@ reason, every figure not met and every part not built yet, and CI prints it.
 | Path | Content |
 |---|---|
 | `xschem/` | Leaf cells, wired schematics with the reason for each size beside its device; `ticsa_timing` is a top over seven child cells |
-| `spice/` | Array (written by `gen_array.py`), column slice and macro netlists, and the two-slice schematic for the abutment check |
-| `layout/` | Magic scripts of the slice and of two abutted slices, the kit-rule script and the plot script |
+| `spice/` | Array netlists (written by `gen_array.py`: the macro's, with the loads that the extracted cell leaves out, and the cells alone for LVS), column slice and macro netlists, and the two-slice and junction netlists for the abutment checks |
+| `layout/` | Magic scripts of the slice, two abutted slices, the bitcell, the array with its edge rows and the junction; the kit-rule and array-load scripts and the plot script |
 | `benches/` | ngspice decks, the access sequences (`sequence.py`), the measurements (`measure.py`), the model's characterisation (`model.py`) and its Icarus testbench, and the crossings runner (`crossings.py`) |
 | `benches/stimulus/` | Stimulus and initial states written by `sequence.py` (`make regenerate`) |
-| `signoff/` | Sign-off configurations of the macro (kind models) and of the drawn slice (kind analog), the locked limits and the pending list |
+| `signoff/` | Sign-off configurations of the macro (kind models), of the drawn slice and of the drawn bitcell and array (kind analog), the locked limits and the pending list |
 | `rtl/` | Timed model of the macro (`ticsa.sv`) and the March C- self-test controller (`ticsa_bist.sv`) |
 | `flow/` | OpenROAD flow script of the controller, its SDC and settings |
 | `doc/` | Datasheet, design notes, results page and its generator, cost table generator, self-test note, design review, design failures, crossings record, plots and their generators |

@@ -6,8 +6,9 @@ rising clock edge, and gives the read word at DOUT within 2.9 ns at the slowest 
 is cut off from the bitlines by a PMOS isolation pair as it fires, and the wordline is already closed when
 it does, so the cells never see the latch and the bitlines stop near VDD.
 
-Every figure names its source: **extracted** (the drawn column slice extracted by Magic, capacitance only,
-inside the macro whose other cells are schematics with estimated wire loads), **schematic**, **model** (the
+Every figure names its source: **extracted** (the drawn column slice and the drawn bitcell, extracted by
+Magic with capacitance only, inside the macro whose other cells are schematics with estimated wire loads),
+**schematic**, **model** (the
 timed SystemVerilog model `rtl/ticsa.sv`), **routed** or **layout**. The run that made it is given beside
 it: CI with the commit of a whole `.ci/run`, or the `signoff sim` command of a single run.
 
@@ -237,11 +238,41 @@ leakage-sweep`, b087dd6). The specification's row binds at ff, 1.32 V, 125 C, at
 
 | Block | Size | Source | Run |
 |---|---|---|---|
+| Bitcell | 2.6 um by 2.495 um pitch (6.49 um2 a bit) | layout | `layout/ticsa_bitcell.tcl` |
+| Array, 16 x 16 with edge rows and supply buses | 43.1 um by 40.7 um (1,754 um2, 6.85 um2 a bit) | layout | bitcell configuration, CI 7ade4e5 |
 | Column slice | 5.8 um by 28.1 um (163.2 um2), 5.2 um pitch when abutted | layout | slice area row, CI a468634 |
+| Array on eight slices | 43.1 um by 68.6 um (2,957 um2, 11.6 um2 a bit) | layout | junction outline, CI 7ade4e5 |
 | Self-test controller | 265 cells (46 registers), 4,369 um2 of cells in a core of 10,876 um2 | routed | flow bench, 3a14f60 |
-| Array, decoders, timing block | not drawn | | |
+| Decoders, row drivers, timing block, registers, output latches | not drawn | | |
+
+The bottom edge row (0.17 um) closes the array's lowest VDD rail and well against the slices' precharge
+well and carries BL and BLB on Metal2 into the slices' pins, and the top edge row (0.39 um) closes the top
+well. Two Metal2 buses left of column 0 join the rails of the row pairs.
+
+![Drawn bitcell: BL and BLB on Metal2, wordline strap on Metal3, VDD on Metal1 at the top](ticsa_bitcell.png)
+
+![Array corner on its slices: two slices, the bottom edge row and the first three rows](ticsa_array_corner.png)
 
 ![Drawn column slice](ticsa_slice.png)
+
+## Array loads
+
+Every macro bench simulates the 256 cells as the cell extracted alone. The array netlist adds what that
+extraction cannot see, the coupling between neighbouring columns and the bitline wire of the edge rows, from
+an extraction of the drawn array. The cell alone counts its half-shared edge shapes in full, so the macro's
+bitlines and wordlines carry somewhat more wire than the drawn array.
+
+| Load | Estimate before | Cell alone, x 16 | Drawn array | Source | Run |
+|---|---|---|---|---|---|
+| Bitline wire | 14.4 fF | 9.29 fF | 7.44 to 7.79 fF, neighbour coupling included | extracted | bitcell configuration, CI 7ade4e5 |
+| Coupling to the next column's line | none | not seen | 0.983 fF | extracted | same |
+| BL to BLB in a column | none | 1.97 fF | 1.86 fF | extracted | same |
+| Wordline wire | 9.15 fF | 14.75 fF | 12.15 to 12.42 fF | extracted | same |
+| Selected bitline, all loads at tt | 49.2 fF | 42.9 fF | | extracted | `signoff sim signoff/ticsa.toml bitline_cap --corner tt`, 4bae7bb |
+| Half-selected bitline, all loads at tt | 23.3 fF | 19.2 fF | | extracted | same |
+
+The wordline wire is over the 0.6 fF a cell planned (0.776 fF on the outer rows of the drawn array), and the
+row `array_wordline_wire` is listed as open.
 
 ![Routed self-test controller](ticsa_bist.png)
 
@@ -296,7 +327,7 @@ Each such event is printed with its time and cause and counted in the integer `v
 
 ## Results
 
-Every row of the specification is met on the macro with the extracted slice, and the full table of the
+Every row of the specification is met on the macro with the extracted slice and cells, and the full table of the
 sign-off, row by row, is in `results.md`. The main figures:
 
 | Figure | Limit | Worst | Where | Source | Run |
@@ -331,4 +362,4 @@ Input offset of the sense amplifier, 30 mismatch samples at each of tt, ss and f
 
 ![Offset distribution](offset.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) and `layout/plot_slice.py` (`make plot`).
+The plots are drawn by `doc/plots.py` (`make plots`) and `layout/plot_layout.py` (`make plot`).

@@ -160,6 +160,35 @@ of 1.5 V (SG13G2 device library, lv MOS parameter header), and the SG13G2 proces
 devices for VGS up to 1.65 V at 125 C (sections 2.1 and 2.2), so the peak stays 81 mV under the lower of the
 two.
 
+## Drawn bitcell and array
+
+The bitcell is painted in Magic (`layout/ticsa_bitcell.tcl`) with the schematic's sizes, under the kit's
+logic rules, 2.6 um wide and 2.495 um tall. BL and BLB run on Metal2 at 0.79 and 1.81 um, where the slice's
+pins sit, so a column meets its slice by abutment. The access gates are split poly, tapped at both vertical
+edges and strapped by Metal3, which leaves the middle of the cell to a P-tie strapped to the pull-down
+sources. VDD runs on Metal1 over an N-tie along the top edge, and VSS on Metal3 along the bitline-contact
+edge. Rows mirror about both edges, so each pair of rows shares its VDD rail and well and each pair of
+neighbouring pairs its bitline contacts and VSS line. Every cell carries its own ties, so the cell alone
+passes DRC, both latch-up rules included, and LVS.
+
+The array (`layout/ticsa_array.tcl`) flips the even rows, so both of its ends are VDD edges. The bottom
+edge row is 0.17 um tall and closes that rail and well against the slices' precharge well, and the top edge
+row closes the well. `ticsa_junction` draws two slices under their four columns with both edge rows, so DRC
+and LVS see the junction itself. The kit-rule script measures both latch-up distances on the array and the
+junction.
+
+Every macro bench simulates each of the 256 cells as the cell extracted alone (capacitance only), and
+`spice/gen_array.py` adds the coupling between neighbouring columns (0.983 fF a bitline) and the bitline wire
+of the edge rows (0.001 fF) from the extraction of the drawn array. The replica bitline, its data line and
+sense node, and the dummy wordline are plain capacitors equal to the extracted wire, because signoff writes
+extracted wire as plain capacitors that do not follow the capacitance corner. The datasheet gives the loads.
+
+The lighter bitline lowers the split, because the replica window shortens with the column while the rest of
+the read does not. We kept the replica at 45.5 fF against the column's 42.9 fF at tt, where it was 49.7
+against 49.2 fF, to hold the split at sf over 150 mV.
+
+TABLE
+
 ## Plan budgets against simulation
 
 | Quantity | Plan's budget | Simulated | Run |
@@ -220,6 +249,9 @@ figures before and after.
 | Looser tolerances (reltol 2e-3 or 5e-3, trtol 20) | pattern | 2,516 iterations in 52 ns | 2,053 to 2,227 | not taken, wordline edges 270 to 320 ps late |
 | Current tolerance 1e-10 A, voltage tolerance 10 uV | pattern | 3,020 iterations in 52 ns at tt | 3,018 and 2,972 | not taken, no saving |
 | Default reltol, with a 1 aF shunt on every node | fragment | 12,805 iterations, second sample at tt (reltol 5e-4, 10 aF) | 11,254 (12% fewer) | not taken, because time-step stops come and go with any change of the deck |
+| Default reltol, with a 10 aF shunt on every node | pattern | first mismatch sample at tt at reltol 5e-4 | stopped on the time step at 735.5 ns | not taken |
+| Transparent huge pages for ngspice's heap | read | 135 to 142 s with two runs on the machine | 2 to 5% less; no change with six runs | not taken |
+| One .ic node a cell in place of two (289 nodes in place of 545) | read, current, leakage, pattern, fragment, pins | 38.5 s for the operating point of the read at ss, 1.08 V, 125 C | 25.6 s | every figure equal |
 
 ### Bit order and March fragment moved out of the pattern deck
 
