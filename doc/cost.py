@@ -46,13 +46,16 @@ def phases(runs, start):
     macro, faults, analog = runs / "ticsa" / "spec", runs / "ticsa" / "faults", runs / "ticsa_slice"
     rows_first, rows_last = span(macro)
     faults_first, faults_last = span(faults)
+    cell_first, cell_last = span(runs / "ticsa_bitcell")
     slice_first, slice_last = span(analog)
-    if not start <= rows_first <= rows_last <= faults_first <= faults_last <= slice_first <= slice_last:
-        raise CostError("the phases of the run are not in the order build, macro rows, faults, slice")
+    if not (start <= rows_first <= rows_last <= faults_first <= faults_last <= cell_first <= cell_last
+            <= slice_first <= slice_last):
+        raise CostError("the phases of the run are not in the order build, macro rows, faults, bitcell, slice")
     return [
         ("build and unit tests", (rows_first - start) / 60),
         ("macro rows", (rows_last - rows_first) / 60),
         ("macro faults", (faults_last - faults_first) / 60),
+        ("bitcell configuration", (cell_last - cell_first) / 60),
         ("slice configuration", (slice_last - slice_first) / 60),
         ("whole run", (slice_last - start) / 60),
     ]
@@ -61,7 +64,7 @@ def phases(runs, start):
 def table(runs, start):
     lines = ["| Bench | Runs | CPU minutes | Longest run (min) |", "|---|---|---|---|"]
     total = 0.0
-    for config in ("ticsa", "ticsa_slice"):
+    for config in ("ticsa", "ticsa_bitcell", "ticsa_slice"):
         for bench, count, minutes, longest in bench_costs(runs / config / "spec"):
             lines.append(f"| {bench} ({config}) | {count} | {minutes:.1f} | {longest:.1f} |")
             total += minutes

@@ -27,6 +27,7 @@ def whole_run(tmp_path, read_spans=((60, 180), (60, 660))):
         run_folder(runs / "ticsa" / "spec" / "read" / f"c{index}", first, last)
     run_folder(runs / "ticsa" / "spec" / "pattern" / "tt", 60, 1260)
     run_folder(runs / "ticsa" / "faults" / "slip" / "run" / "spec" / "read" / "tt", 1300, 1420)
+    run_folder(runs / "ticsa_bitcell" / "spec" / "hold" / "tt", 1440, 1470)
     run_folder(runs / "ticsa_slice" / "spec" / "offset" / "tt", 1500, 1530)
     (tmp_path / "start").write_text(f"{START}\n")
     return runs
@@ -46,6 +47,7 @@ def test_phase_walls(tmp_path):
     assert walls["build and unit tests"] == pytest.approx(1.0)
     assert walls["macro rows"] == pytest.approx(20.0)
     assert walls["macro faults"] == pytest.approx(2.0)
+    assert walls["bitcell configuration"] == pytest.approx(0.5)
     assert walls["slice configuration"] == pytest.approx(0.5)
     assert walls["whole run"] == pytest.approx(25.5)
 
@@ -54,7 +56,8 @@ def test_table_counts_faults(tmp_path):
     runs = whole_run(tmp_path)
     text = cost.table(runs, START)
     assert "| read (fault slip) | 1 | 2.0 | 2.0 |" in text
-    assert "| all runs | | 34.5 | |" in text
+    assert "| hold (ticsa_bitcell) | 1 | 0.5 | 0.5 |" in text
+    assert "| all runs | | 35.0 | |" in text
 
 
 def test_phases_out_of_order_fail(tmp_path):

@@ -53,6 +53,16 @@ timed model's characterisation and the benches. The full sign-off results are in
                +-------------------------+
 ```
 
+## Layout
+
+The bitcell is 2.6 um by 2.495 um (6.49 um2 a bit), and the 16 x 16 array with its edge rows and supply
+buses 43.1 um by 40.7 um. On the eight slices the array and column circuits take 2,957 um2 (11.6 um2 a bit).
+The datasheet gives the extracted loads.
+
+![Drawn bitcell](doc/ticsa_bitcell.png)
+
+![Array corner on two slices](doc/ticsa_array_corner.png)
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -72,17 +82,17 @@ The main figures, worst over the five corners. Every row of the specification an
 
 | Figure | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access, CLK to DOUT | at most 4.0 ns | 2.857 ns | ss | extracted slice and cells in the macro | CI ea3239c |
-| Read access at typical (stretch) | at most 2.5 ns | 1.769 ns | tt | extracted slice and cells in the macro | CI ea3239c |
-| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted slice and cells in the macro | CI ea3239c |
-| Bitline differential, 10 mismatch samples | at least 100 mV | 134.3 mV | ff, 1.08 V, 125 C | extracted slice and cells in the macro | CI ea3239c |
-| Bitline droop in a read | at most 40% of VDD | 20.8% | fs | extracted slice and cells in the macro | CI ea3239c |
-| Sense amplifier offset sigma, 30 samples | at most 15 mV | 6.34 mV | ff | extracted slice, timing block's edges | CI ea3239c |
-| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted slice and cells in the macro | CI ea3239c |
-| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted slice and cells in the macro | CI ea3239c |
-| Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C, clock stopped low or high | extracted slice and cells in the macro | CI ea3239c |
-| Timed model against transistor access | at most 10% | 0.63% | sf | model | CI ea3239c |
-| Self-test controller, setup and hold slack at 200 MHz | at least 0 ns | 0.378, 0.046 ns | slow, fast | routed | CI ea3239c |
+| Read access, CLK to DOUT | at most 4.0 ns | 2.826 ns | ss | extracted slice and cells in the macro | CI 0397b5c |
+| Read access at typical (stretch) | at most 2.5 ns | 1.757 ns | tt | extracted slice and cells in the macro | CI 0397b5c |
+| Bitline differential at SAE | at least 100 mV | 157.2 mV | sf | extracted slice and cells in the macro | CI 0397b5c |
+| Bitline differential, 10 mismatch samples | at least 100 mV | 126.8 mV | ff, 1.08 V, 125 C | extracted slice and cells in the macro | CI 0397b5c |
+| Bitline droop in a read | at most 40% of VDD | 20.3% | ss | extracted slice and cells in the macro | CI 0397b5c |
+| Sense amplifier offset sigma, 30 samples | at most 15 mV | 6.34 mV | ff | extracted slice and cells, timing block's edges | CI 0397b5c |
+| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted slice and cells in the macro | CI 0397b5c |
+| Supply current at 100 MHz | at most 250 uA | 215.6 uA | tt | extracted slice and cells in the macro | CI 0397b5c |
+| Standby leakage | at most 10 uA | 5.80 uA | ff, 1.32 V, 125 C, clock stopped low or high | extracted slice and cells in the macro | CI 0397b5c |
+| Timed model against transistor access | at most 10% | 0.75% | sf | model | CI 0397b5c |
+| Self-test controller, setup and hold slack at 200 MHz | at least 0 ns | 0.378, 0.046 ns | slow, fast | routed | CI 0397b5c |
 
 ## Simulation cost
 
@@ -93,43 +103,49 @@ The model bench runs two decks side by side for part of its time, so its figure 
 | Bench | Runs | CPU minutes | Longest run (min) |
 |---|---|---|---|
 | bitcell_write (ticsa) | 1 | 0.0 | 0.0 |
-| current (ticsa) | 1 | 5.5 | 5.5 |
-| flow (ticsa) | 1 | 2.7 | 2.7 |
-| fragment (ticsa) | 7 | 51.3 | 8.6 |
+| current (ticsa) | 1 | 5.3 | 5.3 |
+| flow (ticsa) | 1 | 3.1 | 3.1 |
+| fragment (ticsa) | 7 | 47.5 | 7.5 |
 | leakage (ticsa) | 1 | 2.2 | 2.2 |
-| model (ticsa) | 5 | 21.5 | 4.5 |
-| offset (ticsa) | 150 | 28.9 | 0.3 |
-| pattern (ticsa) | 7 | 263.0 | 39.0 |
-| powerup (ticsa) | 5 | 11.0 | 2.3 |
-| read (ticsa) | 29 | 79.0 | 3.5 |
+| model (ticsa) | 5 | 22.0 | 4.6 |
+| offset (ticsa) | 150 | 32.6 | 0.3 |
+| pattern (ticsa) | 7 | 281.1 | 41.6 |
+| powerup (ticsa) | 5 | 11.1 | 2.3 |
+| read (ticsa) | 29 | 76.2 | 3.6 |
 | selftest (ticsa) | 1 | 0.5 | 0.5 |
-| timing (ticsa) | 50 | 70.0 | 1.7 |
+| timing (ticsa) | 50 | 59.8 | 1.4 |
+| array_loads (ticsa_bitcell) | 1 | 0.0 | 0.0 |
+| hold (ticsa_bitcell) | 5 | 0.1 | 0.0 |
+| kit_rules_array (ticsa_bitcell) | 1 | 0.0 | 0.0 |
+| kit_rules_junction (ticsa_bitcell) | 1 | 0.0 | 0.0 |
 | kit_rules (ticsa_slice) | 1 | 0.0 | 0.0 |
 | kit_rules_pair (ticsa_slice) | 1 | 0.0 | 0.0 |
-| offset (ticsa_slice) | 90 | 16.6 | 0.4 |
-| read (fault array_bitline_wire_tenfold) | 1 | 2.5 | 2.5 |
+| offset (ticsa_slice) | 90 | 6.1 | 0.1 |
 | selftest (fault compare_one_cycle_early) | 1 | 0.2 | 0.2 |
+| read (fault neighbour_coupling_in_attofarads) | 1 | 2.3 | 2.3 |
 | read (fault write_enable_on_set_tap) | 1 | 2.2 | 2.2 |
-| all runs | | 557.2 | |
+| all runs | | 552.3 | |
 
 | Phase | Wall minutes | Run |
 |---|---|---|
-| build and unit tests | 0.3 | CI ea3239c, started 2026-12-25 21:53 UTC |
-| macro rows | 67.9 | CI ea3239c, started 2026-12-25 21:53 UTC |
-| macro faults | 2.6 | CI ea3239c, started 2026-12-25 21:53 UTC |
-| slice configuration | 2.2 | CI ea3239c, started 2026-12-25 21:53 UTC |
-| whole run | 73.0 | CI ea3239c, started 2026-12-25 21:53 UTC |
+| build and unit tests | 0.5 | CI 0397b5c, started 2026-12-26 03:31 UTC |
+| macro rows | 68.4 | CI 0397b5c, started 2026-12-26 03:31 UTC |
+| macro faults | 2.3 | CI 0397b5c, started 2026-12-26 03:31 UTC |
+| bitcell configuration | 0.3 | CI 0397b5c, started 2026-12-26 03:31 UTC |
+| slice configuration | 0.9 | CI 0397b5c, started 2026-12-26 03:31 UTC |
+| whole run | 72.4 | CI 0397b5c, started 2026-12-26 03:31 UTC |
 
 The run was made on a clean clone with `../shared` beside it and an empty HOME, alone on this machine's 8
-cores, and took 73 minutes of wall time and 555 CPU minutes (user time of every process, from
+cores, and took 72 minutes of wall time and 551 CPU minutes (user time of every process, from
 the shell's `times`). The seven pattern runs start first and hold seven cores for about 40 minutes each, and
 every run is CPU-bound, so the wall time follows the total CPU time. Both are over the 45 minutes and 300 CPU
-minutes aimed at, and `ci_time` stands in `signoff/pending`. In this run the macro's configuration gave
-SIGNOFF PASS. The slice's own configuration failed its offset rows, because its bench then carried the
-timing block and output latch from their schematics. With its earlier deck restored, `signoff run
-signoff/ticsa_slice.toml` gave SIGNOFF PASS on its own. The kit's MOS model takes over 90% of every
-run's analysis time. The levers that we measured, with their savings, are in the design notes (Simulation
-cost).
+minutes aimed at, and `ci_time` stands in `signoff/pending`. Against the last run with schematic cells
+(73 minutes and 555 CPU minutes) the total is about the same: the 21 capacitors of each extracted cell make
+the pattern runs 7% dearer (281 against 263 CPU minutes), and holding one .ic node a cell saves about as much
+in the operating points of the other decks. The kit's MOS model takes over 90% of every run's analysis time.
+In this run the macro's and the slice's configurations gave SIGNOFF PASS, and the bitcell's SIGNOFF OPEN on
+its one open row, the wordline wire. The levers that we measured, with their savings, are in the design notes
+(Simulation cost).
 
 ## Running and testing
 

@@ -73,8 +73,8 @@ of wire.
 |---|---|---|---|---|---|---|---|---|
 | CLK capacitance, rising edge | 60.3 | 58.6 | 62.4 | 61.0 | 60.4 | fF | schematic | `signoff sim signoff/ticsa.toml pins --samples 0`, 213277e |
 | CLK capacitance, falling edge | 59.2 | 57.3 | 60.6 | 59.4 | 58.8 | fF | schematic | same |
-| CLK edge at the pin, 10% to 90% | 406 | 572 | 311 | 431 | 401 | ps | extracted | read bench, CI ea3239c |
-| SAE edge, 10% to 90% | 190 | 245 | 160 | 203 | 197 | ps | extracted | read bench, CI ea3239c |
+| CLK edge at the pin, 10% to 90% | 406 | 572 | 311 | 431 | 401 | ps | extracted | read bench, CI 0397b5c |
+| SAE edge, 10% to 90% | 190 | 243 | 160 | 200 | 197 | ps | extracted | read bench, CI 0397b5c |
 
 The CLK capacitance is the charge drawn through the pin on an edge over VDD, in idle cycles.
 
@@ -135,16 +135,16 @@ on the next rising edge.
 
 | Symbol | Figure | tt | ss | ff | sf | fs | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tACC | access, CLK to DOUT | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns | extracted | read bench, CI ea3239c |
-| tDH | DOUT hold, CLK to SAE | 1.548 | 2.488 | 1.140 | 1.939 | 1.401 | ns | extracted | model bench, CI ea3239c |
-| tS | setup of CE, WE, A, DIN | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | ns | schematic | model bench, CI ea3239c |
-| tH | hold of CE, WE, A, DIN | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | ns | schematic | model bench, CI ea3239c |
-| | register clock-to-Q | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 | ns | schematic | model bench, CI ea3239c |
+| tACC | access, CLK to DOUT | 1.757 | 2.826 | 1.297 | 2.220 | 1.579 | ns | extracted | read bench, CI 0397b5c |
+| tDH | DOUT hold, CLK to SAE | 1.534 | 2.452 | 1.140 | 1.931 | 1.390 | ns | extracted | model bench, CI 0397b5c |
+| tS | setup of CE, WE, A, DIN | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | ns | schematic | model bench, CI 0397b5c |
+| tH | hold of CE, WE, A, DIN | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | ns | schematic | model bench, CI 0397b5c |
+| | register clock-to-Q | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 | ns | schematic | model bench, CI 0397b5c |
 | tCYC | clock period | 5 | 5 | 5 | 5 | 5 | ns, least | extracted | timing and fragment benches, CI a468634 |
-| | shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.882 | ns | extracted | model bench, CI ea3239c |
-| | least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | extracted | model bench, CI ea3239c |
-| | least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns | extracted | model bench, CI ea3239c |
-| | least recovery before the next 5 ns edge | | 1.37 | | | | ns | schematic | timing bench, worst of 10 samples, CI ea3239c |
+| | shortest cycle | 2.969 | 4.329 | 2.407 | 3.428 | 2.875 | ns | extracted | model bench, CI 0397b5c |
+| | least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | extracted | model bench, CI 0397b5c |
+| | least low phase | 0.431 | 0.613 | 0.372 | 0.488 | 0.429 | ns | extracted | model bench, CI 0397b5c |
+| | least recovery before the next 5 ns edge | | 1.42 | | | | ns | schematic | timing bench, worst of 10 samples, CI 0397b5c |
 
 Setup is the latest data change before the edge, and hold the earliest after it, that still gives the right
 register output with its clock-to-Q no more than 10% late. Both are positive, so inputs must not change at
@@ -208,13 +208,13 @@ The control edges of a write to word 1 right after a read of column 0, then a re
 
 | Figure | tt | ss | ff | sf | fs | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Read energy | 2.874 | 2.239 | 3.880 | 2.254 | 3.694 | pJ | extracted | model bench, CI ea3239c |
-| Write energy | 2.599 | 2.054 | 3.431 | 2.048 | 3.325 | pJ | extracted | model bench, CI ea3239c |
-| Leakage, clock stopped low | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | uA | extracted | model bench, CI ea3239c |
-| Standby leakage at 1.32 V, 125 C, clock stopped low and high |  |  | 5.80, 5.75 |  |  | uA | extracted | leakage bench, CI ea3239c |
-| Current at 100 MHz, reads and writes in turn | 218.8 | | | | | uA | extracted | current bench, CI ea3239c |
-| Current at 100 MHz, reads and writes in turn | 228.2 | 198.8 | 283.0 | 199.3 | 267.3 | uA | model | model parameters, CI ea3239c |
-| Current at 200 MHz, reads and writes in turn | 456.2 | 397.5 | 559.9 | 398.4 | 533.2 | uA | model | model parameters, CI ea3239c |
+| Read energy | 2.857 | 2.219 | 3.886 | 2.248 | 3.676 | pJ | extracted | model bench, CI 0397b5c |
+| Write energy | 2.533 | 1.981 | 3.391 | 1.997 | 3.247 | pJ | extracted | model bench, CI 0397b5c |
+| Leakage, clock stopped low | 0.128 | 0.054 | 6.045 | 0.064 | 1.370 | uA | extracted | model bench, CI 0397b5c |
+| Standby leakage at 1.32 V, 125 C, clock stopped low and high |  |  | 5.80, 5.74 |  |  | uA | extracted | leakage bench, CI 0397b5c |
+| Current at 100 MHz, reads and writes in turn | 215.6 | | | | | uA | extracted | current bench, CI 0397b5c |
+| Current at 100 MHz, reads and writes in turn | 224.7 | 194.5 | 281.7 | 196.6 | 263.6 | uA | model | model parameters, CI 0397b5c |
+| Current at 200 MHz, reads and writes in turn | 449.3 | 388.9 | 557.3 | 393.1 | 525.8 | uA | model | model parameters, CI 0397b5c |
 
 Energies are the macro's supply energy over one read or one write cycle, less leakage. The leakage here is
 the supply current 16 ns after the last edge of that read. The model's currents are the mean of the read and
@@ -239,9 +239,9 @@ leakage-sweep`, b087dd6). The specification's row binds at ff, 1.32 V, 125 C, at
 | Block | Size | Source | Run |
 |---|---|---|---|
 | Bitcell | 2.6 um by 2.495 um pitch (6.49 um2 a bit) | layout | `layout/ticsa_bitcell.tcl` |
-| Array, 16 x 16 with edge rows and supply buses | 43.1 um by 40.7 um (1,754 um2, 6.85 um2 a bit) | layout | bitcell configuration, CI 7ade4e5 |
+| Array, 16 x 16 with edge rows and supply buses | 43.1 um by 40.7 um (1,754 um2, 6.85 um2 a bit) | layout | bitcell configuration, CI 0397b5c |
 | Column slice | 5.8 um by 28.1 um (163.2 um2), 5.2 um pitch when abutted | layout | slice area row, CI a468634 |
-| Array on eight slices | 43.1 um by 68.6 um (2,957 um2, 11.6 um2 a bit) | layout | junction outline, CI 7ade4e5 |
+| Array on eight slices | 43.1 um by 68.6 um (2,957 um2, 11.6 um2 a bit) | layout | junction outline, CI 0397b5c |
 | Self-test controller | 265 cells (46 registers), 4,369 um2 of cells in a core of 10,876 um2 | routed | flow bench, 3a14f60 |
 | Decoders, row drivers, timing block, registers, output latches | not drawn | | |
 
@@ -264,7 +264,7 @@ bitlines and wordlines carry somewhat more wire than the drawn array.
 
 | Load | Estimate before | Cell alone, x 16 | Drawn array | Source | Run |
 |---|---|---|---|---|---|
-| Bitline wire | 14.4 fF | 9.29 fF | 7.44 to 7.79 fF, neighbour coupling included | extracted | bitcell configuration, CI 7ade4e5 |
+| Bitline wire | 14.4 fF | 9.29 fF | 7.44 to 7.79 fF, neighbour coupling included | extracted | bitcell configuration, CI 0397b5c |
 | Coupling to the next column's line | none | not seen | 0.983 fF | extracted | same |
 | BL to BLB in a column | none | 1.97 fF | 1.86 fF | extracted | same |
 | Wordline wire | 9.15 fF | 14.75 fF | 12.15 to 12.42 fF | extracted | same |
@@ -306,24 +306,24 @@ Each such event is printed with its time and cause and counted in the integer `v
 
 | Parameter | tt | ss | ff | sf | fs | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| T_CONTROL, CLK to WLEN | 0.690 | 1.095 | 0.523 | 0.855 | 0.626 | ns | model bench, CI ea3239c |
-| T_WORDLINE, WLEN to wordline | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 | ns | model bench, CI ea3239c |
-| T_WINDOW, wordline to SAE | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 | ns | model bench, CI ea3239c |
-| T_SENSE, SAE to sense node | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 | ns | model bench, CI ea3239c |
-| T_OUTPUT, sense node to DOUT | 0.169 | 0.272 | 0.124 | 0.209 | 0.156 | ns | model bench, CI ea3239c |
-| T_OPEN, wordline open time | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 | ns | model bench, CI ea3239c |
-| I_CELL, cell read current | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | uA | model bench, CI ea3239c |
-| C_BITLINE, selected bitline | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 | fF | model bench, CI ea3239c |
-| V_REFERENCE, reference line fall | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 | mV | model bench, CI ea3239c |
-| MIN_CYCLE, shortest cycle | 2.988 | 4.364 | 2.411 | 3.443 | 2.882 | ns | model bench, CI ea3239c |
-| MIN_HIGH, least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | model bench, CI ea3239c |
-| MIN_LOW, least low phase | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | ns | model bench, CI ea3239c |
-| Model access | 1.777 | 2.871 | 1.298 | 2.243 | 1.592 | ns | model bench, CI ea3239c |
-| Transistor access | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | ns | model bench, CI ea3239c |
-| Model against transistor access | at most 10% | 0.63% | sf | model | CI ea3239c |
-| Split, model equation | 205.2 | 189.0 | 188.3 | 165.0 | 233.1 | mV | model bench, CI ea3239c |
-| Split, transistor read | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | mV | model bench, CI ea3239c |
-| Model against transistor split | 1.67 | 1.71 | 2.43 | 2.89 | 1.37 | % | model bench, CI ea3239c |
+| T_CONTROL, CLK to WLEN | 0.691 | 1.097 | 0.524 | 0.856 | 0.627 | ns | model bench, CI 0397b5c |
+| T_WORDLINE, WLEN to wordline | 0.122 | 0.202 | 0.089 | 0.160 | 0.106 | ns | model bench, CI 0397b5c |
+| T_WINDOW, wordline to SAE | 0.722 | 1.153 | 0.527 | 0.914 | 0.656 | ns | model bench, CI 0397b5c |
+| T_SENSE, SAE to sense node | 0.060 | 0.113 | 0.034 | 0.095 | 0.036 | ns | model bench, CI 0397b5c |
+| T_OUTPUT, sense node to DOUT | 0.170 | 0.274 | 0.125 | 0.211 | 0.157 | ns | model bench, CI 0397b5c |
+| T_OPEN, wordline open time | 0.222 | 0.385 | 0.152 | 0.293 | 0.199 | ns | model bench, CI 0397b5c |
+| I_CELL, cell read current | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | uA | model bench, CI 0397b5c |
+| C_BITLINE, selected bitline | 48.6 | 49.1 | 48.6 | 48.8 | 48.7 | fF | model bench, CI 0397b5c |
+| V_REFERENCE, reference line fall | 59.3 | 54.6 | 57.0 | 49.4 | 66.4 | mV | model bench, CI 0397b5c |
+| MIN_CYCLE, shortest cycle | 2.969 | 4.329 | 2.407 | 3.428 | 2.875 | ns | model bench, CI 0397b5c |
+| MIN_HIGH, least high phase | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | ns | model bench, CI 0397b5c |
+| MIN_LOW, least low phase | 0.431 | 0.613 | 0.372 | 0.488 | 0.429 | ns | model bench, CI 0397b5c |
+| Model access | 1.764 | 2.840 | 1.299 | 2.237 | 1.583 | ns | model bench, CI 0397b5c |
+| Transistor access | 1.757 | 2.826 | 1.297 | 2.220 | 1.579 | ns | model bench, CI 0397b5c |
+| Model against transistor access | 0.41 | 0.48 | 0.19 | 0.75 | 0.26 | % | model bench, CI 0397b5c |
+| Split, model equation | 185.4 | 173.3 | 174.8 | 151.1 | 212.4 | mV | model bench, CI 0397b5c |
+| Split, transistor read | 190.5 | 177.8 | 179.1 | 157.2 | 208.8 | mV | model bench, CI 0397b5c |
+| Model against transistor split | 2.66 | 2.55 | 2.43 | 3.91 | 1.76 | % | model bench, CI 0397b5c |
 
 ## Results
 
@@ -332,18 +332,18 @@ sign-off, row by row, is in `results.md`. The main figures:
 
 | Figure | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Read access | at most 4.0 ns | 2.857 ns | ss | extracted | CI ea3239c |
-| Read access, stretch | at most 2.5 ns | 1.769 ns | tt | extracted | CI ea3239c |
-| Bitline differential at SAE | at least 100 mV | 169.9 mV | sf | extracted | CI ea3239c |
-| Bitline differential, 10 mismatch samples | at least 100 mV | 134.3 mV | ff, 1.08 V, 125 C | extracted | CI ea3239c |
-| Bitline droop in a read | at most 40% of VDD | 20.8% | fs | extracted | CI ea3239c |
-| Offset sigma, 30 samples | at most 15 mV | 6.34 mV | ff | extracted slice, timing block's edges | CI ea3239c |
-| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted | CI ea3239c |
-| Supply current at 100 MHz | at most 250 uA | 218.8 uA | tt | extracted | CI ea3239c |
-| Standby leakage | at most 10 uA | 5.80 uA | ff, clock stopped low or high | extracted | CI ea3239c |
-| Model against transistor access | at most 10% | 0.69% | sf | model | CI a468634 |
-| Sense nodes' own differential at SAE | at least 100 mV | 127.1 mV | ff, 1.08 V, 125 C sample | extracted | CI ea3239c |
-| Written cell flipped before its wordline falls | more than 0 ns | 0.248 ns | sf sample | extracted | CI ea3239c |
+| Read access | at most 4.0 ns | 2.826 ns | ss | extracted | CI 0397b5c |
+| Read access, stretch | at most 2.5 ns | 1.757 ns | tt | extracted | CI 0397b5c |
+| Bitline differential at SAE | at least 100 mV | 157.2 mV | sf | extracted | CI 0397b5c |
+| Bitline differential, 10 mismatch samples | at least 100 mV | 126.8 mV | ff, 1.08 V, 125 C | extracted | CI 0397b5c |
+| Bitline droop in a read | at most 40% of VDD | 20.3% | ss | extracted | CI 0397b5c |
+| Offset sigma, 30 samples | at most 15 mV | 6.34 mV | ff | extracted slice and cells, timing block's edges | CI 0397b5c |
+| Checkerboard and inverse at 100 MHz | 0 errors | 0 of 512 bits | every corner, 2 samples | extracted | CI 0397b5c |
+| Supply current at 100 MHz | at most 250 uA | 215.6 uA | tt | extracted | CI 0397b5c |
+| Standby leakage | at most 10 uA | 5.80 uA | ff, clock stopped low or high | extracted | CI 0397b5c |
+| Timed model against transistor access | at most 10% | 0.75% | sf | model | CI 0397b5c |
+| Sense nodes' own differential at SAE | at least 100 mV | 120.7 mV | ff, 1.08 V, 125 C sample | extracted | CI 0397b5c |
+| Written cell flipped before its wordline falls | more than 0 ns | 0.252 ns | sf sample | extracted | CI 0397b5c |
 
 A read at tt, extracted (the read of word 30 right after a write of the opposite value into word 28 of the
 same columns). WL15 is the addressed wordline, BL0 and BLB0 the bitlines of column 0, DL and DLB its data

@@ -87,33 +87,33 @@ the model's access and split from that run. Both are compared with the full read
 
 | Figure | tt | ss | ff | sf | fs | Run |
 |---|---|---|---|---|---|---|
-| Model against transistor access (%) | 0.429 | 0.477 | 0.233 | 0.631 | 0.399 | model bench, CI ea3239c |
-| Model against transistor split (%) | 1.67 | 1.71 | 2.43 | 2.89 | 1.37 | model bench, CI ea3239c |
-| Model access (ns) | 1.777 | 2.871 | 1.298 | 2.243 | 1.592 | model bench, CI ea3239c |
-| Transistor access (ns) | 1.769 | 2.857 | 1.295 | 2.229 | 1.586 | model bench, CI ea3239c |
-| Model split (mV) | 205.2 | 189.0 | 188.3 | 165.0 | 233.1 | model bench, CI ea3239c |
-| Transistor split (mV) | 208.7 | 192.3 | 193.0 | 169.9 | 229.9 | model bench, CI ea3239c |
-| CLK to WLEN (ns) | 0.690 | 1.095 | 0.523 | 0.855 | 0.626 | model bench, CI ea3239c |
-| WLEN to wordline (ns) | 0.116 | 0.196 | 0.083 | 0.154 | 0.102 | model bench, CI ea3239c |
-| Wordline to SAE (ns) | 0.741 | 1.197 | 0.533 | 0.930 | 0.673 | model bench, CI ea3239c |
-| SAE to sense node (ns) | 0.060 | 0.111 | 0.033 | 0.096 | 0.035 | model bench, CI ea3239c |
-| Sense node to DOUT (ns) | 0.169 | 0.272 | 0.124 | 0.209 | 0.156 | model bench, CI ea3239c |
-| DOUT hold (ns) | 1.548 | 2.488 | 1.140 | 1.939 | 1.401 | model bench, CI ea3239c |
-| Cell read current (uA) | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | model bench, CI ea3239c |
-| Selected bitline (fF) | 53.6 | 55.5 | 52.0 | 53.7 | 53.7 | model bench, CI ea3239c |
-| Reference fall (mV) | 46.2 | 41.1 | 44.9 | 38.0 | 51.4 | model bench, CI ea3239c |
-| Wordline pulse at VDD/2 (ns) | 0.301 | 0.524 | 0.196 | 0.391 | 0.262 | model bench, CI ea3239c |
-| Open time (ns) | 0.251 | 0.440 | 0.164 | 0.327 | 0.224 | model bench, CI ea3239c |
-| Split, sense deck (mV) | 207.3 | 191.2 | 190.7 | 168.2 | 232.9 | model bench, CI ea3239c |
-| Read energy (pJ) | 2.874 | 2.239 | 3.880 | 2.254 | 3.694 | model bench, CI ea3239c |
-| Write energy (pJ) | 2.599 | 2.054 | 3.431 | 2.048 | 3.325 | model bench, CI ea3239c |
-| Leakage (uA) | 0.127 | 0.054 | 6.047 | 0.064 | 1.371 | model bench, CI ea3239c |
-| Pin setup (ns) | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | model bench, CI ea3239c |
-| Pin hold (ns) | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | model bench, CI ea3239c |
-| Register clock-to-Q (ns) | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 | model bench, CI ea3239c |
-| Shortest cycle (ns) | 2.988 | 4.364 | 2.411 | 3.443 | 2.882 | model bench, CI ea3239c |
-| Least high phase (ns) | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | model bench, CI ea3239c |
-| Least low phase (ns) | 0.433 | 0.611 | 0.371 | 0.486 | 0.427 | model bench, CI ea3239c |
+| Model against transistor access (%) | 0.406 | 0.478 | 0.190 | 0.753 | 0.263 | model bench, CI 0397b5c |
+| Model against transistor split (%) | 2.66 | 2.55 | 2.43 | 3.91 | 1.76 | model bench, CI 0397b5c |
+| Model access (ns) | 1.764 | 2.840 | 1.299 | 2.237 | 1.583 | model bench, CI 0397b5c |
+| Transistor access (ns) | 1.757 | 2.826 | 1.297 | 2.220 | 1.579 | model bench, CI 0397b5c |
+| Model split (mV) | 185.4 | 173.3 | 174.8 | 151.1 | 212.4 | model bench, CI 0397b5c |
+| Transistor split (mV) | 190.5 | 177.8 | 179.1 | 157.2 | 208.8 | model bench, CI 0397b5c |
+| CLK to WLEN (ns) | 0.691 | 1.097 | 0.524 | 0.856 | 0.627 | model bench, CI 0397b5c |
+| WLEN to wordline (ns) | 0.122 | 0.202 | 0.089 | 0.160 | 0.106 | model bench, CI 0397b5c |
+| Wordline to SAE (ns) | 0.722 | 1.153 | 0.527 | 0.914 | 0.656 | model bench, CI 0397b5c |
+| SAE to sense node (ns) | 0.060 | 0.113 | 0.034 | 0.095 | 0.036 | model bench, CI 0397b5c |
+| Sense node to DOUT (ns) | 0.170 | 0.274 | 0.125 | 0.211 | 0.157 | model bench, CI 0397b5c |
+| DOUT hold (ns) | 1.534 | 2.452 | 1.140 | 1.931 | 1.390 | model bench, CI 0397b5c |
+| Cell read current (uA) | 53.7 | 29.0 | 74.0 | 33.3 | 68.2 | model bench, CI 0397b5c |
+| Selected bitline (fF) | 48.6 | 49.1 | 48.6 | 48.8 | 48.7 | model bench, CI 0397b5c |
+| Reference fall (mV) | 59.3 | 54.6 | 57.0 | 49.4 | 66.4 | model bench, CI 0397b5c |
+| Wordline pulse at VDD/2 (ns) | 0.279 | 0.475 | 0.186 | 0.369 | 0.243 | model bench, CI 0397b5c |
+| Open time (ns) | 0.222 | 0.385 | 0.152 | 0.293 | 0.199 | model bench, CI 0397b5c |
+| Split, sense deck (mV) | 188.9 | 176.5 | 178.2 | 155.6 | 213.9 | model bench, CI 0397b5c |
+| Read energy (pJ) | 2.857 | 2.219 | 3.886 | 2.248 | 3.676 | model bench, CI 0397b5c |
+| Write energy (pJ) | 2.533 | 1.981 | 3.391 | 1.997 | 3.247 | model bench, CI 0397b5c |
+| Leakage (uA) | 0.128 | 0.054 | 6.045 | 0.064 | 1.370 | model bench, CI 0397b5c |
+| Pin setup (ns) | 0.062 | 0.102 | 0.056 | 0.090 | 0.068 | model bench, CI 0397b5c |
+| Pin hold (ns) | 0.044 | 0.122 | 0.022 | 0.092 | 0.017 | model bench, CI 0397b5c |
+| Register clock-to-Q (ns) | 0.337 | 0.566 | 0.225 | 0.423 | 0.282 | model bench, CI 0397b5c |
+| Shortest cycle (ns) | 2.969 | 4.329 | 2.407 | 3.428 | 2.875 | model bench, CI 0397b5c |
+| Least high phase (ns) | 0.260 | 0.420 | 0.183 | 0.318 | 0.221 | model bench, CI 0397b5c |
+| Least low phase (ns) | 0.431 | 0.613 | 0.372 | 0.488 | 0.429 | model bench, CI 0397b5c |
 | Shortest cycle at ss, 1.08 V, 125 C (ns) | | 4.936 | | | | `signoff sim signoff/ticsa.toml model --corner ss --at temp=125` |
 
 At that crossing, 40 back-to-back random reads and writes (seed 17) at 4.936 ns read 0 errors in 136 bits,
@@ -187,7 +187,18 @@ The lighter bitline lowers the split, because the replica window shortens with t
 the read does not. We kept the replica at 45.5 fF against the column's 42.9 fF at tt, where it was 49.7
 against 49.2 fF, to hold the split at sf over 150 mV.
 
-TABLE
+| Corner | Cells | Access (ns) | Split at SAE (mV) | Droop (% of VDD) | Run |
+|---|---|---|---|---|---|
+| tt | schematic, estimated wire | 1.769 | 208.7 | 20.18 | CI ea3239c |
+| tt | extracted | 1.757 | 190.5 | 19.31 | CI 0397b5c |
+| ss | schematic, estimated wire | 2.857 | 192.3 | 20.40 | CI ea3239c |
+| ss | extracted | 2.826 | 177.8 | 20.31 | CI 0397b5c |
+| ff | schematic, estimated wire | 1.295 | 193.0 | 16.87 | CI ea3239c |
+| ff | extracted | 1.297 | 179.1 | 16.30 | CI 0397b5c |
+| sf | schematic, estimated wire | 2.229 | 169.9 | 17.60 | CI ea3239c |
+| sf | extracted | 2.220 | 157.2 | 16.89 | CI 0397b5c |
+| fs | schematic, estimated wire | 1.586 | 229.9 | 20.86 | CI ea3239c |
+| fs | extracted | 1.579 | 208.8 | 20.29 | CI 0397b5c |
 
 ## Plan budgets against simulation
 
